@@ -1,0 +1,247 @@
+"""Tests of the ingtot measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import post
+from meas.waveform import (MeasureError, baseline, column, crossings, fwhm, middlebrook, peak, phase_margin,
+                           pulses, read_table, worst)
+
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+# Crossings and pulses
+
+def test_crossings_interpolate_and_tell_the_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    found = crossings(time, np.array([0.0, 1.0, 1.0, 0.0]), 0.25)
+    assert found[0] == pytest.approx((0.25, 1))
+    assert found[1] == pytest.approx((2.75, -1))
+
+
+def test_pulses_measure_width_and_skip_a_leading_fall():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 5), 1.0, 0.0) + np.where(time < 1, 1.0, 0.0)
+    found = pulses(time, value, 0.5)
+    assert len(found) == 1
+    rise, fall = found[0]
+    assert fall - rise == pytest.approx(3.0, abs=0.02)
+
+
+def test_pulse_that_never_falls_fails():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError):
+        pulses(time, np.where(time > 5, 1.0, 0.0), 0.5)
+
+
+# Pulse shape
+
+def test_fwhm_of_a_gaussian_on_a_baseline():
+    time = np.linspace(0, 200e-9, 20001)
+    sigma = 5e-9
+    value = 0.7 + 0.12 * np.exp(-0.5 * ((time - 100e-9) / sigma) ** 2)
+    rest = baseline(time, value, 0, 40e-9)
+    assert rest == pytest.approx(0.7, abs=1e-6)
+    assert peak(time, value, rest, 50e-9, 200e-9)[0] == pytest.approx(0.12, rel=1e-3)
+    assert fwhm(time, value, rest, 50e-9, 200e-9) == pytest.approx(2 * math.sqrt(2 * math.log(2)) * sigma, rel=1e-3)
+
+
+def test_fwhm_of_a_negative_pulse_fails():
+    time = np.linspace(0, 200e-9, 2001)
+    value = 0.7 - 0.12 * np.exp(-0.5 * ((time - 100e-9) / 5e-9) ** 2)
+    with pytest.raises(MeasureError):
+        fwhm(time, value, 0.7, 50e-9, 200e-9)
+
+
+def test_baseline_with_no_points_fails():
+    with pytest.raises(MeasureError):
+        baseline(np.array([0.0, 1.0]), np.array([0.0, 0.0]), 5, 6)
+
+
+# Loop gain
+
+def single_pole(frequency, gain, pole):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def test_phase_margin_of_one_and_two_poles():
+    frequency = np.logspace(3, 11, 4001)
+    assert phase_margin(frequency, single_pole(frequency, 1000, 1e5)) == pytest.approx(90.06, abs=0.05)
+    two = single_pole(frequency, 1000, 1e5) / (1 + 1j * frequency / 1e8)
+    crossing = frequency[np.argmin(abs(abs(two) - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 1e5) + math.atan(crossing / 1e8))
+    assert phase_margin(frequency, two) == pytest.approx(expected, abs=0.5)
+    assert 50 < expected < 60
+
+
+def crossing_twice(rising_phase):
+    # Gain falls through unity, rises above it and falls again; the phase moves linearly either way.
+    frequency = np.logspace(3, 9, 6001)
+    decade = np.log10(frequency) - 3
+    magnitude = 10 ** (3 - decade + 3 * np.exp(-((decade - 4) / 0.3) ** 2))
+    phase = (-20 - 140 * np.exp(-((decade - 3) / 0.6) ** 2)) if rising_phase else (-20 - 25 * decade)
+    gain = magnitude * np.exp(1j * np.radians(phase))
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    assert len(falls) == 2
+    return frequency, gain, min(180 + phase[falls])
+
+
+def test_phase_margin_takes_the_least_crossing_in_both_orders():
+    for rising in (False, True):
+        frequency, gain, expected = crossing_twice(rising)
+        assert phase_margin(frequency, gain) == pytest.approx(expected, abs=0.1)
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossing():
+    frequency = np.logspace(3, 9, 601)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -single_pole(frequency, 1000, 1e5))
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, single_pole(frequency, 1000, 1e12))
+    with pytest.raises(MeasureError):
+        phase_margin(frequency[::-1], single_pole(frequency, 1000, 1e5))
+
+
+def test_middlebrook_recovers_a_loaded_transconductor():
+    # A transconductor gm drives Zd and is loaded by Zl across the probe: T = gm Zd Zl / (Zd + Zl).
+    frequency = np.logspace(6, 10, 41)
+    s = 2j * np.pi * frequency
+    gm, driver, load = 10e-3, 1 / (1 / 10e3 + s * 1e-12), 1 / (1 / 5e3 + s * 0.5e-12)
+    load_v = 1 / (1 + driver / load + gm * driver)
+    driver_v = load_v - 1
+    probe_i = -(1 / (1 / load + 1 / driver + gm)) / load
+    expected = gm * driver * load / (driver + load)
+    assert np.allclose(middlebrook(driver_v, load_v, probe_i), expected, rtol=1e-9)
+
+
+# Worst case
+
+def test_worst_in_both_orders():
+    assert worst({"tt": 10.0, "ss": 12.0}) == ("ss", 12.0)
+    assert worst({"ss": 12.0, "tt": 10.0}) == ("ss", 12.0)
+    assert worst({"tt": 10.0, "ss": 12.0}, largest=False) == ("tt", 10.0)
+    assert worst({"ss": 12.0, "tt": 10.0}, largest=False) == ("tt", 10.0)
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"tt": math.nan, "ss": 1.0})
+
+
+# Tables
+
+def test_read_table_real_and_complex(tmp_path):
+    real = read_table(write_table(tmp_path / "a.txt", ["time", "v(out)"], [[0, 1], [1, 2], [2, 3]]))
+    assert list(column(real, "v(out)")) == [1, 2, 3]
+    pairs = read_table(write_table(tmp_path / "b.txt", ["frequency", "x", "x"], [[1, 1, 2], [2, 3, -4]]), complex_values=True)
+    assert column(pairs, "x")[1] == 3 - 4j
+
+
+def test_read_table_fails_on_garbled_or_missing_input(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "missing.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(out)\n0 1\n1 nonsense\n2 3\n")
+    with pytest.raises(MeasureError):
+        read_table(garbled)
+    with pytest.raises(MeasureError):
+        read_table(write_table(tmp_path / "c.txt", ["frequency", "x", "y"], [[1, 1, 2], [2, 3, 4]]), complex_values=True)
+    with pytest.raises(MeasureError):
+        column(read_table(write_table(tmp_path / "d.txt", ["time", "v(a)"], [[0, 1], [1, 2]])), "v(b)")
+
+
+# Bench figures
+
+def tot_table(path, rises_and_falls, end=1e-6):
+    time = np.linspace(0, end, 20001)
+    tot = np.zeros_like(time)
+    for rise, fall in rises_and_falls:
+        tot[(time > rise) & (time < fall)] = 1.8
+    return write_table(path, ["time", "v(tot_out)", "v(tia_out)"], np.column_stack([time, tot, 0.7 + 0 * time]))
+
+
+def test_readout_fires_once_and_stays_quiet(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    tot_table(tmp_path / "readout.txt", [(110e-9, 120e-9)])
+    assert post.readout_ok(tmp_path) == 1
+    tot_table(tmp_path / "readout.txt", [(110e-9, 120e-9), (610e-9, 615e-9)])
+    assert post.readout_ok(tmp_path) == 0
+    tot_table(tmp_path / "readout.txt", [])
+    assert post.readout_ok(tmp_path) == 0
+
+
+def test_readout_needs_the_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    tot_table(tmp_path / "readout.txt", [(110e-9, 120e-9)])
+    with pytest.raises(MeasureError):
+        post.readout_ok(tmp_path)
+
+
+def test_inject_error_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    tot_table(tmp_path / "sensor.txt", [(110e-9, 210e-9)])
+    tot_table(tmp_path / "injected.txt", [(110e-9, 230e-9)])
+    post.inject(tmp_path)
+    assert "tot_error_pct = 20" in capsys.readouterr().out
+    tot_table(tmp_path / "sensor.txt", [(110e-9, 230e-9)])
+    tot_table(tmp_path / "injected.txt", [(110e-9, 210e-9)])
+    post.inject(tmp_path)
+    assert "tot_error_pct = 16.66" in capsys.readouterr().out
+
+
+def test_pulse_figures(tmp_path, capsys):
+    time = np.linspace(0, 400e-9, 8001)
+    output = 0.7 + 0.15 * np.exp(-0.5 * ((time - 150e-9) / 4e-9) ** 2) - 0.015 * np.exp(-0.5 * ((time - 200e-9) / 10e-9) ** 2)
+    write_table(tmp_path / "pulse.txt", ["time", "v(tia_out)"], np.column_stack([time, output]))
+    post.pulse(tmp_path)
+    printed = capsys.readouterr().out
+    assert "amplitude_mv = 150" in printed
+    assert "fwhm_ns = 9.4" in printed
+    assert "undershoot_pct = 10" in printed
+
+
+def test_loop_bench_needs_both_sensors(tmp_path):
+    frequency = np.logspace(3, 9, 61)
+    gain = single_pole(frequency, 1000, 1e5)
+    load_v = np.ones_like(gain)
+    driver_v, probe_i = -gain, -1e-9 * np.ones_like(gain)
+    rows = np.column_stack([frequency, *[part for value in (driver_v, load_v, probe_i) for part in (value.real, value.imag)]])
+    write_table(tmp_path / "loop_100p.txt", ["frequency", "driver_v", "driver_v", "load_v", "load_v", "probe_i", "probe_i"], rows)
+    assert post.loop(tmp_path)["100p"] == pytest.approx(90.06, abs=0.1)
+    with pytest.raises(MeasureError):
+        post.booster_loop(tmp_path)
+
+
+def test_startup_fails_a_dead_reference(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 1e-3, 101)
+    for case in ("fast_ramp", "slow_ramp", "release"):
+        current = -1.2e-3 if case != "release" else -1e-6
+        write_table(tmp_path / f"startup_{case}.txt", ["time", "v(in)", "i(vsupply)"],
+                    np.column_stack([time, 1.1 + 0 * time, current + 0 * time]))
+    post.startup(tmp_path)
+    printed = capsys.readouterr().out
+    assert "ok_fast_ramp = 1" in printed and "ok_release = 0" in printed and "ok = 0" in printed
+
+
+def test_noise_lists_devices_not_their_parts(tmp_path, capsys):
+    (tmp_path / "contributors.txt").write_text(
+        "onoise_total = 3e-3\nonoise_total_m.x1.m0 = 2e-3\nonoise_total_m.x1.m0_id = 1.9e-3\n"
+        "onoise_total_r.x1.r2 = 5e-4\nonoise_total_r.x1.r2_thermal = 5e-4\n")
+    post.noise(tmp_path)
+    printed = capsys.readouterr().out
+    assert "largest: m.x1.m0\n" in printed and "_thermal" not in printed and "m0_id" not in printed
+
+
+def test_noise_without_contributors_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
+    (tmp_path / "contributors.txt").write_text("onoise_total = 3e-3\n")
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
