@@ -3,13 +3,14 @@
 .include ../cells/ingtot.spice
 
 .param vdd=1.8
+.param supply_start=1 supply_ramp=1n dead_vp=0
 .param csensor=100p idark=0
 .param npe_a=1 t_a=100n npe_b=0 t_b=600n
 .param pz_on=1 test_on=0 test_step=0 t_step=100n
 .param vth_level=0.8
 
 * Supplies
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 vground vss 0 0
 
 * References through their source impedance

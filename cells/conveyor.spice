@@ -6,11 +6,11 @@
 XMpb in pb vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=20 ad=5.8 as=6.09 pd=53.6 ps=56.28 $ I_B = 200 uA
 
 * Common gate MCG
-XMcg m gate in vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=70.96 ps=82.78 $ gm near 3 mS
+XMcg m gate in vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=70.96 ps=82.78 $ LVT: gate stays above the MB saturation voltage
 
 * Booster MB and its load
 * Keep MB short: its output resistance sets the booster gain near 20 and the gate pole above 200 MHz.
-XMb drive booster vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=6.525 pd=47.16 ps=53.06 $ 350 uA
+XMb drive booster vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.325 pd=93.44 ps=99.3 $ 350 uA, gm near 7 mS
 XMload drive pb vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=1 nf=35 ad=10.15 as=10.44 pd=93.16 ps=95.74 $ 350 uA source
 
 * Handover near 100 kHz
