@@ -6,7 +6,7 @@
 XMpb in pb vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=20 ad=5.8 as=6.09 pd=53.6 ps=56.28 $ I_B = 200 uA
 
 * Common gate MCG
-XMcg m gate in vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=70.96 ps=82.78 $ LVT: gate stays above the MB saturation voltage
+XMcg m gate in vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.35 nf=24 ad=17.4 as=18.85 pd=141.92 ps=153.74 $ LVT: gate stays above the MB saturation voltage
 
 * Booster MB and its load
 * Keep MB short: its output resistance sets the booster gain near 20 and the gate pole above 200 MHz.

@@ -4,11 +4,11 @@
 
 * Bias
 XMref ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA in
-XMtail tail ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.5 uA tail
+XMtail tail ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail
 XMsink fo ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower current
 
 * Input pair, anode on the diode side
-XMin mirror in tail vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gm near 40 uS
+XMin mirror in tail vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ gm near 130 uS
 XMref_in out vref tail vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * Mirror load
@@ -16,9 +16,9 @@ XMmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 
 XMout out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Zero near 20 kHz
-* The series RC makes the amplifier proportional (gain near 11) through the 100 kHz handover,
+* The series RC makes the amplifier proportional (gain near 50) through the 100 kHz handover,
 * so it does not notch the booster, while it still integrates the anode error to zero at DC.
-XRzero out zero vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 300 kohm
+XRzero out zero vss sky130_fd_pr__res_high_po w=0.35 l=480 $ 450 kohm
 XCzero zero vss vss vss sky130_fd_pr__nfet_01v8_lvt W=750 L=4 nf=75 ad=108.75 as=111.65 pd=771.75 ps=793.52 $ MOS capacitor, about 26 pF
 
 * Follower to Rg

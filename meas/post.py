@@ -126,8 +126,8 @@ def noise(folder):
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from None
-    found = {name: float(value) for name, value in re.findall(r"(?m)^\s*onoise_total_(\S+)\s*=\s*(\S+)", text)}
-    found = {name: value for name, value in found.items() if not any(name.startswith(f"{device}_") for device in found)}
+    found = {name: float(value) for name, value in re.findall(r"(?m)^\s*onoise_total[_.](\S+)\s*=\s*(\S+)", text)}
+    found = {name: value for name, value in found.items() if not any(name.startswith((f"{device}_", f"{device}.")) for device in found)}
     if not found:
         raise MeasureError(f"{path} lists no noise contributor")
     print("main output noise contributors (V rms, 10 kHz to 1 GHz):", flush=True)

@@ -233,10 +233,11 @@ def test_startup_fails_a_dead_reference(tmp_path, monkeypatch, capsys):
 def test_noise_lists_devices_not_their_parts(tmp_path, capsys):
     (tmp_path / "contributors.txt").write_text(
         "onoise_total = 3e-3\nonoise_total_m.x1.m0 = 2e-3\nonoise_total_m.x1.m0_id = 1.9e-3\n"
-        "onoise_total_r.x1.r2 = 5e-4\nonoise_total_r.x1.r2_thermal = 5e-4\n")
+        "onoise_total_r.x1.r2 = 5e-4\nonoise_total_r.x1.r2_thermal = 5e-4\n"
+        "onoise_total.m.x2.mb = 2.5e-3\nonoise_total.m.x2.mb.id = 2.4e-3\n")
     post.noise(tmp_path)
     printed = capsys.readouterr().out
-    assert "largest: m.x1.m0\n" in printed and "_thermal" not in printed and "m0_id" not in printed
+    assert "largest: m.x2.mb\n" in printed and "m.x1.m0: 0.002" in printed and ".id" not in printed and "_thermal" not in printed and "m0_id" not in printed
 
 
 def test_noise_without_contributors_fails(tmp_path):
