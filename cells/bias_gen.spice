@@ -1,5 +1,5 @@
 * Constant-gm bias and common-mode reference
-.subckt bias_gen ib_cc ib_ota ib_tia ib_disc vcm vdd vss
+.subckt bias_gen ib_cc ib_ota ib_tia ib_disc vcm vcm_drive vcm_gate vdd vss
 
 * Beta multiplier
 XMref vn vn vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
@@ -29,9 +29,9 @@ XMout_tia ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as
 XMout_disc ib_disc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Common-mode buffer
-XMfollower_bias fb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA
-XMfollower fb vg vcm vss sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ replica density
-XMshunt vcm fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ sources up to 95 uA
+XMfollower_bias vcm_drive vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA
+XMfollower vcm_drive vg vcm vss sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ replica density
+XMshunt vcm vcm_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ sources up to 95 uA
 XMsink vcm vn vss vss sky130_fd_pr__nfet_01v8_lvt W=36 L=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 45 uA
 
 * Decoupling

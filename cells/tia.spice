@@ -39,8 +39,8 @@ XRF out inm vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm
 XCF out inm sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 30 fF, Rf Cf 1.8 ns
 .ends tia_feedback
 
-.subckt tia x out vcm ib_tia vdd vss
-* Keep amplifier and feedback as separate cells so that a loop probe can go between them.
-XOTA x out vcm ib_tia vdd vss tia_ota
+.subckt tia x amp_out out vcm ib_tia vdd vss
+* Bring the amplifier output out apart from the feedback node, so that a loop probe can go between them.
+XOTA x amp_out vcm ib_tia vdd vss tia_ota
 XFEEDBACK out x vss tia_feedback
 .ends tia
