@@ -2,28 +2,9 @@
 
 .include loops.inc
 
+* Open between the follower and Rg
 .control
-set wr_singlescale
-set wr_vecnames
-
-* Sensor of 100 pF
-foreach probe main
-
-  * Voltage injection
-  alter vprobe_lf acmag=1
-  alter iprobe_lf acmag=0
-  ac dec 40 100 1g
-  let driver_v = v(fo)
-  let load_v = v(fo_rg)
-  set voltage_plot = $curplot
-
-  * Current injection
-  alter vprobe_lf acmag=0
-  alter iprobe_lf acmag=1
-  ac dec 40 100 1g
-  let probe_i = i(vprobe_lf)
-  let driver_v = {$voltage_plot}.driver_v
-  let load_v = {$voltage_plot}.load_v
-  wrdata loop_{$probe}.txt driver_v load_v probe_i
-end
+set loop = lf driver = fo load = fo_rg start = 100 stop = 1g
+set sensors = ( "100p" )
 .endc
+.include middlebrook.inc

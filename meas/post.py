@@ -63,9 +63,9 @@ def booster_loop(folder):
 
 def single_loop(folder):
     margins = loop(folder)
-    if list(margins) != ["main"]:
+    if list(margins) != ["100p"]:
         raise MeasureError(f"expected one probe run, found {', '.join(margins)}")
-    show("pm_deg", margins["main"])
+    show("pm_deg", margins["100p"])
 
 
 def pulse(folder):
