@@ -1,25 +1,32 @@
 * Regulated common gate
 
-.subckt conveyor in m drive gate fo pb vdd vss
+.subckt conveyor in m drive gate fo_rg pb pl vdd vss
 
-* Input bias source MPB
-XMpb in pb vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=20 ad=5.8 as=6.09 pd=53.6 ps=56.28 $ I_B = 200 uA
+* Input bias source
+XMpb in pb vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9 $ I_B = 320 uA, 32 units
 
-* Common gate MCG
-XMcg m gate in vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.35 nf=24 ad=17.4 as=18.85 pd=141.92 ps=153.74 $ LVT: gate stays above the MB saturation voltage
+* Common gate
+XMcg m gate in vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ LVT: gate stays above the booster's saturation voltage
 
-* Booster MB and its load
-* Keep MB short: its output resistance sets the booster gain near 20 and the gate pole above 200 MHz.
-XMb drive booster vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.325 pd=93.44 ps=99.3 $ 350 uA, gm near 7 mS
-XMload drive pb vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=1 nf=35 ad=10.15 as=10.44 pd=93.16 ps=95.74 $ 350 uA source
+* Booster and its load
+XMb drive booster vss vss sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ 150 um2 of gate for its 1/f noise, gm/ID near 18 for its thermal noise
+XMload drive pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.8 $ 800 uA, 80 units at a third of the booster gm
+
+* Booster gain above 1 MHz
+* The AC-coupled resistor holds the booster gain near 15 where the booster loop crosses over, so that the
+* common-gate gate pole stays well above the crossover, while the DC gain stays high for the LF loop.
+XRlimit drive limit vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ 1.3 kohm
+XClimit vdd limit vdd vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=4 nf=60 ad=87 as=89.9 pd=617.4 ps=638 $ MOS capacitor, about 20 pF
 
 * Handover near 100 kHz
-XCc1 in booster sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCc2 in booster sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XRg fo booster vss sky130_fd_pr__res_high_po w=0.35 l=340 $ 320 kohm
+XCc1 in booster sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCc2 in booster sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCc3 in booster sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCc4 in booster sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XRg fo_rg booster vss sky130_fd_pr__res_high_po w=0.35 l=72 $ 68 kohm
 
 * Wire loads (estimates)
-cwire_gate gate vss 10f
-cwire_m m vss 10f
+cwire_gate gate vss 20f
+cwire_m m vss 20f
 
 .ends conveyor

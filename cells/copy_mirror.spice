@@ -1,25 +1,32 @@
 * Mirror copy and bias line
 
-.subckt copy_mirror m n ib_cc pb vdd vss
+.subckt copy_mirror m n ib_cc pb pl vdd vss
 
 * Bias line for the PMOS sources
 XMref ib_cc ib_cc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA in
 XMturn pb_diode ib_cc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpdiode pb_diode pb_diode vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of every pb source
+XMpb_diode pb_diode pb_diode vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of every pb source
 
-* Bias noise filter near 10 kHz
-* The pb line sets 650 uA of sources at the anode and the booster, so filter the noise of the
+* Bias noise filter near 50 kHz
+* The pb line sets 980 uA of sources at the anode, the booster and the copy, so filter the noise of the
 * reference legs before it reaches them.
 XRfilter pb_diode pb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm
-XCfilter vdd pb vdd vdd sky130_fd_pr__pfet_01v8 W=500 L=4 nf=50 ad=72.5 as=75.4 pd=522.9 ps=543.78 $ MOS capacitor, about 17 pF
+XCfilter vdd pb vdd vdd sky130_fd_pr__pfet_01v8 W=500 L=4 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ MOS capacitor, about 17 pF
+
+* Booster load line
+* The load needs a high overdrive for a low noise current, so it has its own unit and filter.
+XMturn_load pl_diode ib_cc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpl_diode pl_diode pl_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the booster load
+XRfilter_load pl_diode pl vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm
+XCfilter_load vdd pl vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ MOS capacitor, about 7 pF
 
 * Mirror input at the common-gate drain
-XMinput m m vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=1.45 as=2.175 pd=6.16 ps=9.24 $ 200 uA plus signal
+XMinput m m vss vss sky130_fd_pr__nfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 320 uA plus signal and dark current
 
 * Copy at half the input
-XMcopy n m vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ k_m = 0.5
+XMcopy n m vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ k_m = 0.5
 
 * Subtraction source of k_m I_B
-XMsubtract n pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=10 ad=2.9 as=3.19 pd=26.8 ps=29.48 $ 100 uA, matched to MPB
+XMsubtract n pb vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 160 uA, 16 units matched to the input source
 
 .ends copy_mirror
