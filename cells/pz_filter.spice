@@ -10,10 +10,10 @@ XC1 x n sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.09 pF, R1 C1 60 ns
 XR2 n vcm vss sky130_fd_pr__res_high_po w=0.35 l=4.06 $ 5 kohm, k 0.08 with the amplifier input
 
 * Enable inverter
-XMINV_N pz_off pz_en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad='int((1+1)/2)*0.5/1*0.29' as='int((1+2)/2)*0.5/1*0.29' pd='2*int((1+1)/2)*(0.5/1+0.29)' ps='2*int((1+2)/2)*(0.5/1+0.29)'
-XMINV_P pz_off pz_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad='int((1+1)/2)*1/1*0.29' as='int((1+2)/2)*1/1*0.29' pd='2*int((1+1)/2)*(1/1+0.29)' ps='2*int((1+2)/2)*(1/1+0.29)'
+XMinv_n pz_off pz_en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMinv_p pz_off pz_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bypass gate
-XMBYPASS_N n pz_off x vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad='int((4+1)/2)*16/4*0.29' as='int((4+2)/2)*16/4*0.29' pd='2*int((4+1)/2)*(16/4+0.29)' ps='2*int((4+2)/2)*(16/4+0.29)' $ carries the bypass, 0.7 kohm on at ss_cold
-XMBYPASS_P n pz_en x vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad='int((2+1)/2)*8/2*0.29' as='int((2+2)/2)*8/2*0.29' pd='2*int((2+1)/2)*(8/2+0.29)' ps='2*int((2+2)/2)*(8/2+0.29)' $ weak near 0.7 V, completes the gate
+XMbypass_n n pz_off x vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the bypass, 0.7 kohm on at ss_cold
+XMbypass_p n pz_en x vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ weak near 0.7 V, completes the gate
 .ends pz_filter

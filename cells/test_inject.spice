@@ -6,8 +6,8 @@ XMinvn enable_b test_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.
 XMinvp enable_b test_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Transmission gate
-XMpassn test_in test_en gate_out vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74 $ 200 ohm at 0.5 V, ss_hot
-XMpassp test_in enable_b gate_out vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74
+XMpassn test_in test_en gate_out vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 200 ohm at 0.5 V, ss_hot
+XMpassp test_in enable_b gate_out vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * Hold when disabled
 * Keep the hold weak, so that the 10 pF plate does not become a low-impedance load on the anode.
