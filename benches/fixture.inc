@@ -7,14 +7,14 @@
 .param csensor=100p idark=0
 .param npe_a=1 t_a=100n npe_b=0 t_b=600n
 .param pz_on=1 test_on=0 test_step=0 t_step=100n
-.param vth_level=0.8
+.param vref_level=1.1 vth_level=0.8
 
 * Supplies
 vsupply vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 vground vss 0 0
 
 * References through their source impedance
-vvref vref_source 0 1.1
+vvref vref_source 0 {vref_level}
 rvref vref_source vref 1k
 vvth vth_source 0 {vth_level}
 rvth vth_source vth 1k

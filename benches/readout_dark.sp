@@ -21,8 +21,9 @@ tran 0.05n 1u
 meas tran base_nominal avg v(tia_out) from=40n to=95n
 meas tran top_nominal max v(tia_out) from=100n to=400n
 meas tran anode avg v(in) from=40n to=95n
+meas tran reference avg v(vref) from=40n to=95n
 let threshold = base_nominal + (top_nominal - base_nominal)/2
-let anode_error_mv = 1000*abs(anode - 1.1)
+let anode_error_mv = 1000*abs(anode - reference)
 let baseline_shift_mv_per_ua = 1000*(base_nominal - $dark_free)/100
 print threshold anode_error_mv baseline_shift_mv_per_ua
 

@@ -14,13 +14,13 @@ set wr_vecnames
 
 * Fast ramp, 10 us
 tran 20n 40u uic
-wrdata startup_fast_ramp.txt v(in) i(vsupply)
+wrdata startup_fast_ramp.txt v(in) v(vref) i(vsupply)
 
 * Slow ramp, 10 ms
 alterparam supply_ramp=10m
 reset
 tran 2u 12m uic
-wrdata startup_slow_ramp.txt v(in) i(vsupply)
+wrdata startup_slow_ramp.txt v(in) v(vref) i(vsupply)
 meas tran vdd_value find v(vdd) at=11m
 
 * Settled supply, dead reference
@@ -29,5 +29,5 @@ alterparam supply_ramp=1n
 alterparam dead_vp=$&vdd_value
 reset
 tran 20n 40u uic
-wrdata startup_release.txt v(in) i(vsupply)
+wrdata startup_release.txt v(in) v(vref) i(vsupply)
 .endc

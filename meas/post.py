@@ -112,8 +112,9 @@ def startup(folder):
         if settled.sum() < 2:
             raise MeasureError(f"startup_{case}.txt has too few points in its last tenth")
         anode = column(table, "v(in)")[settled]
+        reference = column(table, "v(vref)")[settled]
         current = -column(table, "i(vsupply)")[settled]
-        error = float(max(abs(anode - 1.1)))
+        error = float(max(abs(anode - reference)))
         cases[case] = int(error < 0.02 and float(min(current)) > 0.5e-3)
         print(f"{case}: anode error {1000 * error:.1f} mV, least supply current {1e6 * min(current):.0f} uA", flush=True)
         show(f"ok_{case}", cases[case])

@@ -219,15 +219,37 @@ def test_loop_bench_needs_both_sensors(tmp_path):
         post.booster_loop(tmp_path)
 
 
-def test_startup_fails_a_dead_reference(tmp_path, monkeypatch, capsys):
+def startup_tables(folder, anode, reference, release_current=-1.2e-3):
     time = np.linspace(0, 1e-3, 101)
     for case in ("fast_ramp", "slow_ramp", "release"):
-        current = -1.2e-3 if case != "release" else -1e-6
-        write_table(tmp_path / f"startup_{case}.txt", ["time", "v(in)", "i(vsupply)"],
-                    np.column_stack([time, 1.1 + 0 * time, current + 0 * time]))
+        current = release_current if case == "release" else -1.2e-3
+        write_table(folder / f"startup_{case}.txt", ["time", "v(in)", "v(vref)", "i(vsupply)"],
+                    np.column_stack([time, anode + 0 * time, reference + 0 * time, current + 0 * time]))
+
+
+def test_startup_fails_a_dead_reference(tmp_path, capsys):
+    startup_tables(tmp_path, 1.1, 1.1, release_current=-1e-6)
     post.startup(tmp_path)
     printed = capsys.readouterr().out
     assert "ok_fast_ramp = 1" in printed and "ok_release = 0" in printed and "ok = 0" in printed
+
+
+def test_startup_takes_the_anode_against_the_measured_reference(tmp_path, capsys):
+    for anode, reference, expected in ((1.13, 1.1, 0), (1.1, 1.13, 0), (1.2, 1.2, 1), (1.105, 1.1, 1)):
+        startup_tables(tmp_path, anode, reference)
+        post.startup(tmp_path)
+        printed = capsys.readouterr().out
+        assert f"ok = {expected}" in printed, (anode, reference)
+    assert "anode error 5.0 mV" in printed
+
+
+def test_startup_without_the_reference_column_fails(tmp_path):
+    startup_tables(tmp_path, 1.1, 1.1)
+    time = np.linspace(0, 1e-3, 101)
+    write_table(tmp_path / "startup_slow_ramp.txt", ["time", "v(in)", "i(vsupply)"],
+                np.column_stack([time, 1.1 + 0 * time, -1.2e-3 + 0 * time]))
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
 
 
 def test_noise_lists_devices_not_their_parts(tmp_path, capsys):
