@@ -29,14 +29,20 @@ XMout_tia ib_tia vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as
 XMout_disc ib_disc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Common-mode buffer
-XMfollower_bias vcm_drive vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA
+* The shunt's vsg moves by 0.5 V between ss_cold with dark current and ff_hot at rest, and vcm_drive has only about
+* 0.7 V between the follower and its current source at 1.62 V. Size the shunt to centre vcm_drive, and run the current
+* source at low overdrive from its own diode, so that neither device leaves saturation.
+XMfollower_leg vp_follower vn vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
+XMfollower_diode vp_follower vp_follower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ about half the overdrive of vp
+XMfollower_bias vcm_drive vp_follower vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 10 uA
 XMfollower vcm_drive vg vcm vss sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ replica density
-XMshunt vcm vcm_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ sources up to 95 uA
+XMshunt vcm vcm_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 0.1 V to spare for the follower and its source
 XMsink vcm vn vss vss sky130_fd_pr__nfet_01v8_lvt W=36 L=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 45 uA
 
 * Decoupling
-* Damp the follower loop with a lossy decoupling capacitor, so that vcm does not ring near 10 MHz.
-XRdamp vcm damp vss sky130_fd_pr__res_high_po w=5.73 l=1 $ near the loop's characteristic impedance
+* Put a resistor in series with the decoupling capacitor, so that its zero sits under the loop's unity crossing and
+* the phase margin stays above 60 degrees.
+XRdamp vcm damp vss sky130_fd_pr__res_high_po w=2.85 l=1 $ 260 ohm with its heads
 XMdecouple vss damp vss vss sky130_fd_pr__nfet_01v8_lvt W=1200 L=4 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 $ MOS capacitor
 
 .ends

@@ -138,6 +138,7 @@ def noise(folder):
 
 
 BENCHES = {"booster_loop": booster_loop, "lf_loop": single_loop, "tia_loop": single_loop, "pulse": pulse,
+           "vcm_loop": single_loop,
            "readout": readout, "yield": yield_, "inject": inject, "startup": startup, "noise": noise}
 
 

@@ -219,6 +219,21 @@ def test_loop_bench_needs_both_sensors(tmp_path):
         post.booster_loop(tmp_path)
 
 
+def test_vcm_loop_prints_one_margin_and_refuses_a_second_probe(tmp_path, capsys):
+    frequency = np.logspace(1, 10, 361)
+    gain = single_pole(frequency, 200, 1e5) / (1 + 1j * frequency / 4e7)
+    load_v = np.ones_like(gain)
+    driver_v, probe_i = -gain, -1e-9 * np.ones_like(gain)
+    rows = np.column_stack([frequency, *[part for value in (driver_v, load_v, probe_i) for part in (value.real, value.imag)]])
+    names = ["frequency", "driver_v", "driver_v", "load_v", "load_v", "probe_i", "probe_i"]
+    write_table(tmp_path / "loop_100p.txt", names, rows)
+    post.BENCHES["vcm_loop"](tmp_path)
+    assert "pm_deg = 65.8" in capsys.readouterr().out
+    write_table(tmp_path / "loop_68p.txt", names, rows)
+    with pytest.raises(MeasureError):
+        post.BENCHES["vcm_loop"](tmp_path)
+
+
 def test_startup_fails_a_dead_reference(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 1e-3, 101)
     for case in ("fast_ramp", "slow_ramp", "release"):
