@@ -119,6 +119,8 @@ def phase_margin(frequency, gain):
         margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
     if not margins:
         raise MeasureError("the loop gain never falls through unity in the sweep")
+    if not all(-180 < margin <= 180 for margin in margins):
+        raise MeasureError("the phase at a unity crossing lies beyond half a turn from -180 degrees: an unwrapping fault")
     return float(min(margins))
 
 

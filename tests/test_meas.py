@@ -107,6 +107,15 @@ def test_phase_margin_refuses_positive_feedback_and_no_crossing():
         phase_margin(frequency[::-1], single_pole(frequency, 1000, 1e5))
 
 
+def test_phase_margin_refuses_a_phase_beyond_half_a_turn():
+    # The phase rises through +180 degrees before the unity crossing, so the margin would read above 180.
+    frequency = np.logspace(3, 9, 601)
+    phase = np.radians(np.linspace(20, 300, 601))
+    gain = 1e3 * (frequency / 1e3) ** -0.6 * np.exp(1j * phase)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, gain)
+
+
 def test_middlebrook_recovers_a_loaded_transconductor():
     # A transconductor gm drives Zd and is loaded by Zl across the probe: T = gm Zd Zl / (Zd + Zl).
     frequency = np.logspace(6, 10, 41)
@@ -217,6 +226,21 @@ def test_loop_bench_needs_both_sensors(tmp_path):
     assert post.loop(tmp_path)["100p"] == pytest.approx(90.06, abs=0.1)
     with pytest.raises(MeasureError):
         post.booster_loop(tmp_path)
+
+
+def test_vcm_loop_prints_one_margin_and_refuses_a_second_probe(tmp_path, capsys):
+    frequency = np.logspace(1, 10, 361)
+    gain = single_pole(frequency, 200, 1e5) / (1 + 1j * frequency / 4e7)
+    load_v = np.ones_like(gain)
+    driver_v, probe_i = -gain, -1e-9 * np.ones_like(gain)
+    rows = np.column_stack([frequency, *[part for value in (driver_v, load_v, probe_i) for part in (value.real, value.imag)]])
+    names = ["frequency", "driver_v", "driver_v", "load_v", "load_v", "probe_i", "probe_i"]
+    write_table(tmp_path / "loop_100p.txt", names, rows)
+    post.BENCHES["vcm_loop"](tmp_path)
+    assert "pm_deg = 65.8" in capsys.readouterr().out
+    write_table(tmp_path / "loop_68p.txt", names, rows)
+    with pytest.raises(MeasureError):
+        post.BENCHES["vcm_loop"](tmp_path)
 
 
 def startup_tables(folder, anode, reference, release_current=-1.2e-3):
