@@ -6,8 +6,12 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS ?= $(shell nproc)
 CORNER ?= tt
+OP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CROSSING_BENCHES ?= zin booster_loop lf_loop pulse noise inject tia_loop readout startup vcm_loop
+CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_cold_high,ff_hot_low
+CROSSING_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: all readout venv test check signoff sim crossings clean
+.PHONY: all readout venv test check signoff sim op crossings clean
 
 all: readout
 
@@ -26,6 +30,28 @@ readout: $(PYTHON)
 # One bench while designing: make sim BENCH=pulse CORNER=ss_cold
 sim: $(PYTHON)
 	signoff sim signoff/ingtot.toml $(BENCH) --corner $(CORNER) -j 1
+
+# Operating point of the front end and the TIA at each corner
+op: $(PYTHON)
+	@set -e; for corner in $(OP_CORNERS); do \
+	  signoff sim sweeps/op.toml op --corner $$corner --schematic -j 1 --out build/op/$$corner; \
+	  cat build/op/$$corner/spec/op/$$corner/op_table.txt; echo; done
+
+# Shortest bench of each block at the corner crossings, outside CI
+# A bench that signoff does not know fails here before any simulation. A run that fails or misses
+# a row still leaves its log, and the collector refuses a figure missing at any crossing.
+crossings: $(PYTHON)
+	$(PYTHON) -m meas.crossings check sweeps/crossings.toml $(CROSSING_BENCHES)
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(addprefix crossing-,$(CROSSING_BENCHES))
+	$(PYTHON) -m meas.crossings write sweeps/crossings.toml build/crossings doc/crossings.rst $(CROSSING_BENCHES)
+
+# The corners of one bench share a build folder, so they run one after another.
+crossing-%: $(PYTHON)
+	@mkdir -p build/crossings
+	@echo "crossings: $*"
+	@signoff sim sweeps/crossings.toml $* --corner $(CROSSING_CORNERS) --schematic -j 1 --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; test $$status -le 1
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -83,6 +83,8 @@ in SIGNOFF OPEN.
 |---|---|
 | `make` | runs the readout bench at tt and prints its figures |
 | `make sim BENCH=pulse CORNER=ss_cold` | runs one bench at one corner |
+| `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end and the TIA, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
+| `make crossings` | runs the shortest bench of each block, as listed in `CROSSING_BENCHES`, at the four corner crossings outside CI and writes `doc/crossings.rst` |
 | `make check` | builds the Python environment, runs the measurement tests and `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command that CI runs.
@@ -96,4 +98,5 @@ in SIGNOFF OPEN.
 | meas/ | waveform measurements (FWHM, TOT, phase margin from a Middlebrook double injection) run after the decks |
 | tests/ | pytest tests of the measurements |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review and the design failures |
+| sweeps/ | configurations run outside CI, for the operating-point print and the corner crossings |
+| doc/ | the design review, the design failures and the generated corner-crossing table |
