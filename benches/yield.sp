@@ -1,3 +1,22 @@
 * ingtot mismatch yield of the readout
 
 .include readout.inc
+
+* Comparator offset of the sample
+* Sweep the threshold pin through the sample's own baseline at rest, coarse and then fine around
+* the trip point, because each step solves the whole channel.
+.control
+let sweep_low = base_sample - 0.03
+let sweep_high = base_sample + 0.03
+dc vvth $&sweep_low $&sweep_high 2m
+let level = v(vdd)/2
+meas dc coarse_trip when v(tot_out)=level fall=1
+let sweep_low = coarse_trip - 0.003
+let sweep_high = coarse_trip + 0.003
+dc vvth $&sweep_low $&sweep_high 0.1m
+let level = v(vdd)/2
+meas dc vth_trip when v(tot_out)=level fall=1
+meas dc base_rest find v(tia_out) at=$&vth_trip
+let comparator_offset_mv = 1000*(vth_trip - base_rest)
+print comparator_offset_mv
+.endc

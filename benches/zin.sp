@@ -1,13 +1,4 @@
 * ingtot input impedance
 
 .include channel.inc
-
-* Test current into the anode
-iprobe 0 in dc 0 ac 1
-
-.control
-ac dec 20 10k 100meg
-let zmacro = mag(1/(1/v(in) - j(2*pi*frequency*100p)))
-meas ac zin_ohm find zmacro at=10meg
-meas ac zin_peak_ohm max zmacro from=10k to=100meg
-.endc
+.include zin.inc

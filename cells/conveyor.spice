@@ -16,7 +16,7 @@ XMload drive pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=80 ad=23.2 as=2
 * The AC-coupled resistor holds the booster gain near 15 where the booster loop crosses over, so that the
 * common-gate gate pole stays well above the crossover, while the DC gain stays high for the LF loop.
 XRlimit drive limit vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ 1.3 kohm
-XMlimit_cap vdd limit vdd vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=4 nf=60 ad=87 as=89.9 pd=617.4 ps=638 $ MOS capacitor, about 20 pF
+XMlimit_cap vdd limit vdd vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=4 nf=6 ad=87 as=116 pd=601.7 ps=802.3 $ MOS capacitor, about 20 pF
 
 * Handover near 100 kHz
 XCc1 in booster sky130_fd_pr__cap_mim_m3_1 w=55 l=55

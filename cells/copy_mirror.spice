@@ -11,14 +11,14 @@ XMpb_diode pb_diode pb_diode vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.1
 * The pb line sets 980 uA of sources at the anode, the booster and the copy, so filter the noise of the
 * reference legs before it reaches them.
 XRfilter pb_diode pb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm
-XMfilter_cap vdd pb vdd vdd sky130_fd_pr__pfet_01v8 W=500 L=4 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ MOS capacitor, about 17 pF
+XMfilter_cap vdd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=500 L=4 nf=5 ad=87 as=87 pd=601.7 ps=601.7 $ MOS capacitor, about 17 pF
 
 * Booster load line
 * The load needs a high overdrive for a low noise current, so it has its own unit and filter.
 XMturn_load pl_diode ib_cc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpl_diode pl_diode pl_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the booster load
 XRfilter_load pl_diode pl vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm
-XMfilter_load_cap vdd pl vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ MOS capacitor, about 7 pF
+XMfilter_load_cap vdd pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=2 ad=29 as=58 pd=200.6 ps=401.2 $ MOS capacitor, about 7 pF
 
 * Mirror input at the common-gate drain
 XMinput m m vss vss sky130_fd_pr__nfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 320 uA plus signal and dark current

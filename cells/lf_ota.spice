@@ -12,7 +12,7 @@ XMpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16
 * Each gate is a replica diode of its cascode shifted by a resistor, so that the device under the
 * cascode keeps about 0.3 V at every corner.
 XMcasp_leg casp ib_ota vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
-XRcasp casp_top casp vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm
+XRcasp casp_top casp vss sky130_fd_pr__res_high_po w=0.35 l=140 $ 130 kohm
 XMcasp casp_top casp_top vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode density
 XMcasn_leg casn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XRcasn casn casn_bottom vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm
@@ -40,7 +40,7 @@ XMsink_out sink_out diode vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=2 ad=0.87 a
 * The series RC makes the amplifier proportional through the 100 kHz handover, so that it does not
 * notch the booster, while it integrates the anode error to zero at DC.
 XRzero out zero vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm
-XMzero_cap vss zero vss vss sky130_fd_pr__nfet_01v8_lvt W=600 L=4 nf=60 ad=87 as=89.9 pd=617.4 ps=638 $ MOS capacitor, about 20 pF, inverted above 0.6 V
+XMzero_cap vss zero vss vss sky130_fd_pr__nfet_01v8_lvt W=600 L=4 nf=6 ad=87 as=116 pd=601.7 ps=802.3 $ MOS capacitor, about 20 pF, inverted above 0.6 V
 
 * Follower to Rg
 XMfollow vdd out fo vss sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native: 0.07 to 0.2 V of shift keeps the output mid-range

@@ -5,7 +5,10 @@ The plan of the channel was reviewed before any circuit work by reviewers who ha
 specification and the plan. They worked each case by hand or with first-order numeric models, and
 simulated nothing. A second reading of the plan added cases R1 and R2. The table keeps each
 failing case, how serious it was, what was changed, and the bench that now covers it. Bench names
-are those of ``signoff/ingtot.toml``.
+are those of ``signoff/ingtot.toml`` unless another configuration is named.
+
+Before the first circuit
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +90,103 @@ are those of ``signoff/ingtot.toml``.
      - The start-up bench also ramps the supply over 10 ms and releases the reference from its
        zero-current state with the supply settled. All three must pass.
      - ``startup`` (rows startup, startup_slow_ramp, startup_release) at every corner
+
+After the first channel ran on transistors
+------------------------------------------
+
+The first whole channel was read netlist by netlist and rerun on its schematic at all nine
+combinations of transistor and passive corner. A fresh reading of the revised plan added cases 18
+to 22. The corners named here are the five locked corners. ``make crossings`` runs the other four
+combinations once, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The four corners paired slow transistors with high passives and fast ones with low passives.
+       At ff, 1.62 V, 85 C with high passives Zin was 51.0 ohm and the FWHM 15.26 ns. At ss,
+       1.62 V, -40 C with low passives the noise ratio was 0.115, the anode error 31 mV and the
+       start-up rows 0.
+     - serious
+     - Five corners: ss_cold with low passives and the new ff_hot (ff, 1.62 V, 85 C, high
+       passives). The front end was redesigned for them.
+     - every row at the five corners; ``make crossings`` (``doc/crossings.rst``)
+   * - 11
+     - The low-frequency amplifier was a five-transistor OTA that lost its DC gain at 1.62 V.
+     - serious
+     - Folded-cascode OTA. Its output level and its gain at 1 Hz are printed at every corner.
+     - ``readout_dark`` (anode_error_dark), ``startup``, ``lf_loop`` (pm_lf and the printed
+       ota_output_v, ota_gain_db), ``zin`` (zin_peak)
+   * - 12
+     - The integrating MOS capacitor had its gate on vss and was an off transistor (0.34 pF).
+     - serious
+     - The capacitor's gate is on the zero node, with its source, drain and bulk on vss, and the
+       loop was tuned again.
+     - ``lf_loop`` (pm_lf), ``zin`` (zin_peak); ``make op`` shows the node level
+   * - 13
+     - The booster gave 79 % of the output noise power, 45 % of it 1/f noise of a 12 um2 device.
+     - serious
+     - The booster is 300/0.5 um (150 um2) at 800 uA, with an LVT load at a quarter of its gm.
+       The 0.085 schematic target is met at four corners and missed at ff_cold (0.089).
+     - ``noise`` (noise_ratio, noise_ratio_stretch); the deck lists the main contributors
+   * - 14
+     - Junction geometry followed no one rule, and the mirror input's drain area was half the
+       kit's.
+     - moderate
+     - Every MOS takes the kit's finger rule, written as numbers.
+     - ``tests/test_cells.py``
+   * - 15
+     - The vcm buffer had no stability bench.
+     - moderate
+     - Loop-gain bench and a project row of at least 55 degrees.
+     - ``vcm_loop`` (pm_vcm)
+   * - 16
+     - A1 moves from 91 to 144 mV with the passives and is smallest where noise and yield are
+       hardest.
+     - moderate
+     - The yield row runs at ss_cold with low passives, and the pulse bench prints A1 at every
+       corner.
+     - ``yield`` (yield_1pe), ``pulse`` (amplitude_mv), ``noise``
+   * - 17
+     - The loop benches rebuilt the channel by hand, so a drawn core would never enter them.
+     - moderate
+     - The channel's netlist with its loops opened, ``ingtot_open``, is what the loop benches
+       probe. ``ingtot`` is the same netlist with the pairs joined.
+     - ``booster_loop``, ``lf_loop``, ``tia_loop``, ``vcm_loop``
+   * - 18
+     - The folded cascode's output had to reach V_GS(MB) + V_GS(follower), about 1.38 V at
+       ss_cold, against a ceiling near 1.42 V.
+     - serious
+     - Native follower (nfet_03v3_nvt, 8/0.9 um) with 0.07 to 0.2 V of shift. The output sits at
+       0.72 to 1.01 V over the corners.
+     - ``lf_loop`` (ota_output_v, ota_gain_db), ``readout_dark``, ``startup``
+   * - 19
+     - 30 % more gm_MCG (1 + A_B) at ff_hot would leave Zin at 39.2 ohm and the peak at 40.4 ohm.
+     - serious
+     - I_B is 320 uA with the copy and subtraction scaled, and the booster gm is about 1.8 times
+       the first channel's. Zin is 14.5 to 25.7 ohm over the corners.
+     - ``zin`` (zin_10meg, zin_peak), ``pulse`` (fwhm_1pe)
+   * - 20
+     - A larger booster loads the Cc divider with Miller capacitance, and alpha falls to 0.72.
+     - serious
+     - Cc is 24 pF with Rg at 68 kohm, and the booster gain above 1 MHz is held near 15 by an
+       AC-coupled resistor, so its Miller capacitance stays small.
+     - ``noise``, ``zin``, ``booster_loop``
+   * - 21
+     - A drawn core would not enter the phase margins, because the loop benches bypassed it.
+     - moderate
+     - fe_core brings out drive and gate, fo and fo_rg as ports, and the loop benches probe
+       between them.
+     - ``booster_loop``, ``lf_loop``
+   * - 22
+     - Magic extracts each finger as a device, and fe_core held about 250 fingers.
+     - moderate
+     - The booster gain limit and the integrating capacitor use few wide fingers. The CI time of
+       the clean-clone run is recorded in the README.
+     - the CI log
