@@ -9,10 +9,10 @@ XMpb in pb vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=
 XMcg m gate in vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ LVT: gate stays above the booster's saturation voltage
 
 * Booster and its load
-XMb drive booster vss vss sky130_fd_pr__nfet_01v8 W=300 L=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ 150 um2 of gate for its 1/f noise, gm/ID near 18 for its thermal noise
+XMb drive booster vss vss sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 200 um2 of gate for its 1/f noise, gm/ID near 18 for its thermal noise
 XMload drive pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.8 $ 800 uA, 80 units at a third of the booster gm
 
-* Booster gain above 1 MHz
+* Booster gain limit
 * The AC-coupled resistor holds the booster gain near 15 where the booster loop crosses over, so that the
 * common-gate gate pole stays well above the crossover, while the DC gain stays high for the LF loop.
 XRlimit drive limit vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ 1.3 kohm

@@ -8,12 +8,12 @@ XMturn pb_diode ib_cc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.
 XMpb_diode pb_diode pb_diode vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of every pb source
 
 * Bias noise filter near 50 kHz
-* The pb line sets 980 uA of sources at the anode, the booster and the copy, so filter the noise of the
-* reference legs before it reaches them.
+* The pb line sets 480 uA of sources at the anode and the copy, so filter the noise of the reference
+* legs before it reaches them.
 XRfilter pb_diode pb vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kohm
 XMfilter_cap vdd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=500 L=4 nf=5 ad=87 as=87 pd=601.7 ps=601.7 $ MOS capacitor, about 17 pF
 
-* Booster load line
+* Booster load line near 120 kHz
 * The load needs a high overdrive for a low noise current, so it has its own unit and filter.
 XMturn_load pl_diode ib_cc vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpl_diode pl_diode pl_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the booster load

@@ -19,7 +19,7 @@ XRcasn casn casn_bottom vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm
 XMcasn casn_bottom casn_bottom vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode density
 
 * Input pair, anode on the diode side
-XMin fold_in in tail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ weak inversion, gm near 120 uS
+XMin fold_in in tail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ weak inversion, gm near 110 uS
 XMin_ref fold_out vref tail vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * Folding sources
@@ -33,17 +33,17 @@ XMcasn_in diode casn sink_in vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as
 XMcasn_out out casn sink_out vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Cascoded mirror
-XMsink_in sink_in diode vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMsink_out sink_out diode vss vss sky130_fd_pr__nfet_01v8 W=6 L=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMsink_in sink_in diode vss vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long channel, low noise current
+XMsink_out sink_out diode vss vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Zero near 20 kHz
-* The series RC makes the amplifier proportional through the 100 kHz handover, so that it does not
+* Zero near 80 kHz
+* The series RC makes the amplifier proportional (gain near 10) through the 100 kHz handover, so that it does not
 * notch the booster, while it integrates the anode error to zero at DC.
 XRzero out zero vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm
 XMzero_cap vss zero vss vss sky130_fd_pr__nfet_01v8_lvt W=600 L=4 nf=6 ad=87 as=116 pd=601.7 ps=802.3 $ MOS capacitor, about 20 pF, inverted above 0.6 V
 
 * Follower to Rg
 XMfollow vdd out fo vss sky130_fd_pr__nfet_03v3_nvt W=8 L=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native: 0.07 to 0.2 V of shift keeps the output mid-range
-XMsink fo ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+XMsink fo ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA of follower current
 
 .ends lf_ota
