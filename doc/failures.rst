@@ -43,14 +43,17 @@ diode and the bias generator's output) among the largest contributors, because t
 now filter the line near 50 kHz, and the ratio came down with the wider common-gate device to
 0.084 to 0.096 over the corners.
 
-Anode error at the slow corners (open)
---------------------------------------
-The anode sits 19.7 mV above vref at ss_cold and 13.6 mV at ss_hot, with or without dark current
-(readout_dark, startup). At 1.62 V the amplifier output must sit about 0.7 V above the level of
-its own PMOS mirror to drive the booster through the follower, where the five-transistor stage has
-lost most of its DC gain. Widening the booster to 120 um and the follower to 40 um only moved the
-error from 30 to 20 mV in a front-end run at ss_cold, so that change was not kept. The fix is the
-folded-cascode amplifier, whose output range reaches that level with its gain intact.
+Anode error at the slow corners
+-------------------------------
+The anode sat 19.7 mV above vref at ss_cold and 13.6 mV at ss_hot, with or without dark current
+(readout_dark, startup). At 1.62 V the five-transistor amplifier output had to sit about 0.7 V
+above the level of its own PMOS mirror to drive the booster through the follower, where the stage
+had lost most of its DC gain. Widening the booster to 120 um and the follower to 40 um only moved
+the error from 30 to 20 mV in a front-end run at ss_cold, so that change was not kept. With the
+five locked corners the error reached 31 mV at ss_cold. The amplifier is now a folded cascode and
+the follower a native device (nfet_03v3_nvt, 8/0.9 um) with 0.07 to 0.2 V of shift, so the output
+sits at 0.70 to 0.99 V with 45 to 62 dB of gain at 1 Hz (lf_loop). The anode error with 100 uA
+of dark current is 0.04 to 1.5 mV over the five corners (readout_dark).
 
 Discriminator and bias generator
 --------------------------------
@@ -69,3 +72,91 @@ left 1.9 kohm at its input and a loop gain of 30. A wider pair and folding nodes
 both. A large top mirror (16/1 um) put a doublet near 230 MHz and cut the margin at ff_cold to
 53 degrees, so it is now 12/0.5 um. With Cf at 40 fF the FWHM was 13.9 ns at ss_hot, so Cf is
 30 fF.
+
+Booster loop unstable with a large booster
+------------------------------------------
+A 200/0.5 um booster at 500 uA, with a current-source load, had a DC gain near 60. The common-gate
+gate pole fell below the booster loop's crossover, Zin read 6 ohm at tt and the loop phase turned
+past a full revolution before the unity crossing, so the margin read 387 degrees (booster_loop,
+tt). The gain above 1 MHz is now held near 15 by a 1.3 kohm resistor AC-coupled to vdd through a
+20 pF MOS capacitor, while the DC gain stays high for the low-frequency loop. The margin is 74 to
+80 degrees over the corners. The phase margin measurement now refuses a phase more than half a
+turn away from -180 degrees at a crossing, so an unwrapping fault can no longer read as a pass.
+
+Integrating capacitor wired as an off transistor, again
+-------------------------------------------------------
+The first folded-cascode amplifier took over the old capacitor line, with the MOS gate on vss.
+The low-frequency loop margin read 42 degrees and, after the zero resistor was lowered, 19
+degrees (lf_loop, tt). An AC run of each stage showed the amplifier flat at 57 dB down to 1 kHz
+with no integration. The gate is now on the zero node and source, drain and bulk on vss. Together
+with a 100 kohm zero resistor, which moves the output pole above 10 MHz, the margin is 81 to 83
+degrees.
+
+PMOS sources without headroom at 1.62 V
+---------------------------------------
+A 2/2 um PMOS unit for the anode source gave a saturation voltage of 0.42 to 0.52 V against the
+0.52 V between vdd and the anode at 1.62 V, and its 1.6 V source-gate voltage left the turn-around
+NMOS of the bias line 0.19 V. The unit is now 4/1 um (0.22 to 0.27 V), and the anode source keeps
+0.3 V above saturation at ss_cold.
+
+Folded-cascode bias
+-------------------
+Cascode gates from 0.5/4 um diodes put the PMOS cascode gate at 0.07 V and the folding nodes at
+vdd. Each cascode gate is now a replica diode at the cascode's density shifted by a resistor. With
+60 kohm the folding sources still had only 0.16 V (op, ss_cold), so the PMOS shift resistor is 130
+kohm and the folding sources keep about 0.11 V above saturation at ss_cold.
+
+Degenerated booster load
+------------------------
+A 500 ohm resistor in the source of the booster load, meant to lower its noise current, also
+lowered its source-gate voltage against the shared pb line and cut the booster current from 600 to
+200 uA (op, ss_cold). The load now has its own LVT unit (2/2 um) and filter, at a quarter of the
+booster gm.
+
+Output noise after the front-end redesign
+-----------------------------------------
+With the new front end the noise ratio was 0.110 at ff_cold (noise), with the booster at 67 % and
+its load at 15 % of the output noise power. The attempts, at ff_cold on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - noise ratio
+   * - booster 200/0.5 um at 800 uA, LVT load line
+     - 0.0947
+   * - booster 300/0.5 um, Cc 24 pF
+     - 0.0916
+   * - mirror input and copy at L = 1 um
+     - 0.0886
+   * - booster 400/0.5 um, OTA sinks 3/4 um
+     - 0.0853
+   * - Cc 28 pF (not kept)
+     - 0.0855
+
+The binding row (0.1) is met at every corner. The schematic target of 0.085 is met at four corners
+and missed at ff_cold, where the fast shaping of low passives passes the most series noise. The
+booster's thermal noise is still 55 % of the output noise power there.
+
+Diode-side cascode of the TIA in triode
+---------------------------------------
+The TIA's top mirror was standard-threshold PMOS, whose 1.35 V source-gate voltage at ss_cold put
+the mirror node below the folding node, so the diode-side NMOS cascode sat 104 mV into triode (op,
+ss_cold). The top mirror is now LVT. At ss_hot the diode-side PMOS cascode is now 80 mV into
+triode instead. It sits on the diode side, so it only moves the mirror's systematic offset, and
+every TIA figure is met.
+
+vcm buffer margin and headroom
+------------------------------
+The vcm buffer had 56 to 59 degrees of margin (vcm_loop), and at ff_hot its follower current
+source was in triode, which left 26 dB of DC loop gain and 222 ohm at rest. A smaller damping
+resistor (about 260 ohm) moved the decoupling zero under the crossover, a narrower shunt centred
+the drive node, and the follower source got its own diode at half the overdrive. The margin is 70
+to 74 degrees.
+
+Planted Cc fault against the 10 MHz row
+---------------------------------------
+Once Cc was raised to 39 pF to keep alpha above 0.9 at every corner, a Cc at a tenth of its area
+no longer failed zin_10meg: the faulted core gave 36.7 ohm at 10 MHz at ff_hot, against 40 ohm,
+because the booster still sees most of the anode through 3.9 pF. It gives 41.7 ohm on the Zin
+peak (zin, ff_hot), so the fault is judged by zin_peak. Cc was not made smaller to catch it.
