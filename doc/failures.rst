@@ -133,10 +133,15 @@ its load at 15 % of the output noise power. The attempts, at ff_cold on the sche
      - 0.0853
    * - Cc 28 pF (not kept)
      - 0.0855
+   * - LVT top mirror in the TIA
+     - 0.0857
+   * - Cc 39 pF, so that alpha stays above 0.9 at every corner
+     - 0.0868
 
 The binding row (0.1) is met at every corner. The schematic target of 0.085 is met at four corners
 and missed at ff_cold, where the fast shaping of low passives passes the most series noise. The
-booster's thermal noise is still 55 % of the output noise power there.
+booster's thermal noise is still 55 % of the output noise power there. A larger Cc lowers Zin and
+so widens the input pole, which is why it raised the ratio slightly.
 
 Diode-side cascode of the TIA in triode
 ---------------------------------------
