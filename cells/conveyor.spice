@@ -3,7 +3,7 @@
 .subckt conveyor in m drive gate fo_rg pb pl vdd vss
 
 * Input bias source
-XMpb in pb vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9 $ I_B = 320 uA, 32 units
+XMpb in pb vdd vdd sky130_fd_pr__pfet_01v8 W=256 L=2 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9 $ I_B = 320 uA, 32 units
 
 * Common gate
 XMcg m gate in vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ LVT: gate stays above the booster's saturation voltage
