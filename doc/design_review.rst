@@ -132,8 +132,8 @@ combinations once, outside CI.
    * - 13
      - The booster gave 79 % of the output noise power, 45 % of it 1/f noise of a 12 um2 device.
      - serious
-     - The booster is 300/0.5 um (150 um2) at 800 uA, with an LVT load at a quarter of its gm.
-       The 0.085 schematic target is met at four corners and missed at ff_cold (0.089).
+     - The booster is 400/0.5 um (200 um2) at 800 uA, with an LVT load at a quarter of its gm.
+       The noise ratio is 0.084 at worst (ss_cold), under the 0.085 schematic target.
      - ``noise`` (noise_ratio, noise_ratio_stretch); the deck lists the main contributors
    * - 14
      - Junction geometry followed no one rule, and the mirror input's drain area was half the
@@ -170,14 +170,15 @@ combinations once, outside CI.
      - 30 % more gm_MCG (1 + A_B) at ff_hot would leave Zin at 39.2 ohm and the peak at 40.4 ohm.
      - serious
      - I_B is 320 uA with the copy and subtraction scaled, and the booster gm is about 1.8 times
-       the first channel's. Zin is 14.5 to 25.7 ohm over the corners.
+       the first channel's. Zin is 13.9 to 23.4 ohm over the corners.
      - ``zin`` (zin_10meg, zin_peak), ``pulse`` (fwhm_1pe)
    * - 20
      - A larger booster loads the Cc divider with Miller capacitance, and alpha falls to 0.72.
      - serious
-     - Cc is 24 pF with Rg at 68 kohm, and the booster gain above 1 MHz is held near 15 by an
-       AC-coupled resistor, so its Miller capacitance stays small.
-     - ``noise``, ``zin``, ``booster_loop``
+     - Cc is 39 pF with Rg at 40 kohm, and the booster gain above 1 MHz is held near 15 by an
+       AC-coupled resistor, so its Miller capacitance stays small. alpha is 0.90 to 0.93 at
+       10 MHz over the corners.
+     - ``zin`` (the deck prints alpha_10meg), ``noise``, ``booster_loop``
    * - 21
      - A drawn core would not enter the phase margins, because the loop benches bypassed it.
      - moderate

@@ -116,7 +116,7 @@ booster gm.
 Output noise after the front-end redesign
 -----------------------------------------
 With the new front end the noise ratio was 0.110 at ff_cold (noise), with the booster at 67 % and
-its load at 15 % of the output noise power. The attempts, at ff_cold on the schematic:
+its load at 15 % of the output noise power. The steps, at ff_cold on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -137,11 +137,13 @@ its load at 15 % of the output noise power. The attempts, at ff_cold on the sche
      - 0.0857
    * - Cc 39 pF, so that alpha stays above 0.9 at every corner
      - 0.0868
+   * - copy mirror at L = 1.5 um and pb sources at L = 2 um, for the baseline spread
+     - 0.0835
 
-The binding row (0.1) is met at every corner. The schematic target of 0.085 is met at four corners
-and missed at ff_cold, where the fast shaping of low passives passes the most series noise. The
-booster's thermal noise is still 55 % of the output noise power there. A larger Cc lowers Zin and
-so widens the input pole, which is why it raised the ratio slightly.
+The last step slowed the copy mirror's pole, which trims the noise band at the fast corners. The
+ratio is now 0.063 to 0.084 over the five corners, under the 0.085 schematic target, with ss_cold
+the worst. A larger Cc lowers Zin and so widens the input pole, which is why it raised the ratio
+slightly. The booster's thermal noise is still about half of the output noise power.
 
 Diode-side cascode of the TIA in triode
 ---------------------------------------
@@ -165,3 +167,13 @@ Once Cc was raised to 39 pF to keep alpha above 0.9 at every corner, a Cc at a t
 no longer failed zin_10meg: the faulted core gave 36.7 ohm at 10 MHz at ff_hot, against 40 ohm,
 because the booster still sees most of the anode through 3.9 pF. It gives 41.7 ohm on the Zin
 peak (zin, ff_hot), so the fault is judged by zin_peak. Cc was not made smaller to catch it.
+
+Baseline spread over mismatch samples
+-------------------------------------
+The first 40-sample yield run at ss_cold gave a baseline sigma of 11.4 mV at tia_out against the
+5 mV budget, although every sample passed. Almost all of it was the spread of vcm (11.6 mV), which
+the beta multiplier's PMOS mirror and reference device set with a gain near 2.7. The multiplier now
+has a ratio of 16 on 12/12 um units, a 48/16 um mirror and wide resistors, and vcm spreads by
+1.8 mV. The rest came from the copy ratio and the pb sources, now at four times their area (copy
+mirror at L = 1.5 um, pb sources at L = 2 um), and from the TIA input pair, which is unchanged. The
+spread of that run is in the README.

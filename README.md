@@ -10,20 +10,22 @@ the kit's devices (sky130_fd_pr) and runs in ngspice.
 ```
  vref ---------------------------+
                                  v
- sensor    +---------------- lf_ota -> follower -> Rg --+
- 100 pF || |                 (senses in)                |  booster gate DC
+ sensor    +------------- lf_ota (folded cascode) -> native follower -> Rg --+
+ 100 pF || |                 (senses in)                                      |  booster gate DC
  i(t) ---[in]--+-- MCG (LVT PMOS common gate) --> copy_mirror --> pz_filter --> tia --+--> discriminator --> tot_out
            |   |     ^ gate                       (copy node n)   (R1||C1, R2)        |        ^
-           |   +-Cc--+-> MB booster (CS) ---------+                                   +--> tia_out  vth
+           |   +-Cc--+-> MB booster (CS), gain limit ----+                            +--> tia_out  vth
  test_in --[test_inject] (test_en)              pz_en -> canceller bypass
- bias_gen: constant-gm reference with start-up, four 10 uA legs and the buffered vcm
+ bias_gen: constant-gm reference with start-up, 10 uA legs and the buffered vcm
 ```
 
 The front end follows MUSIC: An 8 channel readout ASIC for SiPM arrays, section 2.1 (Input
 current stage). The booster MB has its source at vss and is AC-coupled to `in` through Cc, so the
-input impedance is 1/(gm_MCG (1 + A_B)) above the 100 kHz handover. Below it, the low-frequency
-amplifier holds `in` at vref through the follower and Rg, and sinks the dark current through MCG.
-The canceller passes k = 0.08 of the DC and all of the fast current, with its zero at 60 ns.
+input impedance is 1/(gm_MCG (1 + alpha A_B)) above the 100 kHz handover. A 1.3 kohm resistor,
+AC-coupled to vdd, holds the booster gain near 15 where the booster loop crosses over, so that the
+common-gate gate pole stays well above the crossover. Below the handover, the folded-cascode
+amplifier holds `in` at vref through a native follower and Rg, and sinks the dark current through
+MCG. The canceller passes k = 0.08 of the DC and all of the fast current, with its zero at 60 ns.
 
 ## Ports
 
@@ -40,37 +42,83 @@ The canceller passes k = 0.08 of the DC and all of the fast current, with its ze
 
 ## Results
 
-All figures come from one run of `signoff run signoff/ingtot.toml` on this tree, on the schematic
-(no layout is extracted yet), with the kit's tt, ss and ff sections and res and cap moved with
-them. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold
-(1.98 V, -40 C).
+Every figure below comes from one run of `signoff run signoff/ingtot.toml` on this tree, on the
+schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C, typical passives), ss_cold
+(1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low
+passives) and ff_hot (1.62 V, 85 C, high passives).
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| zin_10meg (ohm) | at most 40 | 17.6 | 16.1 | 22.2 | 13.9 | 23.4 |
+| pm_booster (deg) | at least 55 | 77.9 | 79.5 | 77.7 | 78.5 | 79.2 |
+| pm_lf (deg) | at least 55 | 82.1 | 82.2 | 80.8 | 82.9 | 81.1 |
+| pm_tia (deg) | at least 55 | 81.4 | 77.4 | 89.8 | 75.8 | 84.1 |
+| startup, startup_slow_ramp, startup_release | 1 | 1 | 1 | 1 | 1 | 1 |
+| fwhm_1pe (ns) | at most 15 | 11.58 | 9.25 | 13.94 | 8.41 | 13.55 |
+| noise_ratio | at most 0.1 | 0.078 | 0.084 | 0.064 | 0.084 | 0.063 |
+| noise_ratio_stretch (not met) | at most 0.05 | 0.078 | 0.084 | 0.064 | 0.084 | 0.063 |
+| function_tt, function_all | 1 | 1 | 1 | 1 | 1 | 1 |
+| yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
+| tot_inject_10pe (%) | at most 15 | 1.47 | 3.17 | 5.73 | 3.45 | 5.21 |
+| power_tt (mW) | at most 4 | 3.43 | | | | |
+| model_tot (%) | at most 10 | not built | | | | |
+| zin_peak (ohm) | at most 40 | 20.7 | 19.4 | 26.1 | 16.6 | 27.1 |
+| pm_booster_68p (deg) | at least 55 | 74.1 | 76.3 | 74.0 | 74.9 | 75.9 |
+| pm_vcm (deg) | at least 55 | 69.9 | 72.6 | 68.2 | 71.1 | 70.9 |
+| function_bypass, function_dark | 1 | 1 | 1 | 1 | 1 | 1 |
+| anode_error_dark (mV) | at most 10 | 0.19 | 0.09 | 0.96 | 0.04 | 1.61 |
+| baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.83 | 2.52 | 1.95 | 2.66 |
+
+The rows from zin_peak down are the project's own. The same run prints the front end's working
+levels:
+
+| figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| zin_10meg (ohm) | at most 40 | 34.6 | 28.9 | 28.8 | 39.6 |
-| pm_booster (deg) | at least 55 | 86.3 | 80.5 | 76.6 | 92.5 |
-| pm_lf (deg) | at least 55 | 67.9 | 83.9 | 79.6 | 63.4 |
-| pm_tia (deg) | at least 55 | 87.5 | 95.4 | 98.6 | 81.0 |
-| startup | 1 | 1 | 1 | 1 | 1 |
-| fwhm_1pe (ns) | at most 15 | 11.7 | 12.8 | 13.0 | 10.2 |
-| noise_ratio | at most 0.1 | 0.096 | 0.084 | 0.085 | 0.095 |
-| noise_ratio_stretch | at most 0.05 | 0.096 | 0.084 | 0.085 | 0.095 |
-| function_tt, function_all | 1 | 1 | 1 | 1 | 1 |
-| yield_1pe, 40 samples | at least 0.975 | | 1.0 | | |
-| tot_inject_10pe (%) | at most 15 | 1.2 | 5.4 | 5.4 | 8.3 |
-| power_tt (mW) | at most 4 | 2.11 | | | |
-| model_tot (%) | at most 10 | not built | | | |
-| zin_peak (ohm) | at most 40 | 34.7 | 31.8 | 33.6 | 39.6 |
-| pm_booster_68p (deg) | at least 55 | 82.8 | 75.3 | 70.5 | 91.2 |
-| function_bypass | 1 | 1 | 1 | 1 | 1 |
-| function_dark | 1 | 1 | 1 | 1 | 1 |
-| anode_error_dark (mV) | at most 10 | 4.7 | 19.7 | 13.6 | 1.2 |
-| baseline_shift_dark (mV/uA) | at most 3 | 2.18 | 2.38 | 2.43 | 1.90 |
-| startup_slow_ramp, startup_release | 1 | 1 | 1 | 1 | 1 |
+| alpha at 10 MHz (zin) | ALPHA_TT | ALPHA_SS_COLD | ALPHA_SS_HOT | ALPHA_FF_COLD | ALPHA_FF_HOT |
+| OTA output (V, lf_loop) | 0.84 | 0.99 | 0.81 | 0.88 | 0.70 |
+| OTA gain at 1 Hz (dB, lf_loop) | 57.8 | 52.1 | 49.4 | 62.0 | 44.7 |
 
-The rows from zin_peak down are the project's own. The tia_out baseline moves by about 2.2 mV for
-each microampere of dark current, and the threshold must follow it. Unmet rows and unbuilt parts
-are listed, with their reasons, in `signoff/pending`, which CI prints.
+Power is 3.43 mW at tt, within the 4 mW row. Most of it goes to the front end: the common-gate
+branch (I_B = 320 uA), the booster and its load (800 uA) and the copy and subtraction sources
+(160 uA). `make op` prints every front-end and TIA device's current, gm/ID and vds - vdsat.
+
+The schematic carries targets that leave room for extraction and mismatch. All of them are met.
+
+| target | worst on the schematic |
+|---|---|
+| Zin at most 32 ohm at every corner, near 22 ohm at tt | 23.4 ohm (ff_hot), 17.6 ohm at tt |
+| zin_peak at most 34 ohm | 27.1 ohm (ff_hot) |
+| noise ratio at most 0.085 | 0.084 (ss_cold) |
+| FWHM at most 14 ns | 13.94 ns (ss_hot) |
+| every phase margin at least 60 degrees | 68.2 degrees (pm_vcm, ss_hot) |
+
+The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the threshold
+must follow it.
+
+### Mismatch
+
+The yield run of the same `signoff run` (40 fixed-seed samples at ss_cold, threshold at half the
+mismatch-free amplitude above the mismatch-free baseline) fired on every photoelectron and stayed
+quiet on every 0.3 photoelectron. Over its samples:
+
+| figure | mean | sigma | least | greatest | budget (sigma) |
+|---|---|---|---|---|---|
+| sample baseline less the mismatch-free baseline (mV) | -0.2 | 6.4 | -13.1 | 13.2 | 5 |
+| comparator offset (mV) | -1.7 | 3.9 | -14.0 | 6.6 | 4 |
+
+The baseline spread is over its 5 mV budget. It comes mostly from the copy ratio, the pb sources
+and the TIA input pair. A 1 photoelectron amplitude of 105 mV at ss_cold leaves a quiet margin of
+about 21 mV, 2.8 times the sigma of the two spreads together (7.5 mV).
+
+### Corner crossings
+
+`make crossings` runs the shortest bench of each block once, outside CI, at the four corner
+combinations that the five corners leave out. `doc/crossings.rst` holds its last run, on the
+schematic. Every row is met there. The noise ratio reaches 0.085 at ff_hot with low passives,
+above the schematic target and under the row.
+
+Unmet rows and unbuilt parts are listed, with their reasons, in `signoff/pending`, which CI
+prints.
 
 ## Use
 
@@ -93,10 +141,10 @@ in SIGNOFF OPEN.
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file; `ingtot.spice` is the top level and is included by the benches |
-| benches/ | ngspice decks, one a bench, with `channel.inc` and `loops.inc` as fixtures |
-| meas/ | waveform measurements (FWHM, TOT, phase margin from a Middlebrook double injection) run after the decks |
-| tests/ | pytest tests of the measurements |
-| signoff/ | the configuration, the locked limits and the pending list |
+| cells/ | one block a file; `ingtot.spice` holds the macro (`ingtot`) and the same channel with its four loops open (`ingtot_open`) |
+| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, and `middlebrook.inc`, `readout.inc` and `zin.inc` are shared measurement steps |
+| meas/ | measurements run after the decks (FWHM, TOT, phase margin from a Middlebrook double injection, noise contributors), the operating-point table and the corner-crossing table |
+| tests/ | pytest tests of the measurements and of the cells' naming and junction geometry; `faults/` holds the planted faults and `cases/` the inputs that the tests write |
+| signoff/ | the configurations (`ingtot.toml` for the channel, `fe_core.toml` for the front-end core), the locked limits and the pending list |
 | sweeps/ | configurations run outside CI, for the operating-point print and the corner crossings |
 | doc/ | the design review, the design failures and the generated corner-crossing table |
