@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .waveform import MeasureError
+from .waveform import MeasureError, guarded
 
 TITLE = "Corner crossings"
 
@@ -190,27 +190,24 @@ def document(config, folder, benches):
     return "\n".join(lines) + "\n"
 
 
-def main(arguments):
-    try:
-        if len(arguments) >= 2 and arguments[0] == "check":
-            config = load_config(arguments[1], ".")
-            check(config, arguments[2:])
-            print(f"crossings: {len(arguments) - 2} benches at {', '.join(corner['name'] for corner in config['corner'])}", flush=True)
-        elif len(arguments) >= 4 and arguments[0] == "write":
-            config_path, folder, output, benches = arguments[1], arguments[2], arguments[3], arguments[4:]
-            config = load_config(config_path, ".")
-            check(config, benches)
-            text = document(config, folder, benches)
-            Path(output).write_text(text)
-            print(f"wrote {output}", flush=True)
-        else:
-            print("usage: python -m meas.crossings check CONFIG BENCH... | write CONFIG FOLDER OUTPUT BENCH...", file=sys.stderr)
-            return 2
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+def run(arguments):
+    if len(arguments) >= 2 and arguments[0] == "check":
+        config = load_config(arguments[1], ".")
+        check(config, arguments[2:])
+        print(f"crossings: {len(arguments) - 2} benches at {', '.join(corner['name'] for corner in config['corner'])}", flush=True)
+    elif len(arguments) >= 4 and arguments[0] == "write":
+        config_path, folder, output, benches = arguments[1], arguments[2], arguments[3], arguments[4:]
+        config = load_config(config_path, ".")
+        check(config, benches)
+        text = document(config, folder, benches)
+        Path(output).write_text(text)
+        print(f"wrote {output}", flush=True)
+    else:
+        raise MeasureError("usage: python -m meas.crossings check CONFIG BENCH... | write CONFIG FOLDER OUTPUT BENCH...")
 
+
+def main(arguments):
+    return guarded(run, arguments)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .waveform import MeasureError
+from .waveform import MeasureError, guarded
 
 # Blocks of the channel: figure key, label, instance name
 BLOCKS = (("front_end", "front end", "xfront"), ("tia", "TIA", "xamplifier"))
@@ -296,12 +296,7 @@ def main(arguments):
     if arguments:
         print("usage: python -m meas.op (in the run folder given by SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    try:
-        post(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return guarded(post, Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .waveform import MeasureError, baseline, fwhm, middlebrook, peak, phase_margin, pulses, read_table, column, worst
+from .waveform import MeasureError, baseline, guarded, fwhm, middlebrook, peak, phase_margin, pulses, read_table, column, worst
 
 # Stimulus times of the decks (s)
 FIRST_EVENT = 100e-9
@@ -147,13 +147,7 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         print(f"usage: python -m meas.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        BENCHES[arguments[0]](folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return guarded(BENCHES[arguments[0]], Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,23 @@
 """Pulse, loop-gain and noise measurements"""
 
 import math
+import sys
 
 import numpy as np
 
 
 class MeasureError(ValueError):
     """A waveform that can't give the figure asked of it."""
+
+
+def guarded(action, *arguments):
+    """Exit status of a measurement run from the command line: 1, with the reason, when it can't give its figures."""
+    try:
+        action(*arguments)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # Read ngspice tables
