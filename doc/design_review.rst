@@ -176,7 +176,7 @@ combinations once, outside CI.
      - A larger booster loads the Cc divider with Miller capacitance, and alpha falls to 0.72.
      - serious
      - Cc is 39 pF with Rg at 40 kohm, and the booster gain above 1 MHz is held near 15 by an
-       AC-coupled resistor, so its Miller capacitance stays small. alpha is 0.90 to 0.93 at
+       AC-coupled resistor, so its Miller capacitance stays small. alpha is 0.91 to 0.93 at
        10 MHz over the corners.
      - ``zin`` (the deck prints alpha_10meg), ``noise``, ``booster_loop``
    * - 21

@@ -42,8 +42,8 @@ MCG. The canceller passes k = 0.08 of the DC and all of the fast current, with i
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ingtot.toml` on this tree, on the
-schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C, typical passives), ss_cold
+Every figure below comes from one run of `signoff run signoff/ingtot.toml` on this tree (the CI run
+below), on the schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C, typical passives), ss_cold
 (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low
 passives) and ff_hot (1.62 V, 85 C, high passives).
 
@@ -74,7 +74,7 @@ levels:
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| alpha at 10 MHz (zin) | ALPHA_TT | ALPHA_SS_COLD | ALPHA_SS_HOT | ALPHA_FF_COLD | ALPHA_FF_HOT |
+| alpha at 10 MHz (zin) | 0.920 | 0.915 | 0.931 | 0.909 | 0.926 |
 | OTA output (V, lf_loop) | 0.84 | 0.99 | 0.81 | 0.88 | 0.70 |
 | OTA gain at 1 Hz (dB, lf_loop) | 57.8 | 52.1 | 49.4 | 62.0 | 44.7 |
 
@@ -136,6 +136,13 @@ in SIGNOFF OPEN.
 | `make check` | builds the Python environment, runs the measurement tests and `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command that CI runs.
+
+## CI
+
+`.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. On a clean clone
+of this tree with an empty HOME it took 5 min 5 s on an 8-core machine, and both configurations
+ended in SIGNOFF OPEN with only the items of `signoff/pending` open. The lock comparison read N/A
+there, because that clone had no locked copy beside it. The README's figures are those of that run.
 
 ## Files
 
