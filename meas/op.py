@@ -26,6 +26,7 @@ PARAMETERS = ("id", "gm", "vdsat", "vds")
 
 # Region bounds
 OFF_CURRENT = 1e-9
+SHORTED_VDS = 1e-6
 WEAK_GM_ID = 20
 MODERATE_GM_ID = 10
 
@@ -116,7 +117,9 @@ def operating(device, values):
     current = abs(values["id"])
     margin = abs(values["vds"]) - abs(values["vdsat"])
     gm_id = abs(values["gm"]) / current if current > 0 else math.inf
-    return {"current": current, "gm_id": gm_id, "margin": margin, "region": region(current, margin, gm_id)}
+    # A MOS with its drain on its source and no current is a MOS capacitor.
+    shape = "capacitor" if current < OFF_CURRENT and abs(values["vds"]) < SHORTED_VDS else region(current, margin, gm_id)
+    return {"current": current, "gm_id": gm_id, "margin": margin, "region": shape}
 
 
 # Netlist hierarchy

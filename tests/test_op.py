@@ -74,6 +74,8 @@ def test_nmos_known_answer():
     assert op.operating(COPY, nmos(gm=2.5e-3))["region"] == "sat weak"
     assert op.operating(COPY, nmos(gm=0.5e-3))["region"] == "sat strong"
     assert op.operating(COPY, nmos(id=1e-12, gm=1e-14))["region"] == "off"
+    assert op.operating(COPY, nmos(id=1e-12, gm=1e-14, vds=0.0))["region"] == "capacitor"
+    assert op.operating(COPY, nmos(vds=0.0))["region"] == "triode moderate"
 
 
 def test_pmos_takes_magnitudes():

@@ -42,10 +42,10 @@ MCG. The canceller passes k = 0.08 of the DC and all of the fast current, with i
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ingtot.toml` on this tree (the CI run
-below), on the schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C, typical passives), ss_cold
-(1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low
-passives) and ff_hot (1.62 V, 85 C, high passives).
+Every figure below comes from one run of `signoff run signoff/ingtot.toml` on this tree (the CI
+run below), on the schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C, typical
+passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold
+(1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C, high passives).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
