@@ -15,7 +15,7 @@ XMcasp_leg casp ib_ota vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0
 XRcasp casp_top casp vss sky130_fd_pr__res_high_po w=0.35 l=140 $ 130 kohm
 XMcasp casp_top casp_top vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode density
 XMcasn_leg casn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
-XRcasn casn casn_bottom vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 kohm
+XRcasn casn casn_bottom vss sky130_fd_pr__res_high_po w=0.35 l=75 $ 70 kohm
 XMcasn casn_bottom casn_bottom vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode density
 
 * Input pair, anode on the diode side
@@ -33,8 +33,8 @@ XMcasn_in diode casn sink_in vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as
 XMcasn_out out casn sink_out vss sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Cascoded mirror
-XMsink_in sink_in diode vss vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long channel, low noise current
-XMsink_out sink_out diode vss vss sky130_fd_pr__nfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMsink_in sink_in diode vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ long channel, low noise current
+XMsink_out sink_out diode vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * Zero near 80 kHz
 * The series RC makes the amplifier proportional (gain near 10) through the 100 kHz handover, so that it does not

@@ -29,8 +29,8 @@ XMpcas_out out vcp top_out vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.1
 XMpcas_ref mirror vcp top_ref vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * Output mirror
-XMtop_out top_out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ LVT: the diode-side cascode keeps its saturation at ss_cold
-XMtop_ref top_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMtop_out top_out mirror vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ short channel keeps the mirror pole above 1 GHz
+XMtop_ref top_ref mirror vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 .ends tia_ota
 
 .subckt tia_feedback out inm vss

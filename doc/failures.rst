@@ -104,7 +104,10 @@ Folded-cascode bias
 Cascode gates from 0.5/4 um diodes put the PMOS cascode gate at 0.07 V and the folding nodes at
 vdd. Each cascode gate is now a replica diode at the cascode's density shifted by a resistor. With
 60 kohm the folding sources still had only 0.16 V (op, ss_cold), so the PMOS shift resistor is 130
-kohm and the folding sources keep about 0.11 V above saturation at ss_cold.
+kohm and the folding sources keep about 0.11 V above saturation at ss_cold. Long 3/4 um sinks,
+taken for their low noise current, raised the mirror gate and put the diode-side PMOS cascode 120
+to 208 mV into triode at the hot corners (make op). The sinks are now 12/4 um and the NMOS shift
+resistor 70 kohm, and no amplifier device leaves saturation at any corner.
 
 Degenerated booster load
 ------------------------
@@ -133,7 +136,7 @@ its load at 15 % of the output noise power. The steps, at ff_cold on the schemat
      - 0.0853
    * - Cc 28 pF (not kept)
      - 0.0855
-   * - LVT top mirror in the TIA
+   * - LVT top mirror in the TIA (not kept later)
      - 0.0857
    * - Cc 39 pF, so that alpha stays above 0.9 at every corner
      - 0.0868
@@ -145,13 +148,17 @@ ratio is now 0.063 to 0.084 over the five corners, under the 0.085 schematic tar
 the worst. A larger Cc lowers Zin and so widens the input pole, which is why it raised the ratio
 slightly. The booster's thermal noise is still about half of the output noise power.
 
-Diode-side cascode of the TIA in triode
----------------------------------------
-The TIA's top mirror was standard-threshold PMOS, whose 1.35 V source-gate voltage at ss_cold put
-the mirror node below the folding node, so the diode-side NMOS cascode sat 104 mV into triode (op,
-ss_cold). The top mirror is now LVT. At ss_hot the diode-side PMOS cascode is now 80 mV into
-triode instead. It sits on the diode side, so it only moves the mirror's systematic offset, and
-every TIA figure is met.
+Diode-side cascode of the TIA in triode (open)
+----------------------------------------------
+The TIA's top mirror is standard-threshold PMOS, whose 1.35 V source-gate voltage at ss_cold puts
+the mirror node below the folding node, so the diode-side NMOS cascode sits 112 mV into triode at
+ss_cold and 115 mV at ss_hot (make op). It sits on the diode side, so it only moves the mirror's
+systematic offset, and every TIA figure is met. Two changes were tried and not kept:
+
+- an LVT top mirror cleared ss_cold but put the diode-side PMOS cascode into triode at tt, ss_hot
+  and ff_hot (323 mV at ff_hot);
+- a diode of twice the width for the NMOS cascode gate (folding nodes 0.1 V lower) cleared both
+  corners but raised the FWHM at ss_hot from 13.93 to 14.12 ns, over the 14 ns schematic target.
 
 vcm buffer margin and headroom
 ------------------------------
