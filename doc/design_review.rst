@@ -133,7 +133,7 @@ combinations once, outside CI.
      - The booster gave 79 % of the output noise power, 45 % of it 1/f noise of a 12 um2 device.
      - serious
      - The booster is 400/0.5 um (200 um2) at 800 uA, with an LVT load at a quarter of its gm.
-       The noise ratio is 0.084 at worst (ss_cold), under the 0.085 schematic target.
+       The noise ratio is 0.0853 at worst (ff_cold), 0.0003 over the 0.085 schematic target.
      - ``noise`` (noise_ratio, noise_ratio_stretch); the deck lists the main contributors
    * - 14
      - Junction geometry followed no one rule, and the mirror input's drain area was half the
@@ -170,7 +170,7 @@ combinations once, outside CI.
      - 30 % more gm_MCG (1 + A_B) at ff_hot would leave Zin at 39.2 ohm and the peak at 40.4 ohm.
      - serious
      - I_B is 320 uA with the copy and subtraction scaled, and the booster gm is about 1.8 times
-       the first channel's. Zin is 13.9 to 23.4 ohm over the corners.
+       the first channel's. Zin is 14.0 to 23.4 ohm over the corners.
      - ``zin`` (zin_10meg, zin_peak), ``pulse`` (fwhm_1pe)
    * - 20
      - A larger booster loads the Cc divider with Miller capacitance, and alpha falls to 0.72.

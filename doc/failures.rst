@@ -142,10 +142,13 @@ its load at 15 % of the output noise power. The steps, at ff_cold on the schemat
      - 0.0868
    * - copy mirror at L = 1.5 um and pb sources at L = 2 um, for the baseline spread
      - 0.0835
+   * - TIA top mirror back to standard threshold, OTA sinks 12/4 um
+     - 0.0853
 
-The last step slowed the copy mirror's pole, which trims the noise band at the fast corners. The
-ratio is now 0.063 to 0.084 over the five corners, under the 0.085 schematic target, with ss_cold
-the worst. A larger Cc lowers Zin and so widens the input pole, which is why it raised the ratio
+The larger copy mirror slowed its pole, which trims the noise band at the fast corners. The ratio
+is now 0.063 to 0.0853 over the five corners. The binding row (0.1) is met everywhere, and the
+0.085 schematic target is missed at ff_cold by 0.0003. Any slower shaping that would meet it takes
+the FWHM at ss_hot over its 14 ns target (13.93 ns now). A larger Cc lowers Zin and so widens the input pole, which is why it raised the ratio
 slightly. The booster's thermal noise is still about half of the output noise power.
 
 Diode-side cascode of the TIA in triode (open)

@@ -49,24 +49,24 @@ passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high pas
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| zin_10meg (ohm) | at most 40 | 17.6 | 16.1 | 22.2 | 13.9 | 23.4 |
-| pm_booster (deg) | at least 55 | 77.9 | 79.5 | 77.7 | 78.5 | 79.2 |
-| pm_lf (deg) | at least 55 | 82.1 | 82.2 | 80.8 | 82.9 | 81.1 |
-| pm_tia (deg) | at least 55 | 81.4 | 77.4 | 89.8 | 75.8 | 84.1 |
+| zin_10meg (ohm) | at most 40 | 17.7 | 16.2 | 22.2 | 14.0 | 23.4 |
+| pm_booster (deg) | at least 55 | 77.9 | 79.6 | 77.8 | 78.6 | 79.2 |
+| pm_lf (deg) | at least 55 | 81.9 | 81.9 | 80.7 | 82.7 | 81.1 |
+| pm_tia (deg) | at least 55 | 81.6 | 77.3 | 91.6 | 75.5 | 87.0 |
 | startup, startup_slow_ramp, startup_release | 1 | 1 | 1 | 1 | 1 | 1 |
-| fwhm_1pe (ns) | at most 15 | 11.58 | 9.25 | 13.94 | 8.41 | 13.55 |
-| noise_ratio | at most 0.1 | 0.078 | 0.084 | 0.064 | 0.084 | 0.063 |
-| noise_ratio_stretch (not met) | at most 0.05 | 0.078 | 0.084 | 0.064 | 0.084 | 0.063 |
+| fwhm_1pe (ns) | at most 15 | 11.52 | 8.89 | 13.93 | 8.39 | 13.50 |
+| noise_ratio | at most 0.1 | 0.0790 | 0.0815 | 0.0630 | 0.0853 | 0.0635 |
+| noise_ratio_stretch (not met) | at most 0.05 | 0.0790 | 0.0815 | 0.0630 | 0.0853 | 0.0635 |
 | function_tt, function_all | 1 | 1 | 1 | 1 | 1 | 1 |
 | yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
-| tot_inject_10pe (%) | at most 15 | 1.47 | 3.17 | 5.73 | 3.45 | 5.21 |
+| tot_inject_10pe (%) | at most 15 | 1.47 | 2.33 | 5.31 | 3.49 | 4.73 |
 | power_tt (mW) | at most 4 | 3.43 | | | | |
 | model_tot (%) | at most 10 | not built | | | | |
-| zin_peak (ohm) | at most 40 | 20.7 | 19.4 | 26.1 | 16.6 | 27.1 |
+| zin_peak (ohm) | at most 40 | 20.7 | 19.3 | 26.1 | 16.6 | 27.1 |
 | pm_booster_68p (deg) | at least 55 | 74.1 | 76.3 | 74.0 | 74.9 | 75.9 |
 | pm_vcm (deg) | at least 55 | 69.9 | 72.6 | 68.2 | 71.1 | 70.9 |
 | function_bypass, function_dark | 1 | 1 | 1 | 1 | 1 | 1 |
-| anode_error_dark (mV) | at most 10 | 0.19 | 0.09 | 0.96 | 0.04 | 1.61 |
+| anode_error_dark (mV) | at most 10 | 0.10 | 0.35 | 0.16 | 0.10 | 0.01 |
 | baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.83 | 2.52 | 1.95 | 2.66 |
 
 The rows from zin_peak down are the project's own. The same run prints the front end's working
@@ -74,23 +74,27 @@ levels:
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| alpha at 10 MHz (zin) | 0.920 | 0.915 | 0.931 | 0.909 | 0.926 |
+| alpha at 10 MHz (zin) | 0.917 | 0.911 | 0.929 | 0.905 | 0.926 |
 | OTA output (V, lf_loop) | 0.84 | 0.99 | 0.81 | 0.88 | 0.70 |
-| OTA gain at 1 Hz (dB, lf_loop) | 57.8 | 52.1 | 49.4 | 62.0 | 44.7 |
+| OTA gain at 1 Hz (dB, lf_loop) | 58.9 | 52.2 | 51.1 | 62.2 | 50.6 |
 
 Power is 3.43 mW at tt, within the 4 mW row. Most of it goes to the front end: the common-gate
 branch (I_B = 320 uA), the booster and its load (800 uA) and the copy and subtraction sources
 (160 uA). `make op` prints every front-end and TIA device's current, gm/ID and vds - vdsat.
 
-The schematic carries targets that leave room for extraction and mismatch. All of them are met.
+The schematic carries targets that leave room for extraction and mismatch. All but one are met.
 
-| target | worst on the schematic |
-|---|---|
-| Zin at most 32 ohm at every corner, near 22 ohm at tt | 23.4 ohm (ff_hot), 17.6 ohm at tt |
-| zin_peak at most 34 ohm | 27.1 ohm (ff_hot) |
-| noise ratio at most 0.085 | 0.084 (ss_cold) |
-| FWHM at most 14 ns | 13.94 ns (ss_hot) |
-| every phase margin at least 60 degrees | 68.2 degrees (pm_vcm, ss_hot) |
+| target | worst on the schematic | verdict |
+|---|---|---|
+| Zin at most 32 ohm at every corner, near 22 ohm at tt | 23.4 ohm (ff_hot), 17.7 ohm at tt | met |
+| zin_peak at most 34 ohm | 27.1 ohm (ff_hot) | met |
+| noise ratio at most 0.085 | 0.0853 (ff_cold) | missed by 0.0003 |
+| FWHM at most 14 ns | 13.93 ns (ss_hot) | met |
+| every phase margin at least 60 degrees | 68.2 degrees (pm_vcm, ss_hot) | met |
+
+The noise target and the FWHM target pull against each other through the shaping. Low passives
+make the pulse fast at ff_cold, where the noise band is widest, and high passives make it slow at
+ss_hot. A slower shaping that meets the noise target at ff_cold takes ss_hot over 14 ns.
 
 The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the threshold
 must follow it.
@@ -103,19 +107,19 @@ quiet on every 0.3 photoelectron. Over its samples:
 
 | figure | mean | sigma | least | greatest | budget (sigma) |
 |---|---|---|---|---|---|
-| sample baseline less the mismatch-free baseline (mV) | -0.2 | 6.4 | -13.1 | 13.2 | 5 |
-| comparator offset (mV) | -1.7 | 3.9 | -14.0 | 6.6 | 4 |
+| sample baseline less the mismatch-free baseline (mV) | -0.2 | 6.1 | -14.5 | 12.3 | 5 |
+| comparator offset (mV) | -1.7 | 3.8 | -10.0 | 5.8 | 4 |
 
 The baseline spread is over its 5 mV budget. It comes mostly from the copy ratio, the pb sources
-and the TIA input pair. A 1 photoelectron amplitude of 105 mV at ss_cold leaves a quiet margin of
-about 21 mV, 2.8 times the sigma of the two spreads together (7.5 mV).
+and the TIA input pair. A 1 photoelectron amplitude of 108 mV at ss_cold leaves a quiet margin of
+about 21 mV, 3.0 times the sigma of the two spreads together (7.1 mV).
 
 ### Corner crossings
 
 `make crossings` runs the shortest bench of each block once, outside CI, at the four corner
 combinations that the five corners leave out. `doc/crossings.rst` holds its last run, on the
-schematic. Every row is met there. The noise ratio reaches 0.085 at ff_hot with low passives,
-above the schematic target and under the row.
+schematic. Every row is met there, and the noise ratio stays under the schematic target (0.083 at
+worst, ss_hot with low passives).
 
 Unmet rows and unbuilt parts are listed, with their reasons, in `signoff/pending`, which CI
 prints.
@@ -140,7 +144,7 @@ in SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. On a clean clone
-of this tree with an empty HOME it took 5 min 5 s on an 8-core machine, and both configurations
+of this tree with an empty HOME it took 5 min 51 s on an 8-core machine, and both configurations
 ended in SIGNOFF OPEN with only the items of `signoff/pending` open. The lock comparison read N/A
 there, because that clone had no locked copy beside it. The README's figures are those of that run.
 
