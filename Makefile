@@ -11,7 +11,7 @@ CROSSING_BENCHES ?= zin booster_loop lf_loop pulse noise inject tia_loop readout
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_cold_high,ff_hot_low
 CROSSING_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: all readout venv test check signoff sim op crossings clean
+.PHONY: all readout venv layout plots test check signoff sim op crossings clean
 
 all: readout
 
@@ -22,6 +22,22 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 venv: $(PYTHON)
+
+# Drawn front-end core, written under build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/fe_core.gds
+
+build/layout/fe_core.gds: layout/fe_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/fe_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -i "error" build/layout/magic.log && exit 1 || true
+	@test -s $@ && echo "layout: wrote $@"
+
+# Layout plot for the documents, outside CI ($(PYTHON_EXE) has the klayout module)
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/fe_core.gds doc/fe_core_layout.png \
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Main function at one corner
 readout: $(PYTHON)
@@ -56,7 +72,7 @@ crossing-%: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config -j $(JOBS); done
 

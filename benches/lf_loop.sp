@@ -9,14 +9,16 @@ set sensors = ( "100p" )
 .endc
 .include middlebrook.inc
 
-* Amplifier output level and gain near DC
+* Follower output level and loop gain near DC
+* The follower side of the loop break is probed, because a net inside the drawn core is not reached
+* through the open channel after extraction.
 .control
 op
-let ota_output_v = v(xdut.xfront.xota.out)
-print ota_output_v
+let follower_output_v = v(fo)
+print follower_output_v
 alter vprobe_lf acmag=1
 ac lin 3 1 3
-let ota_gain = mag(v(xdut.xfront.xota.out)/(v(in)-v(vref)))
-let ota_gain_db = db(ota_gain[0])
-print ota_gain_db
+let lf_gain = mag(v(fo)/(v(in)-v(vref)))
+let lf_gain_db = db(lf_gain[0])
+print lf_gain_db
 .endc

@@ -1,24 +1,10 @@
 * fe_core input impedance among its neighbours
 
-.include fixture.inc
-.include ../cells/pz_filter.spice
-.include ../cells/tia.spice
-.include ../cells/discriminator.spice
-.include ../cells/bias_gen.spice
-
-* Front-end core, loops closed
-xfront in vref n ib_cc ib_ota booster_gate booster_gate follower follower vdd vss fe_core
-
-* Neighbours as in the macro
-xshaper n x vcm pz_en vdd vss pz_filter
-xamplifier x tia_out tia_out vcm ib_tia vdd vss tia
-xcomparator tia_out vth tot_out ib_disc vdd vss discriminator
-xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
-
-* Wire loads between blocks (estimates)
-cwire_n n vss 20f
-cwire_x x vss 10f
-cwire_vcm vcm vss 30f
-cwire_in in vss 50f
-
+.include core.inc
 .include zin.inc
+
+* Share of the anode voltage at the booster gate
+.control
+let alpha = mag(v(xfront.xconveyor.booster)/v(in))
+meas ac alpha_10meg find alpha at=10meg
+.endc

@@ -18,15 +18,11 @@ XMload drive pl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=80 ad=23.2 as=2
 XRlimit drive limit vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ 1.3 kohm
 XMlimit_cap vdd limit vdd vdd sky130_fd_pr__pfet_01v8_lvt W=600 L=4 nf=6 ad=87 as=116 pd=601.7 ps=802.3 $ MOS capacitor, about 20 pF
 
-* Handover near 100 kHz, alpha above 0.9
+* Handover near 100 kHz, alpha near 0.9
 XCc1 in booster sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCc2 in booster sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCc3 in booster sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCc4 in booster sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XRg fo_rg booster vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm
-
-* Wire loads (estimates)
-cwire_gate gate vss 20f
-cwire_m m vss 20f
 
 .ends conveyor

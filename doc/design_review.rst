@@ -122,7 +122,7 @@ combinations once, outside CI.
      - serious
      - Folded-cascode OTA. Its output level and its gain at 1 Hz are printed at every corner.
      - ``readout_dark`` (anode_error_dark), ``startup``, ``lf_loop`` (pm_lf and the printed
-       ota_output_v, ota_gain_db), ``zin`` (zin_peak)
+       follower_output_v, lf_gain_db), ``zin`` (zin_peak)
    * - 12
      - The integrating MOS capacitor had its gate on vss and was an off transistor (0.34 pF).
      - serious
@@ -165,20 +165,20 @@ combinations once, outside CI.
      - serious
      - Native follower (nfet_03v3_nvt, 8/0.9 um) with 0.07 to 0.2 V of shift. The output sits at
        0.72 to 1.01 V over the corners.
-     - ``lf_loop`` (ota_output_v, ota_gain_db), ``readout_dark``, ``startup``
+     - ``lf_loop`` (follower_output_v, lf_gain_db), ``readout_dark``, ``startup``
    * - 19
      - 30 % more gm_MCG (1 + A_B) at ff_hot would leave Zin at 39.2 ohm and the peak at 40.4 ohm.
      - serious
      - I_B is 320 uA with the copy and subtraction scaled, and the booster gm is about 1.8 times
-       the first channel's. Zin is 14.0 to 23.4 ohm over the corners.
+       the first channel's. Zin is 14.7 to 24.1 ohm over the corners on the drawn core.
      - ``zin`` (zin_10meg, zin_peak), ``pulse`` (fwhm_1pe)
    * - 20
      - A larger booster loads the Cc divider with Miller capacitance, and alpha falls to 0.72.
      - serious
      - Cc is 39 pF with Rg at 40 kohm, and the booster gain above 1 MHz is held near 15 by an
-       AC-coupled resistor, so its Miller capacitance stays small. alpha is 0.91 to 0.93 at
-       10 MHz over the corners.
-     - ``zin`` (the deck prints alpha_10meg), ``noise``, ``booster_loop``
+       AC-coupled resistor, so its Miller capacitance stays small. alpha is 0.87 to 0.91 at
+       10 MHz over the corners on the drawn core.
+     - ``zin`` of ``fe_core.toml`` (the deck prints alpha_10meg), ``noise``, ``booster_loop``
    * - 21
      - A drawn core would not enter the phase margins, because the loop benches bypassed it.
      - moderate
@@ -191,3 +191,55 @@ combinations once, outside CI.
      - The booster gain limit and the integrating capacitor use few wide fingers. The CI time of
        the clean-clone run is recorded in the README.
      - the CI log
+
+After the core was drawn
+------------------------
+
+The front-end core was drawn, extracted and run in every channel bench, and its matching was run
+on the extracted netlist. The cases below were found in that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - Over 30 mismatch samples at tt the anode sat up to 9.3 mV from vref on the schematic
+       (sigma 4.4 mV) and up to 14.9 mV on the drawn core, against the 10 mV budget.
+     - serious
+     - The amplifier's folding sources, their bias diode and the cascode leg are at L = 4 um, the
+       input pair at 20/2 um and the sinks at 24/8 um. The drawn core spans -1.7 to 3.3 mV.
+     - ``matching`` of ``fe_core.toml`` (anode_offset)
+   * - 24
+     - A copy finger left out of the interdigitated row moves the copy ratio by a sixth, and no
+       schematic run can see it.
+     - serious
+     - The drawn core must match its schematic in LVS. The planted fault leaves the first copy
+       stripe out of the copy strap.
+     - ``lvs`` of ``fe_core.toml``, fault ``layout_copy_finger``
+   * - 25
+     - With the core drawn, a Cc fault in the schematic alone leaves the extracted netlist as it
+       was, so the fault would pass unseen.
+     - moderate
+     - The Cc fault now changes both the schematic and the drawn units, on a fixed grid, and fails
+       zin_10meg (45.0 ohm at ff_hot).
+     - fault ``booster_cc_small``
+   * - 26
+     - Extraction adds 1.7 pF between `in` and the booster gate beside the four MIM units, 0.3 pF
+       from the bottom plates to vss and about 0.13 pF on drive, which could move alpha, Zin and
+       the booster margin.
+     - moderate
+     - Every channel bench simulates the extracted core. alpha at 10 MHz falls from 0.90 to 0.89
+       at tt, and every row keeps its margin (Zin at most 24.1 ohm, pm_booster at least 75.4
+       degrees).
+     - ``zin``, ``booster_loop``, ``pulse``, ``noise`` and the rest of ``ingtot.toml``
+   * - 27
+     - A net inside the drawn core is not reached from a bench through the open channel after
+       extraction, so the amplifier's output could not be probed there.
+     - minor
+     - The low-frequency loop bench prints the follower output and the loop gain at the port fo.
+     - ``lf_loop`` (follower_output_v, lf_gain_db)

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing the channel, with its cause and the fix. Figures name
-the bench and corner that showed them, and all come from schematic simulations.
+the bench and corner that showed them, and come from schematic simulations unless an entry names
+the drawn (extracted) core.
 
 Common-gate gate below the booster's saturation
 -----------------------------------------------
@@ -177,6 +178,8 @@ Once Cc was raised to 39 pF to keep alpha above 0.9 at every corner, a Cc at a t
 no longer failed zin_10meg: the faulted core gave 36.7 ohm at 10 MHz at ff_hot, against 40 ohm,
 because the booster still sees most of the anode through 3.9 pF. It gives 41.7 ohm on the Zin
 peak (zin, ff_hot), so the fault is judged by zin_peak. Cc was not made smaller to catch it.
+Once the core was drawn, the fault changes both the schematic and the drawn units, and the
+extracted core gives 45.0 ohm at 10 MHz at ff_hot, so it is judged by zin_10meg again.
 
 Baseline spread over mismatch samples
 -------------------------------------
@@ -187,3 +190,48 @@ has a ratio of 16 on 12/12 um units, a 48/16 um mirror and wide resistors, and v
 1.8 mV. The rest came from the copy ratio and the pb sources, now at four times their area (copy
 mirror at L = 1.5 um, pb sources at L = 2 um), and from the TIA input pair, which is unchanged. The
 spread of that run is in the README.
+
+Amplifier offset over mismatch samples
+--------------------------------------
+The first matching run of the front-end core (30 fixed-seed samples at tt, schematic) put the
+anode between -7.5 and 9.3 mV of vref, with a sigma of 4.4 mV, against the 10 mV budget. On the
+drawn core with the same amplifier 2 of 30 samples fell outside, at up to 14.9 mV. The folding
+sources at L = 1 um gave most of it, ahead of the input pair and the mirror sinks. The folding
+sources, their bias diode and the NMOS cascode leg moved to L = 4 um at the same W/L, the input
+pair to 20/2 um and the sinks to 24/8 um. The anode offset sigma is 1.3 mV on the schematic, and
+the low-frequency loop keeps 79 to 81 degrees of margin.
+
+Matched rows with their ports cut off
+-------------------------------------
+In the first drawing of the matched rows, the wires that bring `in` and `n` to the row's edges
+stopped one stripe short of the straps. The LVS report showed three stripes on nets of their own.
+Each wire now starts on the strap's first or last stripe.
+
+Dummy gates
+-----------
+A dummy finger whose gate is left unconnected is a device with a floating gate, and LVS fails on
+it. The dummies of the mirror rows tie their gates to the guard ring. In the amplifier's input
+pair a dummy's inner stripe is a source of the pair, so a dummy with its gate on vss is a real
+device on `tail`. Those dummies have gate, source and drain on `tail`.
+
+MIM units clamped at 30 um
+--------------------------
+The kit's MIM generator clamps w and l to 30 um by default, and a 70 um unit came out at 30 um.
+The kit's rules set no maximum, so the units are drawn with wmax and lmax of 70 um.
+
+Via3 that drew nothing
+----------------------
+The first via3 procedure passed a 0.28 um box to the kit's via3 procedure, which needs 0.32 um, prints
+an error and paints nothing. The procedure now passes 0.32 um.
+
+Guard-ring vias on a PMOS capacitor
+-----------------------------------
+Asking the PMOS generator for ring contacts on the top side together with the left and right
+sides gave m1 and mcon spacing errors at the top corners. The filter capacitors use side contacts
+only, and their side m1 is carried up to the vdd rail.
+
+Metal-3 spacing beside the input stage
+--------------------------------------
+The `in` wire that runs from the input stage to the rows first passed 0.15 um from the stage's
+own m3 near its right edge (Magic and KLayout m3.2). It now runs 0.35 um away, with the `pl` and
+`m` wires moved out alike.

@@ -1,0 +1,1192 @@
+# Front-end core layout
+
+# Snap a length in um to the 5 nm grid
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0 + 0.0}]] }
+
+# Set the box and paint, in um
+proc bx {x1 y1 x2 y2} { box [g $x1]um [g $y1]um [g $x2]um [g $y2]um }
+proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
+
+# Place a kit device with its centre at (x, y), turned clockwise by angle
+# gencell puts the new cell at the box corner, and `move by` does not parse here, so the cell is moved by direction.
+proc place {name type x y angle params} {
+  global D
+  box 0 0 0 0
+  magic::gencell sky130::$type $name {*}$params
+  select cell $name
+  if {$angle != 0} { clockwise $angle }
+  lassign [box values] x1 y1 x2 y2
+  set dx [expr {$x - ($x1 + $x2) / 400.0}]
+  set dy [expr {$y - ($y1 + $y2) / 400.0}]
+  if {$dx >= 0} { move e [g $dx]um } else { move w [g [expr {-$dx}]]um }
+  if {$dy >= 0} { move n [g $dy]um } else { move s [g [expr {-$dy}]]um }
+  select clear
+  set D($name) [dict create x $x y $y hx [expr {($x2 - $x1) / 400.0}] hy [expr {($y2 - $y1) / 400.0}] {*}$params]
+  return $name
+}
+proc dev {name type x y args} { return [place $name $type $x $y 0 $args] }
+
+# Read a placed device's parameter or centre
+proc p {name key} { global D; return [dict get $D($name) $key] }
+
+# Find source and drain stripe k of a MOS, 0 at the left
+proc sx {name k} {
+  set pitch [expr {[p $name l] + 0.29}]
+  return [expr {[p $name x] + ($k - [p $name nf] / 2.0) * $pitch}]
+}
+
+# Find the guard ring's centre line, bottom (-1) or top (1)
+proc ring_y {name side} { return [expr {[p $name y] + $side * ([p $name hy] - 0.265)}] }
+
+# Drop kit vias centred at (x, y)
+proc via1 {x y} { bx [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]; sky130::via1_draw }
+proc via2 {x y} { bx [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]; sky130::via2_draw }
+proc via3 {x y} { bx [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]; sky130::via3_draw }
+
+# Join stripes with one m2 bar at height dy from the device centre
+proc strap {name stripes dy} {
+  set y [expr {[p $name y] + $dy}]
+  set xs {}
+  foreach k $stripes { set x [sx $name $k]; via1 $x $y; lappend xs $x }
+  rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$y - 0.18}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [expr {$y + 0.18}]
+}
+
+# Join the gate pads of fingers f1 to f2 with one m1 bar, top (1) or bottom (-1)
+# The bar overlaps the pads of both the NMOS and the PMOS generators and keeps 0.2 um from the stripes.
+proc gates {name f1 f2 side} {
+  set h [expr {[p $name w] / 2.0}]
+  set x1 [expr {[sx $name [expr {$f1 - 1}]] + 0.1}]
+  set x2 [expr {[sx $name $f2] - 0.1}]
+  set y [p $name y]
+  if {$side > 0} {
+    rect m1 $x1 [expr {$y + $h + 0.205}] $x2 [expr {$y + $h + 0.39}]
+  } else {
+    rect m1 $x1 [expr {$y - $h - 0.39}] $x2 [expr {$y - $h - 0.205}]
+  }
+}
+
+# Tie the gate pad of finger f to the guard ring on the same side
+proc tie_gate {name f side} {
+  set x1 [expr {[sx $name [expr {$f - 1}]] + 0.2}]
+  set x2 [expr {[sx $name $f] - 0.2}]
+  set yp [expr {[p $name y] + $side * ([p $name w] / 2.0 + 0.3)}]
+  set yr [ring_y $name $side]
+  rect m1 $x1 [expr {min($yp, $yr)}] $x2 [expr {max($yp, $yr)}]
+}
+
+# Label a port on metal over the box
+proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name c $layer }
+
+# Matched rows
+
+# Split a row's unit pattern into drain stripe lists
+proc rows_drains {pattern} {
+  set lists [dict create A {} B {}]
+  for {set i 0} {$i < [llength $pattern]} {incr i} {
+    dict lappend lists [lindex $pattern $i] [expr {2 * $i + 2}]
+  }
+  return $lists
+}
+
+# List the source stripes of a row, the dummies' outer stripes included
+proc rows_sources {nf} {
+  set stripes {0}
+  for {set k 1} {$k < $nf} {incr k 2} { lappend stripes $k }
+  return [lappend stripes $nf]
+}
+
+# Run an m2 drop with a via1 on the ring it crosses
+proc rows_drop {name k y1 y2 side} {
+  set x [sx $name $k]
+  via1 $x [ring_y $name $side]
+  rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2)}] [expr {$x + 0.18}] [expr {max($y1, $y2)}]
+}
+
+proc draw_rows {} {
+  set width 118.5
+  set height 24.85
+  set xp [expr {1.5 + 58.085}]
+  set yp 17.25
+  set xn [expr {$xp + 58.085 - 34.845}]
+  set yn 6.1
+
+  # Place the rows, 2:1 in units of two fingers, dummies at both ends
+  # PMOS: MPB (A, drain in) and the subtraction source (B, drain n). NMOS: the mirror input (A, drain and
+  # gate m) and the copy (B, drain n). Each six-unit group has its centroid at its middle.
+  set unit {A B A A B A}
+  dev rows_p sky130_fd_pr__pfet_01v8 $xp $yp w 8 l 2 nf 50 guard 1 viagb 100 viagt 100
+  dev rows_n sky130_fd_pr__nfet_01v8 $xn $yn w 5 l 1.5 nf 38 guard 1 viagb 100 viagt 100
+  set drains_p [rows_drains [concat $unit $unit $unit $unit]]
+  set drains_n [rows_drains [concat $unit $unit $unit]]
+
+  # Draw the rails
+  pin vss metal2 0 0 $width 1
+  pin vdd metal2 0 [expr {$height - 1}] $width $height
+
+  # Strap the PMOS row
+  strap rows_p [rows_sources 50] 2.5
+  strap rows_p [dict get $drains_p A] -1.0
+  strap rows_p [dict get $drains_p B] -2.2
+  gates rows_p 2 49 -1
+  tie_gate rows_p 1 1
+  tie_gate rows_p 50 1
+  foreach k {3 13 25 37 47} { rows_drop rows_p $k [expr {$yp + 2.5}] [expr {$height - 0.5}] 1 }
+
+  # Strap the NMOS row
+  strap rows_n [rows_sources 38] -1.5
+  strap rows_n [dict get $drains_n A] 1.6
+  strap rows_n [dict get $drains_n B] 0.8
+  gates rows_n 2 37 1
+  tie_gate rows_n 1 -1
+  tie_gate rows_n 38 -1
+  foreach k {3 13 25 35} { rows_drop rows_n $k [expr {$yn - 1.5}] 0.5 -1 }
+
+  # Join the mirror gate line to its drains
+  set xg [expr {[sx rows_n 2] + 0.9}]
+  via1 $xg [expr {$yn + 2.8}]
+  rect m2 [expr {$xg - 0.18}] [expr {$yn + 1.5}] [expr {$xg + 0.18}] [expr {$yn + 2.95}]
+
+  # Bring in and m out to the left edge
+  set xl [sx rows_p 2]
+  rect m2 0 [expr {$yp - 1.25}] $xl [expr {$yp - 0.75}]
+  via2 1.0 [expr {$yp - 1.0}]
+  pin in metal3 0 [expr {$yp - 1.5}] 1.5 [expr {$yp - 0.5}]
+  set xl [sx rows_n 2]
+  rect m2 0 [expr {$yn + 1.42}] $xl [expr {$yn + 1.78}]
+  via2 1.0 [expr {$yn + 1.6}]
+  pin m metal3 0 [expr {$yn + 1.1}] 1.5 [expr {$yn + 2.1}]
+
+  # Join both copy drains to n at the right edge
+  set xv [expr {$width - 0.7}]
+  rect m2 [sx rows_p [lindex [dict get $drains_p B] end]] [expr {$yp - 2.38}] [expr {$xv + 0.18}] [expr {$yp - 2.02}]
+  rect m2 [sx rows_n [lindex [dict get $drains_n B] end]] [expr {$yn + 0.62}] [expr {$xv + 0.18}] [expr {$yn + 0.98}]
+  via2 $xv [expr {$yp - 2.2}]
+  via2 $xv [expr {$yn + 0.8}]
+  rect m3 [expr {$xv - 0.25}] [expr {$yn + 0.5}] [expr {$xv + 0.25}] [expr {$yp - 1.9}]
+  pin n metal3 [expr {$width - 1.5}] [expr {$yn + 0.3}] $width [expr {$yn + 1.3}]
+
+  # Take the source gate line pb down to the bottom edge
+  set xb [expr {[sx rows_p 1] + 0.6}]
+  set yb [expr {$yp - 4.3}]
+  via1 $xb $yb
+  via2 $xb $yb
+  rect m3 [expr {$xb - 0.25}] 0 [expr {$xb + 0.25}] $yb
+  pin pb metal3 [expr {$xb - 0.5}] 0 [expr {$xb + 0.5}] 1.2
+}
+
+# Input stage of the current conveyor
+
+# Move a placed device by (dx, dy)
+proc in_shift {name dx dy} {
+  global D
+  select cell $name
+  if {$dx > 0} { move e [g $dx]um } elseif {$dx < 0} { move w [g [expr {-$dx}]]um }
+  if {$dy > 0} { move n [g $dy]um } elseif {$dy < 0} { move s [g [expr {-$dy}]]um }
+  select clear
+  dict set D($name) x [expr {[p $name x] + $dx}]
+  dict set D($name) y [expr {[p $name y] + $dy}]
+}
+
+# Place a kit device by its lower-left corner
+proc in_dev {name type left bottom args} {
+  dev $name $type 0 0 {*}$args
+  in_shift $name [expr {$left + [p $name hx]}] [expr {$bottom + [p $name hy]}]
+}
+
+# Paint a via over a box, cut array included
+proc in_via {kind x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; sky130::${kind}_draw }
+
+# Drop a via1 column on each stripe
+proc in_stripe_vias {name stripes y1 y2} {
+  foreach k $stripes {
+    set x [sx $name $k]
+    in_via via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+  }
+}
+
+# Join the gate pads on one side with an m1 bar
+# The pads of every generator used here sit 0.51 um inside the guard ring's centre line.
+proc in_gate_bar {name side} {
+  set y [expr {[ring_y $name $side] - $side * 0.51}]
+  rect m1 [expr {[sx $name 0] + 0.1}] [expr {$y - 0.115}] [expr {[sx $name [p $name nf]] - 0.1}] [expr {$y + 0.115}]
+  return $y
+}
+
+# Run stripes into the guard ring on the side without gate pads
+# Without pads the diffusion ends 0.475 um inside the ring's centre line.
+proc in_stripes_to_ring {name stripes side} {
+  set yr [ring_y $name $side]
+  set yd [expr {$yr - $side * 0.6}]
+  foreach k $stripes {
+    set x [sx $name $k]
+    rect m1 [expr {$x - 0.115}] [expr {min($yr, $yd)}] [expr {$x + 0.115}] [expr {max($yr, $yd)}]
+    via1 $x $yr
+  }
+}
+
+# List the stripes from k1 to k2 in steps of two
+proc in_stripes {k1 k2} {
+  set ks {}
+  for {set k $k1} {$k <= $k2} {incr k 2} { lappend ks $k }
+  return $ks
+}
+
+# Find the centre between stripes k - 1 and k
+proc in_finger_x {name k} { return [expr {([sx $name [expr {$k - 1}]] + [sx $name $k]) / 2.0}] }
+
+# Draw the block with its lower-left corner at (0, 0)
+proc draw_input_stage {} {
+  set x0 1.0
+  set y0 0.235
+
+  # Place the booster and both resistors on the vss rail
+  # A cell's outline lies 0.265 um outside its ring's centre line, so each bottom ring runs along the rail.
+  in_dev in_mb sky130_fd_pr__nfet_01v8 $x0 $y0 w 10 l 0.5 nf 40 guard 1 botc 0 viagb 100
+  set xrl [expr {$x0 + 2 * [p in_mb hx] + 1.5}]
+  in_dev in_rlimit sky130_fd_pr__res_high_po_1p41 $xrl $y0 w 1.41 l 5.6 guard 1 viagb 100
+  set xrg [expr {$xrl + 2 * [p in_rlimit hx] + 1.5}]
+
+  # The snake's bends extract 3.51 um short of six segments, so each segment is 7.75 um for l = 43 um.
+  in_dev in_rg sky130_fd_pr__res_high_po_0p35 $xrg $y0 w 0.35 l 7.75 nx 6 snake 1 guard 1 viagb 100
+
+  # Place the common gate above the booster
+  set y [expr {$y0 + 2 * [p in_mb hy] + 1.5}]
+  in_dev in_cg sky130_fd_pr__pfet_01v8_lvt $x0 $y w 5 l 0.35 nf 32 guard 1 viagt 100
+
+  # Stack the four load cells
+  set y [expr {$y + 2 * [p in_cg hy] + 1.5}]
+  foreach i {1 2 3 4} {
+    in_dev in_load$i sky130_fd_pr__pfet_01v8_lvt $x0 $y w 2 l 2 nf 20 guard 1 botc 0 viagb 100
+    set y [expr {$y + 2 * [p in_load$i hy] + 1.5}]
+  }
+
+  # Place the coupling capacitor as four units on a fixed grid
+  # The grid is that of 70 um units, which abut in columns and keep 0.44 um between rows (capm spacing).
+  # The generator stops at 30 um unless told otherwise, and the kit's rules set no maximum.
+  set xc 51.6
+  set yc 4.3
+  set cw 71.86
+  set ch 70.84
+  set side 70
+  foreach {name column row} {in_cc1 0 0 in_cc2 1 0 in_cc3 0 1 in_cc4 1 1} {
+    in_dev $name sky130_fd_pr__cap_mim_m3_1 [expr {$xc + $column * $cw}] [expr {$yc + $row * $ch}] \
+      w $side l $side wmax 70 lmax 70
+  }
+  set ytop [expr {$yc + 2 * $ch - 0.44}]
+  set hb [expr {$ytop + 2.5}]
+  set wb [expr {$xc + 2 * $cw + 2.28}]
+
+  # Place the limit capacitor under the vdd rail
+  in_dev in_limit_cap sky130_fd_pr__pfet_01v8_lvt $x0 0 w 100 l 4 nf 6 guard 1 viagt 100
+  in_shift in_limit_cap 0 [expr {$hb - 0.235 - 2 * [p in_limit_cap hy]}]
+
+  # Draw the rails
+  pin vss metal2 0 0 $wb 1
+  pin vdd metal2 0 [expr {$hb - 1}] $wb $hb
+
+  # Tie the resistor rings to vss
+  via1 [p in_rlimit x] [ring_y in_rlimit -1]
+  foreach dx {-1.5 1.5} { via1 [expr {[p in_rg x] + $dx}] [ring_y in_rg -1] }
+
+  # Strap the booster's sources to the rail and its drains to drive
+  in_stripes_to_ring in_mb [in_stripes 0 40] -1
+  set yd [expr {[ring_y in_mb -1] + 0.475}]
+  in_stripe_vias in_mb [in_stripes 1 39] [expr {$yd + 5.6}] [expr {$yd + 6.9}]
+  set xdv [expr {$xrl - 0.1}]
+  rect m2 0 [expr {$yd + 5.45}] [expr {$xdv + 0.3}] [expr {$yd + 7.05}]
+  pin drive metal3 0 [expr {$yd + 5.45}] 1.6 [expr {[ring_y in_mb 1] + 0.7}]
+  in_via via2 0.3 [expr {$yd + 5.7}] 1.3 [expr {$yd + 6.8}]
+
+  # Run drive down to the limit resistor
+  set xrlc [p in_rlimit x]
+  set yrlc [p in_rlimit y]
+  rect m2 [expr {$xdv - 0.3}] 1.35 [expr {$xdv + 0.3}] [expr {$yd + 5.5}]
+  rect m2 [expr {$xdv - 0.3}] 1.35 [expr {$xrlc + 0.3}] 1.95
+  via1 $xrlc 1.65
+
+  # Bring out both ends of the gate resistor
+  # The 0.35 um snake has no metal on its heads, so each head gets its own contact.
+  set ylo [expr {[p in_rg y] - [p in_rg hy] + 0.83}]
+  foreach side {-1 1} {
+    set xt [expr {[p in_rg x] + $side * ([p in_rg hx] - 1.005)}]
+    bx [expr {$xt - 0.085}] [expr {$ylo + 0.25}] [expr {$xt + 0.085}] [expr {$ylo + 1.9}]
+    sky130::mcon_draw
+    via1 $xt [expr {$ylo + 0.5}]
+    rect m2 [expr {$xt - 0.2}] [expr {$ylo + 0.35}] [expr {$xt + 0.2}] [expr {$ylo + 1.75}]
+    via2 $xt [expr {$ylo + 1.5}]
+    set xhead($side) $xt
+  }
+  set yfo [expr {$ylo + 1.5}]
+  rect m3 0 [expr {$yfo - 0.3}] [expr {$xhead(-1) + 0.3}] [expr {$yfo + 0.3}]
+  pin fo_rg metal3 0 [expr {$yfo - 0.6}] 1.6 [expr {$yfo + 0.6}]
+
+  # Join the booster gate, Rg and the bottom plates
+  set ybo [in_gate_bar in_mb 1]
+  set xb [in_finger_x in_mb 40]
+  via1 $xb $ybo
+  rect m2 [expr {$xb - 0.2}] [expr {$ybo - 0.18}] [expr {$xb + 1.5}] [expr {$ybo + 0.18}]
+  via2 [expr {$xb + 1.3}] $ybo
+  rect m3 [expr {$xb + 1.0}] [expr {$ybo - 0.3}] [expr {$xc + 1.0}] [expr {$ybo + 0.3}]
+  rect m3 [expr {$xhead(1) - 0.3}] [expr {$yfo - 0.3}] [expr {$xhead(1) + 0.3}] [expr {$ybo + 0.3}]
+
+  # Run limit up from the resistor's top end
+  set xlim [expr {$xrg - 0.75}]
+  via1 $xrlc [expr {$yrlc + 4.25}]
+  rect m2 [expr {$xrlc - 0.2}] [expr {$yrlc + 4.05}] [expr {$xlim + 0.25}] [expr {$yrlc + 4.45}]
+  rect m2 [expr {$xlim - 0.25}] [expr {$yrlc + 4.05}] [expr {$xlim + 0.25}] [expr {$ybo + 2.05}]
+  via2 $xlim [expr {$ybo + 1.75}]
+
+  # Join the common gate's gate pads to the gate pad
+  in_gate_bar in_cg 1
+  set ygc [in_gate_bar in_cg -1]
+  for {set f 1} {$f <= 32} {incr f 2} { via1 [in_finger_x in_cg $f] $ygc }
+  set xcg [expr {[sx in_cg 32] + 0.3}]
+  rect m2 0 [expr {$ygc - 1.2}] $xcg [expr {$ygc + 0.18}]
+  pin gate metal3 0 [expr {$ygc - 1.2}] 1.6 [expr {$ygc + 0.15}]
+  in_via via2 0.3 [expr {$ygc - 1.0}] 1.3 [expr {$ygc - 0.1}]
+
+  # Strap the common gate's drains to m
+  set ycc [p in_cg y]
+  in_stripe_vias in_cg [in_stripes 1 31] [expr {$ycc - 2.12}] [expr {$ycc - 0.52}]
+  rect m2 [expr {[sx in_cg 1] - 0.2}] [expr {$ycc - 2.17}] 49.5 [expr {$ycc - 0.47}]
+
+  # Strap the common gate's sources to in
+  in_stripe_vias in_cg [in_stripes 0 32] [expr {$ycc + 0.48}] [expr {$ycc + 2.23}]
+  rect m2 0 [expr {$ycc + 0.43}] $xcg [expr {$ycc + 2.28}]
+  rect m3 0 [expr {$ycc + 0.43}] $xcg [expr {$ycc + 2.28}]
+  pin in metal3 0 [expr {$ycc + 0.28}] 1.6 [expr {$ycc + 2.48}]
+  in_via via2 0.3 [expr {$ycc + 0.63}] 10.5 [expr {$ycc + 2.08}]
+  in_via via3 11.5 [expr {$ycc + 0.68}] 22.0 [expr {$ycc + 2.03}]
+
+  # Tie the common gate's ring to the first load's ring
+  set yr0 [ring_y in_cg 1]
+  set yr1 [ring_y in_load1 -1]
+  for {set k 0} {$k <= 32} {incr k 4} { via1 [sx in_cg $k] $yr0 }
+  rect m2 1.5 [expr {$yr0 - 0.2}] 48.0 [expr {$yr1 + 0.4}]
+
+  # Strap each load to vdd, drive and pl
+  set xdr 28.7
+  set xpl 50.4
+  foreach i {1 2 3 4} {
+    set name in_load$i
+    set rb [ring_y $name -1]
+    set yl [expr {$rb + 0.475}]
+    in_stripes_to_ring $name [in_stripes 0 20] -1
+    rect m2 1.5 [expr {$rb - 0.4}] 48.0 [expr {$rb + 0.4}]
+    in_stripe_vias $name [in_stripes 1 19] [expr {$yl + 0.6}] [expr {$yl + 1.2}]
+    rect m2 [expr {[sx $name 0] - 0.2}] [expr {$yl + 0.55}] [expr {[sx $name 20] + 0.2}] [expr {$yl + 1.25}]
+    in_via via2 [expr {$xdr - 0.14}] [expr {$yl + 0.6}] [expr {$xdr + 0.14}] [expr {$yl + 1.2}]
+    set ygl [in_gate_bar $name 1]
+    set xf [in_finger_x $name 20]
+    via1 $xf $ygl
+    rect m2 [expr {$xf - 0.2}] [expr {$ygl - 0.18}] [expr {$xpl + 0.2}] [expr {$ygl + 0.18}]
+    foreach xv {3.7 15.7} {
+      in_via via2 [expr {$xv + 0.2}] [expr {$rb - 0.25}] [expr {$xv + 1.8}] [expr {$rb + 0.25}]
+    }
+    set ydtop [expr {$yl + 1.25}]
+  }
+
+  # Run drive from the booster up through the loads
+  in_via via2 [expr {$xdr - 0.14}] [expr {$yd + 5.8}] [expr {$xdr + 0.14}] [expr {$yd + 6.7}]
+  rect m3 [expr {$xdr - 0.3}] [expr {$yd + 5.5}] [expr {$xdr + 0.3}] $ydtop
+
+  # Strap the limit capacitor's stripes to vdd
+  set ylc [p in_limit_cap y]
+  for {set j 0} {$j < 5} {incr j} {
+    set yj [expr {$ylc - 43.0 + $j * 21.0}]
+    in_stripe_vias in_limit_cap {0 1 2 3 4 5 6} [expr {$yj + 0.2}] [expr {$yj + 1.8}]
+    rect m2 [expr {[sx in_limit_cap 0] - 0.2}] $yj [expr {[sx in_limit_cap 6] + 0.2}] [expr {$yj + 2.0}]
+    foreach xv {3.7 15.7} {
+      in_via via2 [expr {$xv + 0.2}] [expr {$yj + 0.3}] [expr {$xv + 1.8}] [expr {$yj + 1.7}]
+    }
+  }
+  for {set k 0} {$k <= 6} {incr k} { via1 [sx in_limit_cap $k] [ring_y in_limit_cap 1] }
+
+  # Run the vdd straps from the first load up to the rail
+  foreach xv {3.7 15.7} {
+    rect m3 $xv [expr {$yr0 - 0.2}] [expr {$xv + 2.0}] $hb
+    in_via via2 [expr {$xv + 0.2}] [expr {$yr0 + 0.1}] [expr {$xv + 1.8}] [expr {$yr1 - 0.1}]
+    in_via via2 [expr {$xv + 0.2}] [expr {$hb - 0.8}] [expr {$xv + 1.8}] [expr {$hb - 0.2}]
+  }
+
+  # Join both gate bars of the limit capacitor to limit
+  # The top bar leaves sideways and drops below the rail before its via.
+  set xgl [in_finger_x in_limit_cap 6]
+  set ycb [in_gate_bar in_limit_cap -1]
+  via1 $xgl $ycb
+  rect m2 [expr {$xgl - 0.2}] [expr {$ycb - 0.18}] [expr {$xlim + 0.3}] [expr {$ycb + 0.18}]
+  via2 $xlim $ycb
+  set ygt [in_gate_bar in_limit_cap 1]
+  set xe [expr {[p in_limit_cap x] + [p in_limit_cap hx] + 0.5}]
+  rect m1 [expr {[sx in_limit_cap 6] - 0.1}] [expr {$ygt - 0.115}] [expr {$xe + 0.15}] [expr {$ygt + 0.115}]
+  rect m1 [expr {$xe - 0.15}] [expr {$ygt - 1.5}] [expr {$xe + 0.15}] [expr {$ygt + 0.115}]
+  via1 $xe [expr {$ygt - 1.2}]
+  rect m2 [expr {$xe - 0.2}] [expr {$ygt - 1.38}] [expr {$xlim + 0.3}] [expr {$ygt - 1.02}]
+  via2 $xlim [expr {$ygt - 1.2}]
+  rect m3 [expr {$xlim - 0.3}] [expr {$ybo + 1.55}] [expr {$xlim + 0.3}] [expr {$ygt - 0.9}]
+
+  # Join the top plates on m4 and the bottom plates on one m3 sheet
+  # A top plate's m4 stops 0.395 um inside its unit, and 1.855 um on the side of the bottom plate's strip.
+  set hx [p in_cc1 hx]
+  set hy [p in_cc1 hy]
+  foreach lower {in_cc1 in_cc2} upper {in_cc3 in_cc4} {
+    set x1 [expr {[p $lower x] - $hx + 0.395}]
+    set x2 [expr {[p $lower x] + $hx - 1.855}]
+    rect m4 $x1 [expr {[p $lower y] + $hy - 0.5}] $x2 [expr {[p $upper y] - $hy + 0.5}]
+    rect m4 $x1 [expr {[p $upper y] + $hy - 0.5}] $x2 [expr {$ytop + 0.5}]
+  }
+  rect m3 $xc $yc [expr {$xc + 2 * $cw}] $ytop
+  set xt1 [expr {$xc + 0.395}]
+  rect m4 $xt1 [expr {$ytop + 0.3}] $wb $hb
+
+  # Bring the in net to both edges
+  rect m4 0 [expr {$ycc - 1.9}] [expr {$xt1 + 1.0}] [expr {$ycc + 2.9}]
+  in_via via3 [expr {$wb - 1.1}] [expr {$ytop + 0.5}] [expr {$wb - 0.1}] [expr {$hb - 0.2}]
+  pin in metal3 [expr {$wb - 1.2}] [expr {$ytop + 0.3}] $wb $hb
+
+  # Run m along the bottom to the right edge
+  set xm 49.3
+  rect m2 [expr {$xm - 0.2}] 1.5 [expr {$xm + 0.2}] [expr {$ycc - 0.47}]
+  rect m2 [expr {$xm - 0.2}] 1.5 $wb 2.0
+  in_via via2 [expr {$wb - 1.0}] 1.61 [expr {$wb - 0.3}] 1.89
+  pin m metal3 [expr {$wb - 1.2}] 1.1 $wb 2.3
+
+  # Run pl along the bottom and up the right edge
+  rect m2 [expr {$xpl - 0.2}] 3.1 [expr {$xpl + 0.2}] [expr {$ygl + 0.18}]
+  rect m2 [expr {$xpl - 0.2}] 3.1 [expr {$wb - 0.6}] 3.6
+  rect m2 [expr {$wb - 1.2}] 3.1 [expr {$wb - 0.6}] 6.2
+  in_via via2 [expr {$wb - 1.04}] 5.3 [expr {$wb - 0.76}] 5.9
+  pin pl metal3 [expr {$wb - 1.2}] 5.0 $wb 6.2
+}
+
+# Bias lines of the mirror copy
+
+# Place a kit device by its outline edges, e.g. {left 0} {top 100}
+proc bias_place {name type xedge yedge args} {
+  global D
+  dev $name $type 0 0 {*}$args
+  lassign $xedge side value
+  set x [expr {$side eq "left" ? $value + [p $name hx] : $value - [p $name hx]}]
+  lassign $yedge side value
+  set y [expr {$side eq "bottom" ? $value + [p $name hy] : $value - [p $name hy]}]
+  select cell $name
+  if {$x >= 0} { move e [g $x]um } else { move w [g [expr {-$x}]]um }
+  if {$y >= 0} { move n [g $y]um } else { move s [g [expr {-$y}]]um }
+  select clear
+  dict set D($name) x $x
+  dict set D($name) y $y
+  return $name
+}
+
+# Find a placed device's outline edge: left, right, bottom or top
+proc bias_edge {name side} {
+  switch $side {
+    left { return [expr {[p $name x] - [p $name hx]}] }
+    right { return [expr {[p $name x] + [p $name hx]}] }
+    bottom { return [expr {[p $name y] - [p $name hy]}] }
+    top { return [expr {[p $name y] + [p $name hy]}] }
+  }
+}
+
+# Draw a wire of half width h through Manhattan points x1 y1 x2 y2 ...
+proc bias_path {layer h args} {
+  foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+    if {$x2 eq ""} { break }
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+      [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+  }
+}
+
+# Find the centre of a snake resistor's end contact, bottom (-1) or top (1)
+# The 0.35 um resistor's snake fingers sit at a 0.83 um pitch, and its 2.16 um end contacts
+# lie inside the length l of the end fingers.
+proc bias_res_end {name side} {
+  set n [p $name nx]
+  set x [expr {[p $name x] + $side * ($n - 1) / 2.0 * 0.83}]
+  set y [expr {[p $name y] + $side * ([p $name l] / 2.0 - 1.08)}]
+  return [list $x $y]
+}
+
+# Put metal 1 on a snake resistor's end contact
+proc bias_res_metal {name side} {
+  lassign [bias_res_end $name $side] x y
+  bx [expr {$x - 0.085}] [expr {$y - 0.85}] [expr {$x + 0.085}] [expr {$y + 0.85}]
+  sky130::mcon_draw
+  return [list $x $y]
+}
+
+# Find a MOS finger's centre, 1 at the left
+proc bias_finger {name f} { return [expr {[sx $name $f] - ([p $name l] + 0.29) / 2.0}] }
+
+# Find a MOS ring's side line, left (-1) or right (1)
+proc bias_ring_x {name side} { return [expr {[p $name x] + $side * ([p $name hx] - 0.265)}] }
+
+# Strap every stripe of a MOS capacitor to both ring sides at height dy
+proc bias_strap_ring {name dy} {
+  set y [expr {[p $name y] + $dy}]
+  set xl [bias_ring_x $name -1]
+  set xr [bias_ring_x $name 1]
+  for {set k 0} {$k <= [p $name nf]} {incr k} { via1 [sx $name $k] $y }
+  via1 $xl $y
+  via1 $xr $y
+  bias_path m2 0.18 $xl $y $xr $y
+}
+
+proc draw_bias_lines {} {
+  set gap 1.5
+  set cap_type sky130_fd_pr__pfet_01v8_lvt
+
+  # Place the pb filter capacitor at the left
+  bias_place bias_cap_pb $cap_type {left 0} {bottom 0} \
+    w 100 l 4 nf 5 guard 1 viagl 100 viagr 100
+  set col_left [expr {[bias_edge bias_cap_pb right] + $gap}]
+  set top [bias_edge bias_cap_pb top]
+
+  # Place the mirror, same orientation
+  # The rings sit on the middle of the vss rail, so every ring drops its vias straight onto it.
+  set nmos {w 2 l 1 nf 1 guard 1 viagb 100}
+  set left $col_left
+  foreach name {bias_turn bias_ref bias_turn_load} {
+    bias_place $name sky130_fd_pr__nfet_01v8 [list left $left] {bottom 0.235} {*}$nmos
+    set left [expr {[bias_edge $name right] + $gap}]
+  }
+  set col_right [bias_edge bias_turn_load right]
+
+  # Place the pl filter capacitor at the right
+  bias_place bias_cap_pl $cap_type [list left [expr {$col_right + $gap}]] {bottom 0} \
+    w 100 l 4 nf 2 guard 1 viagl 100 viagr 100
+  set width [bias_edge bias_cap_pl right]
+
+  # Place the filter resistors at the top of the column
+  # Each of the three segments is 1.3 um longer than l/3, since Magic counts the snake's two
+  # bends 3.9 um short and extracts l = 200 um from this drawing.
+  set res {w 0.35 l 67.97 nx 3 snake 1 guard 1 viagb 100}
+  set res_type sky130_fd_pr__res_high_po_0p35
+  bias_place bias_res_pb $res_type [list left $col_left] [list top $top] {*}$res
+  bias_place bias_res_pl $res_type [list right $col_right] [list top $top] {*}$res
+  set pmos_top [expr {[bias_edge bias_res_pb bottom] - $gap}]
+
+  # Place the PMOS units under the resistors
+  bias_place bias_pb_diode sky130_fd_pr__pfet_01v8 [list left $col_left] [list top $pmos_top] \
+    w 8 l 2 nf 1 guard 1 viagl 100 viagr 100
+  bias_place bias_pl_diode sky130_fd_pr__pfet_01v8_lvt [list right $col_right] [list top $pmos_top] \
+    w 2 l 2 nf 1 guard 1 viagl 100 viagr 100
+
+  # Tie the mirror sources and rings to the vss rail
+  foreach name {bias_turn bias_ref bias_turn_load} {
+    set y [p $name y]
+    via1 [sx $name 0] [expr {$y - 0.55}]
+    bias_path m2 0.18 [sx $name 0] [expr {$y - 0.55}] [sx $name 0] 0.5
+    via1 [p $name x] [ring_y $name -1]
+  }
+
+  # Join the mirror gates
+  set y_gate [expr {[p bias_ref y] + 1.3}]
+  rect m1 [expr {[sx bias_turn 0] + 0.1}] [expr {$y_gate - 0.095}] \
+    [expr {[sx bias_turn_load 1] - 0.1}] [expr {$y_gate + 0.085}]
+
+  # Run ib_cc from the reference to the right edge
+  set y_drain [expr {[p bias_ref y] + 0.55}]
+  set y_ib [expr {[bias_edge bias_ref top] + 0.75}]
+  via1 [sx bias_ref 1] $y_drain
+  via1 [p bias_ref x] $y_gate
+  bias_path m2 0.18 [sx bias_ref 1] $y_drain [sx bias_ref 1] $y_ib
+  bias_path m2 0.18 [p bias_ref x] $y_gate [p bias_ref x] $y_ib [expr {$width - 0.18}] $y_ib
+  via2 [expr {$width - 0.5}] $y_ib
+  pin ib_cc metal3 [expr {$width - 1}] [expr {$y_ib - 0.5}] $width [expr {$y_ib + 0.5}]
+
+  # Tie the PMOS sources and rings to the capacitor rings
+  set name bias_pb_diode
+  set y [expr {[p $name y] + 2}]
+  via1 [sx $name 0] $y
+  via1 [bias_ring_x $name -1] $y
+  via1 [bias_ring_x bias_cap_pb 1] $y
+  bias_path m2 0.18 [bias_ring_x bias_cap_pb 1] $y [sx $name 0] $y
+  set name bias_pl_diode
+  set y [expr {[p $name y] + 0.5}]
+  via1 [sx $name 1] $y
+  via1 [bias_ring_x $name 1] $y
+  via1 [bias_ring_x bias_cap_pl -1] $y
+  bias_path m2 0.18 [sx $name 1] $y [bias_ring_x bias_cap_pl -1] $y
+
+  # Close the pb_diode line
+  set xa [sx bias_turn 1]
+  via1 $xa $y_drain
+  via2 $xa $y_drain
+  set name bias_pb_diode
+  set yg [expr {[p $name y] - [p $name w] / 2.0 - 0.3}]
+  set yd [expr {[p $name y] - [p $name w] / 2.0 + 1}]
+  via1 [p $name x] $yg
+  via1 [sx $name 1] $yd
+  via2 $xa $yg
+  bias_path m2 0.18 [p $name x] $yg [sx $name 1] $yg [sx $name 1] $yd
+  lassign [bias_res_metal bias_res_pb -1] xr yr
+  via1 $xr $yr
+  via2 $xa $yr
+  bias_path m2 0.18 $xr $yr $xa $yr
+  bias_path m3 0.2 $xa $y_drain $xa $yr
+
+  # Close the pl_diode line
+  set xb [sx bias_turn_load 1]
+  via1 $xb $y_drain
+  via2 $xb $y_drain
+  set name bias_pl_diode
+  set yg [expr {[p $name y] - [p $name w] / 2.0 - 0.3}]
+  set yd [expr {[p $name y] - 0.5}]
+  via1 [p $name x] $yg
+  via1 [sx $name 0] $yd
+  via2 $xb $yg
+  bias_path m2 0.18 [sx $name 0] $yd [sx $name 0] $yg $xb $yg
+  lassign [bias_res_metal bias_res_pl -1] xr yr
+  via1 $xr $yr
+  via2 $xb $yr
+  bias_path m2 0.18 $xr $yr $xb $yr
+  bias_path m3 0.2 $xb $y_drain $xb $yr
+
+  # Tie the resistor rings to the vss rail
+  set y [ring_y bias_res_pb -1]
+  set x1 [expr {[p bias_res_pb x] + 0.83}]
+  set x2 [expr {[p bias_res_pl x] - 0.83}]
+  set xv [p bias_ref x]
+  via1 $x1 $y
+  via1 $x2 $y
+  bias_path m2 0.18 $x1 $y $x2 $y
+  via2 $xv $y
+  via2 $xv 0.5
+  bias_path m3 0.2 $xv $y $xv 0.5
+
+  # Join the capacitor gates
+  set y_pad [expr {[p bias_cap_pb y] + [p bias_cap_pb w] / 2.0 + 0.3}]
+  gates bias_cap_pb 1 5 1
+  gates bias_cap_pl 1 2 1
+  foreach {name nf} {bias_cap_pb 5 bias_cap_pl 2} {
+    for {set f 1} {$f <= $nf} {incr f} { via1 [bias_finger $name $f] $y_pad }
+  }
+
+  # Run pb and pl from the resistors to the gates
+  lassign [bias_res_metal bias_res_pb 1] xr yr
+  via1 $xr $yr
+  bias_path m2 0.18 [bias_finger bias_cap_pb 1] $y_pad $xr $y_pad $xr $yr
+  lassign [bias_res_metal bias_res_pl 1] xr yr
+  via1 $xr $yr
+  bias_path m2 0.18 [bias_finger bias_cap_pl 2] $y_pad $xr $y_pad $xr $yr
+
+  # Strap the capacitor stripes to their rings
+  foreach name {bias_cap_pb bias_cap_pl} {
+    foreach dy {-40 -20 0 20 40} { bias_strap_ring $name $dy }
+  }
+
+  # Draw the rails
+  # The vdd rail clears the gate vias by 0.15 um and covers the top side of the capacitor rings.
+  set rail [expr {$y_pad + 0.34}]
+  set height [expr {$rail + 1}]
+  pin vss metal2 0 0 $width 1
+  pin vdd metal2 0 $rail $width $height
+
+  # Tie the capacitor rings to the vdd rail at their top corners
+  # The generator's top-side ring vias collide with its side vias at the corners, so the side
+  # metal is carried up to the rail instead.
+  foreach name {bias_cap_pb bias_cap_pl} {
+    set y [ring_y $name 1]
+    foreach side {-1 1} {
+      set x [bias_ring_x $name $side]
+      rect m1 [expr {$x - 0.115}] [expr {[p $name y] + [p $name w] / 2.0}] [expr {$x + 0.115}] $y
+      via1 $x $y
+    }
+  }
+
+  # Bring pb and pl up to the top edge
+  foreach {port name f} {pb bias_cap_pb 5 pl bias_cap_pl 1} {
+    set x [bias_finger $name $f]
+    via2 $x $y_pad
+    pin $port metal3 [expr {$x - 0.5}] [expr {$y_pad - 0.3}] [expr {$x + 0.5}] $height
+  }
+}
+
+# Low-frequency loop amplifier layout
+
+# Draw an m2 track at height y
+proc ota_track {y x1 x2} { rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}] }
+
+# Draw an m2 stub between two heights
+proc ota_stub {x y1 y2} { rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}] }
+
+# Rise on m3 between two m2 shapes
+# The line is as wide as the via2 pads, so that short rises leave no notch.
+proc ota_rise {x y1 y2} {
+  via2 $x $y1
+  via2 $x $y2
+  rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
+}
+
+# Find the gate bar's centre line, bottom (-1) or top (1)
+proc ota_gate_y {name side} { return [expr {[p $name y] + $side * ([p $name w] / 2.0 + 0.2975)}] }
+
+# Find the middle of finger f
+proc ota_finger {name f} { return [expr {([sx $name [expr {$f - 1}]] + [sx $name $f]) / 2.0}] }
+
+# Take a terminal to its track
+proc ota_leg {x y ys yt} {
+  via1 $x $y
+  ota_stub $x $y $ys
+  ota_rise $x $ys $yt
+}
+
+# Contact a resistor end
+# The kit draws the ends of a snake on li only, so mcon and m1 are added here.
+proc ota_end {name side} {
+  set x [expr {[p $name x] + $side * ([p $name hx] - 1.005)}]
+  set y [expr {[p $name y] - [p $name hy] + 1.91}]
+  foreach dy {-0.7 0 0.7} {
+    bx [expr {$x - 0.085}] [expr {$y + $dy - 0.085}] [expr {$x + 0.085}] [expr {$y + $dy + 0.085}]
+    paint mcon
+  }
+  rect m1 [expr {$x - 0.175}] [expr {$y - 0.9}] [expr {$x + 0.175}] [expr {$y + 0.9}]
+  return $x
+}
+
+proc draw_lf_ota {} {
+
+  # Set the outline, the rows and the tracks
+  # Three rows sit above the capacitor: the mirror row, the bias and pair row, and the PMOS row under vdd.
+  # The tracks run between the upper two rows, and the mirror row reaches them on m3 past the resistors.
+  set width 103.1
+  set mirror_bottom 29.145
+  set mirror_ends 34.6
+  set middle_bottom 38.745
+  set middle_ends 46.7
+  set pmos_ends 52.7
+  set top [expr {$pmos_ends + 11.08}]
+  set height [expr {$top + 0.235}]
+  set rail [expr {$height - 0.5}]
+  set bar_y 38.4
+  foreach {net i} {
+    fo 0 zero 0 pbias 1 diode 1 ib_ota 2 fold_in 2 out 2 casp 3 in 4 fold_out 4
+    casn 5 vref 6 casn_bottom 7 casp_top 8
+  } {
+    set t($net) [expr {$middle_ends + 0.6 * ($i + 1)}]
+  }
+
+  # Draw the rails
+  pin vss metal2 0 0 $width 1
+  pin vdd metal2 0 [expr {$height - 1}] $width $height
+
+  # Place the zero capacitor on its side
+  # Turned clockwise, stripe 0 is on top and the gate pads of the generator's top edge face right.
+  place ota_zero_cap sky130_fd_pr__nfet_01v8_lvt 51.55 13.94 90 {w 100 l 4 nf 6 guard 1 viagl 100 viagr 100}
+  set cx [p ota_zero_cap x]
+  set cy [p ota_zero_cap y]
+
+  # Tie the capacitor's stripes to vss
+  foreach x {5 20 35 50 65 80 95} {
+    for {set k 0} {$k <= 6} {incr k} {
+      set y [expr {$cy + (3 - $k) * 4.29}]
+      via1 $x $y
+      rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
+    rect m2 [expr {$x - 0.18}] 0.5 [expr {$x + 0.18}] 28.0
+  }
+
+  # Draw the vss bar over the capacitor's top ring
+  rect m2 0 27.2 $width 29.6
+  for {set x 3} {$x < 101} {incr x 5} {
+    via1 $x 0.5
+    via1 $x 27.38
+  }
+
+  # Draw the vss bar under the middle row
+  # It stops under the input pair, where the bar of its outer gates runs, and joins the lower bar at both ends.
+  rect m2 0 37.6 31.9 [expr {$middle_bottom + 0.455}]
+  rect m2 49.2 37.6 $width [expr {$middle_bottom + 0.455}]
+  rect m2 0 29.6 0.8 37.6
+  rect m2 97.0 29.6 100.0 37.6
+
+  # Join the capacitor's gates on its right end
+  set xz [g [expr {$cx + 50.2975}]]
+  rect m1 [expr {$cx + 50.205}] [expr {$cy - 3 * 4.29 + 0.1}] [expr {$cx + 50.39}] [expr {$cy + 3 * 4.29 - 0.1}]
+  via1 $xz 24.665
+  ota_stub $xz 24.665 25.4
+  ota_rise $xz 25.4 $t(zero)
+
+  # Place the mirror, dummy A A B B B B A A dummy
+  # Fingers 2-3 and 8-9 are XMsink_in (A), 4-7 XMsink_out (B).
+  dev ota_mirror sky130_fd_pr__nfet_01v8 43.285 [expr {$mirror_bottom + 4.05}] w 6 l 8 nf 10 guard 1 viagb 100
+  strap ota_mirror {0 1 3 5 7 9 10} -2.3
+  foreach k {0 5 10} { ota_stub [sx ota_mirror $k] 29.5 [expr {[p ota_mirror y] - 2.3}] }
+  foreach x {6 40 80} { via1 $x [ring_y ota_mirror -1] }
+  gates ota_mirror 2 9 1
+  tie_gate ota_mirror 1 -1
+  tie_gate ota_mirror 10 -1
+
+  # Place the cascode pair
+  foreach name {ota_casn_out ota_casn_in} x {88.55 93.01} {
+    dev $name sky130_fd_pr__nfet_01v8 $x [expr {$mirror_bottom + 2.55}] w 3 l 1 nf 1 guard 1 viagb 100
+    gates $name 1 1 1
+    set xgate [expr {$x - 0.1}]
+    via1 $xgate [ota_gate_y $name 1]
+    ota_stub $xgate [ota_gate_y $name 1] $mirror_ends
+    ota_rise $xgate $mirror_ends $t(casn)
+    via1 $x [ring_y $name -1]
+  }
+
+  # Join the mirror drains to the cascode sources
+  set ya [expr {[p ota_mirror y] - 1.5}]
+  set yb [expr {[p ota_mirror y] - 0.7}]
+  foreach k {2 8} { via1 [sx ota_mirror $k] $ya }
+  via1 [sx ota_casn_in 0] $ya
+  rect m2 [expr {[sx ota_mirror 2] - 0.18}] [expr {$ya - 0.18}] [expr {[sx ota_casn_in 0] + 0.18}] [expr {$ya + 0.18}]
+  foreach k {4 6} { via1 [sx ota_mirror $k] $yb }
+  via1 [sx ota_casn_out 0] $yb
+  rect m2 [expr {[sx ota_mirror 4] - 0.18}] [expr {$yb - 0.18}] [expr {[sx ota_casn_out 0] + 0.18}] [expr {$yb + 0.18}]
+
+  # Take the cascode drains up
+  set xdiode [sx ota_casn_in 1]
+  set yg [ota_gate_y ota_mirror 1]
+  ota_leg [sx ota_casn_out 1] 32.6 $mirror_ends $t(out)
+  ota_leg $xdiode 32.6 $mirror_ends $t(diode)
+  ota_stub $xdiode $mirror_ends $yg
+
+  # Join the mirror gates to the diode
+  set x [ota_finger ota_mirror 9]
+  via1 $x $yg
+  rect m2 [expr {$x - 0.18}] [expr {$yg - 0.19}] [expr {$xdiode + 0.14}] [expr {$yg + 0.19}]
+
+  # Place the bias column
+  foreach {name x w} {ota_sink 2.98 2 ota_ref 7.44 2 ota_turn 11.9 2 ota_casp_leg 16.36 1 ota_casn 20.82 1 ota_tail 25.28 2} {
+    dev $name sky130_fd_pr__nfet_01v8 $x [expr {$middle_bottom + $w / 2.0 + 1.05}] w $w l 1 nf 1 guard 1 viagb 100
+    gates $name 1 1 1
+    set xs [sx $name 0]
+    via1 $xs [expr {$middle_bottom + 1.305}]
+    ota_stub $xs [expr {$middle_bottom + 0.355}] [expr {$middle_bottom + 1.305}]
+    via1 $x [ring_y $name -1]
+  }
+
+  # Wire the bias column
+  foreach name {ota_sink ota_ref ota_turn ota_casp_leg ota_casn ota_tail} {
+    set xg($name) [expr {[p $name x] - 0.1}]
+    set xd($name) [sx $name 1]
+    set yd($name) [expr {[p $name y] + [p $name w] / 2.0 - 0.4}]
+    via1 $xg($name) [ota_gate_y $name 1]
+    ota_stub $xg($name) [ota_gate_y $name 1] $middle_ends
+  }
+  foreach name {ota_sink ota_turn ota_casp_leg ota_tail} { ota_rise $xg($name) $middle_ends $t(ib_ota) }
+  ota_leg $xd(ota_sink) $yd(ota_sink) $middle_ends $t(fo)
+  ota_leg $xd(ota_turn) $yd(ota_turn) $middle_ends $t(pbias)
+  ota_leg $xd(ota_casp_leg) $yd(ota_casp_leg) $middle_ends $t(casp)
+
+  # Join the diodes' gates and drains
+  foreach {name net} {ota_ref ib_ota ota_casn casn_bottom} {
+    via1 $xd($name) $yd($name)
+    ota_stub $xd($name) $yd($name) $middle_ends
+    rect m2 [expr {$xg($name) - 0.14}] [expr {$middle_ends - 0.19}] [expr {$xd($name) + 0.14}] [expr {$middle_ends + 0.19}]
+    ota_rise $xd($name) $middle_ends $t($net)
+  }
+
+  # Place the input pair, dummy A A B B B B A A dummy
+  # Fingers 2-3 and 8-9 are XMin (A), 4-7 XMin_ref (B). The dummies' gates and stripes all sit on tail,
+  # because their inner stripe is a source of the pair.
+  dev ota_pair sky130_fd_pr__nfet_01v8 40.545 [expr {$middle_bottom + 3.55}] w 5 l 2 nf 10 guard 1 viagb 100
+  set ys [expr {[p ota_pair y] - 1.0}]
+  strap ota_pair {0 1 3 5 7 9 10} -1.0
+  strap ota_pair {2 8} 0.3
+  strap ota_pair {4 6} 1.5
+  via1 [sx ota_tail 1] $ys
+  rect m2 [expr {[sx ota_tail 1] - 0.18}] [expr {$ys - 0.18}] [sx ota_pair 0] [expr {$ys + 0.18}]
+  via1 29.3 [ring_y ota_pair -1]
+  via1 51.8 [ring_y ota_pair -1]
+
+  # Tie the pair's dummy gates to tail
+  foreach f {1 10} {
+    gates ota_pair $f $f 1
+    set x [ota_finger ota_pair $f]
+    via1 $x [ota_gate_y ota_pair 1]
+    ota_stub $x $ys [ota_gate_y ota_pair 1]
+  }
+
+  # Join the A gates below the pair
+  set ygate [expr {$middle_bottom - 0.745}]
+  gates ota_pair 2 3 -1
+  gates ota_pair 8 9 -1
+  set xa1 [ota_finger ota_pair 2]
+  set xa2 [ota_finger ota_pair 9]
+  foreach x [list $xa1 $xa2] {
+    via1 $x [ota_gate_y ota_pair -1]
+    ota_stub $x $ygate [ota_gate_y ota_pair -1]
+  }
+  ota_track $ygate [expr {$xa1 - 0.18}] [expr {$xa2 + 0.18}]
+  ota_rise $xa1 $ygate $t(in)
+
+  # Take the B gates up
+  gates ota_pair 4 7 1
+  set xb [ota_finger ota_pair 5]
+  via1 $xb [ota_gate_y ota_pair 1]
+  ota_stub $xb [ota_gate_y ota_pair 1] $middle_ends
+  ota_rise $xb $middle_ends $t(vref)
+
+  # Place the cascode bias resistors
+  # Each segment length gives the schematic's l once the bends are counted: 75.01 and 140.19 um.
+  foreach {name x l nx} {ota_rcasn 59.07 7.8 10 ota_rcasp 72.635 8.9 16} {
+    dev $name sky130_fd_pr__res_high_po_0p35 $x [expr {$middle_bottom + ($l + 1.66) / 2.0}] w 0.35 l $l nx $nx snake 1 guard 1 viagb 100
+    via1 $x [ring_y $name -1]
+  }
+  set yend [expr {$middle_bottom + 1.31}]
+  foreach {name side net} {ota_rcasn -1 casn_bottom ota_rcasn 1 casn ota_rcasp -1 casp_top ota_rcasp 1 casp} {
+    ota_leg [ota_end $name $side] $yend [expr {$yend + 0.7}] $t($net)
+  }
+
+  # Place the PMOS bias devices
+  set yp [expr {$top - 5.095}]
+  dev ota_pbias sky130_fd_pr__pfet_01v8 6.625 $yp w 8 l 4 nf 2 guard 1 viagt 100
+  dev ota_casn_leg sky130_fd_pr__pfet_01v8 16.23 $yp w 8 l 4 nf 1 guard 1 viagt 100
+  dev ota_casp sky130_fd_pr__pfet_01v8_lvt 22.19 [expr {$top - 2.095}] w 2 l 0.5 nf 1 guard 1 viagt 100
+  foreach {name sources} {ota_pbias {0 2} ota_casn_leg 0 ota_casp 0} {
+    gates $name 1 [p $name nf] -1
+    foreach k $sources {
+      set xs [sx $name $k]
+      via1 $xs [expr {$top - 1.585}]
+      ota_stub $xs [expr {$top - 1.585}] $rail
+    }
+    via1 [p $name x] $rail
+    set xd($name) [sx $name 1]
+    set yd($name) [expr {[p $name y] - [p $name w] / 2.0 + 0.4}]
+    via1 $xd($name) $yd($name)
+    ota_stub $xd($name) $yd($name) $pmos_ends
+  }
+
+  # Wire the PMOS bias devices
+  set x [ota_finger ota_pbias 1]
+  via1 $x [ota_gate_y ota_pbias -1]
+  ota_stub $x [ota_gate_y ota_pbias -1] $pmos_ends
+  rect m2 [expr {$x - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$xd(ota_pbias) + 0.14}] [expr {$pmos_ends + 0.19}]
+  ota_rise $xd(ota_pbias) $pmos_ends $t(pbias)
+  set x [expr {[p ota_casn_leg x] - 1.2}]
+  via1 $x [ota_gate_y ota_casn_leg -1]
+  ota_stub $x [ota_gate_y ota_casn_leg -1] $pmos_ends
+  ota_rise $x $pmos_ends $t(pbias)
+  ota_rise $xd(ota_casn_leg) $pmos_ends $t(casn)
+  set x [p ota_casp x]
+  via1 $x [ota_gate_y ota_casp -1]
+  rect m2 [expr {$x - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$xd(ota_casp) + 0.14}] [expr {[ota_gate_y ota_casp -1] + 0.18}]
+  ota_stub $xd(ota_casp) [ota_gate_y ota_casp -1] $yd(ota_casp)
+  ota_rise $xd(ota_casp) $pmos_ends $t(casp_top)
+
+  # Place the folding sources, dummy A A B B B B A A dummy
+  # Fingers 2-3 and 8-9 are XMfold_in (A), 4-7 XMfold_out (B).
+  dev ota_fold sky130_fd_pr__pfet_01v8 47.455 $yp w 8 l 4 nf 10 guard 1 viagt 100
+  strap ota_fold {0 1 3 5 7 9 10} 2.6
+  strap ota_fold {2 8} 0.6
+  strap ota_fold {4 6} -1.4
+  foreach k {0 5 10} { ota_stub [sx ota_fold $k] [expr {$yp + 2.6}] $rail }
+  foreach x {28 67} { via1 $x $rail }
+  gates ota_fold 2 9 -1
+  tie_gate ota_fold 1 1
+  tie_gate ota_fold 10 1
+  set x [ota_finger ota_fold 7]
+  via1 $x [ota_gate_y ota_fold -1]
+  ota_stub $x [ota_gate_y ota_fold -1] $pmos_ends
+  ota_rise $x $pmos_ends $t(pbias)
+
+  # Join the folding nodes from the pair to the sources
+  # The pair's B bar reaches over to 44 um, under the folding sources' B bar.
+  ota_rise 36.0 [expr {[p ota_pair y] + 0.3}] [expr {$yp + 0.6}]
+  via2 36.0 $t(fold_in)
+  ota_track [expr {[p ota_pair y] + 1.5}] [sx ota_pair 6] 44.18
+  ota_rise 44.0 [expr {[p ota_pair y] + 1.5}] [expr {$yp - 1.4}]
+  via2 44.0 $t(fold_out)
+
+  # Place the PMOS cascodes
+  foreach name {ota_casp_in ota_casp_out} x {72.865 77.615} source {fold_in fold_out} drain {diode out} {
+    dev $name sky130_fd_pr__pfet_01v8_lvt $x [expr {$top - 2.595}] w 3 l 0.5 nf 2 guard 1 viagt 100
+    via1 $x $rail
+
+    # Take the sources to the fold node
+    set ys [expr {$top - 1.585}]
+    strap $name {0 2} 1.01
+    set xs [expr {$x - 1.355}]
+    rect m2 [expr {$xs - 0.14}] [expr {$ys - 0.18}] [sx $name 0] [expr {$ys + 0.18}]
+    ota_rise $xs $ys $t($source)
+
+    # Take the drain down
+    ota_leg $x [expr {$top - 3.485}] $pmos_ends $t($drain)
+
+    # Take the gates down beside the drain
+    gates $name 1 2 -1
+    set xc [expr {$x + 0.445}]
+    via1 $xc [ota_gate_y $name -1]
+    ota_stub $xc [ota_gate_y $name -1] $pmos_ends
+    rect m2 [expr {$xc - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$x + 1.385}] [expr {$pmos_ends + 0.19}]
+    ota_rise [expr {$x + 1.245}] $pmos_ends $t(casp)
+  }
+
+  # Place the follower
+  set yr [expr {$pmos_ends + 0.5}]
+  dev ota_follow sky130_fd_pr__nfet_03v3_nvt 82.33 [expr {$yr + 5.29}] w 8 l 0.9 nf 1 guard 1 viagb 100
+  via1 [sx ota_follow 0] [expr {$yr + 8.8}]
+  ota_stub [sx ota_follow 0] [expr {$yr + 8.8}] $rail
+  ota_leg [sx ota_follow 1] [expr {$yr + 1.79}] $pmos_ends $t(fo)
+  gates ota_follow 1 1 -1
+  ota_leg [expr {[p ota_follow x] - 0.2}] [ota_gate_y ota_follow -1] $pmos_ends $t(out)
+
+  # Place the zero resistor
+  # Its segments give the schematic's l of 107.01 um once the bends are counted.
+  dev ota_rzero sky130_fd_pr__res_high_po_0p35 91.82 [expr {$yr + 4.74}] w 0.35 l 7.82 nx 14 snake 1 guard 1 viagb 100
+  foreach {side net} {-1 out 1 zero} {
+    ota_leg [ota_end ota_rzero $side] [expr {$yr + 1.31}] $pmos_ends $t($net)
+  }
+
+  # Tie the follower and zero resistor rings to the lower vss bar
+  foreach name {ota_follow ota_rzero} x {81.26 91.82} {
+    via1 $x [ring_y $name -1]
+    ota_stub $x [ring_y $name -1] $pmos_ends
+    ota_rise $x $pmos_ends $bar_y
+  }
+
+  # Draw the tracks
+  foreach {net x1 x2} {
+    fo 0.3 83.115  zero 97.025 102.04  pbias 6.435 54.08  diode 72.675 93.845
+    ib_ota 0.3 25.37  fold_in 35.81 71.7  out 77.425 89.385  casp 16.815 79.05
+    in 0.3 32.72  fold_out 43.81 76.45  casn 18.185 93.1  vref 0.3 39.59
+    casn_bottom 21.275 55.525  casp_top 22.395 66.6
+  } {
+    ota_track $t($net) $x1 $x2
+  }
+
+  # Label the ports on the left edge
+  # The pads sit 1.3 um apart, a little off their tracks, to keep the m3 spacing.
+  foreach {name offset} {fo -0.15 ib_ota -0.05 in 0.05 vref 0.15} {
+    set y [expr {$t($name) + $offset}]
+    via2 0.5 $t($name)
+    pin $name metal3 0 [expr {$y - 0.5}] 1 [expr {$y + 0.5}]
+  }
+}
+
+# Front-end core floorplan
+
+# Draw one block in a cell of its own
+proc block {name} {
+  load $name
+  draw_$name
+  save $name
+}
+
+# Extend a block's pad to a port at the left edge
+proc port_left {name layer x2 y1 y2} { pin $name $layer 0 $y1 $x2 $y2 }
+
+# Run a rail out to a 2 um trunk at xt and tie it there
+proc tie_rail {x1 x2 y1 y2 xt} {
+  rect m2 $x1 $y1 $x2 $y2
+  foreach dx {0.5 1.0 1.5} { via2 [expr {$xt + $dx}] [expr {($y1 + $y2) / 2.0}] }
+}
+
+# Hop over the trunks on m4 between two m3 points
+proc hop {x1 x2 y} {
+  via3 $x1 $y
+  via3 $x2 $y
+  rect m4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
+# Rise on m4 between two m3 points at x
+proc hop_up {x y1 y2} {
+  via3 $x $y1
+  via3 $x $y2
+  rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Run an m3 line between two points, one bend
+proc m3_path {x1 y1 x2 y2 {half 0.25}} {
+  rect m3 [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+  rect m3 [expr {$x2 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x2 + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
+  set left 8.0
+  set y_in [expr {$ota_height + 3.0}]
+  set in_width 197.6
+  set in_height 148.04
+  set right [expr {$left + $in_width + 11.4}]
+  set y_rows [expr {$y_in + $in_height - 24.85}]
+  set y_bias [expr {$y_rows - 3.0 - 102.735}]
+  set width [expr {$right + 118.5}]
+
+  # Place the blocks
+  # Left column: the amplifier under the input stage. Right column: the matched rows level with the input
+  # stage's top, the bias lines under them. Between the columns run m, pl and the supply trunks.
+  foreach {name x y} [list lf_ota $left 0 input_stage $left $y_in rows $right $y_rows bias_lines $right $y_bias] {
+    bx $x $y $x $y
+    getcell $name
+  }
+
+  # Run the supply trunks on m3
+  set x_vdd [expr {$left + $in_width + 4.4}]
+  set x_vss [expr {$x_vdd + 3.0}]
+  set top [expr {$y_in + $in_height}]
+  pin vdd metal3 $x_vdd [expr {$ota_height - 1.0}] [expr {$x_vdd + 2.0}] $top
+  pin vss metal3 $x_vss 0 [expr {$x_vss + 2.0}] [expr {$y_rows + 1.0}]
+
+  # Tie every block's rails to the trunks
+  set x_end [expr {$x_vss + 2.0}]
+  tie_rail [expr {$left + 100}] $x_end 0 1 $x_vss
+  tie_rail [expr {$left + 100}] [expr {$x_vdd + 2.0}] [expr {$ota_height - 1.0}] $ota_height $x_vdd
+  tie_rail [expr {$left + 190}] $x_end $y_in [expr {$y_in + 1.0}] $x_vss
+  tie_rail [expr {$left + 190}] [expr {$x_vdd + 2.0}] [expr {$top - 1.0}] $top $x_vdd
+  tie_rail $x_vss [expr {$right + 5}] $y_rows [expr {$y_rows + 1.0}] $x_vss
+  tie_rail $x_vdd [expr {$right + 5}] [expr {$top - 1.0}] $top $x_vdd
+  tie_rail $x_vss [expr {$right + 5}] $y_bias [expr {$y_bias + 1.0}] $x_vss
+  tie_rail $x_vdd [expr {$right + 5}] [expr {$y_bias + 101.735}] [expr {$y_bias + 102.735}] $x_vdd
+
+  # Bring the input stage's pads out to the left edge
+  # drive and gate, then fo_rg and fo, sit side by side, so that the macro joins each pair with a short strap.
+  set pad [expr {$left + 0.5}]
+  port_left in metal3 $pad [expr {$y_in + 17.4}] [expr {$y_in + 19.6}]
+  port_left gate metal3 $pad [expr {$y_in + 13.1}] [expr {$y_in + 14.45}]
+  port_left drive metal3 $pad [expr {$y_in + 6.425}] [expr {$y_in + 12.46}]
+  port_left fo_rg metal3 $pad [expr {$y_in + 1.965}] [expr {$y_in + 3.165}]
+
+  # Bring the amplifier's pads out, fo up beside fo_rg
+  port_left vref metal3 $pad $ota_vref [expr {$ota_vref + 1.0}]
+  port_left ib_ota metal3 $pad $ota_ib [expr {$ota_ib + 1.0}]
+  rect m3 2.25 $ota_fo $pad [expr {$ota_fo + 1.0}]
+  hop_up 2.5 [expr {$ota_fo + 0.5}] [expr {$y_in + 0.8}]
+  port_left fo metal3 2.9 [expr {$y_in + 0.2}] [expr {$y_in + 1.4}]
+
+  # Join the amplifier's input to the anode
+  rect m3 3.75 $ota_in $pad [expr {$ota_in + 1.0}]
+  hop_up 4.0 [expr {$ota_in + 0.5}] [expr {$y_in + 18.5}]
+
+  # Take m and pl up the channel
+  set x_pl [expr {$left + $in_width + 1.6}]
+  set x_m [expr {$left + $in_width + 3.1}]
+  set edge [expr {$left + $in_width - 0.6}]
+  m3_path $edge [expr {$y_in + 1.7}] $x_m [expr {$y_rows + 7.7}]
+  hop $x_m [expr {$right + 0.75}] [expr {$y_rows + 7.7}]
+  m3_path $edge [expr {$y_in + 5.6}] $x_pl [expr {$y_bias + 103.95}]
+  hop $x_pl [expr {$right + 40.98}] [expr {$y_bias + 103.95}]
+  rect m3 [expr {$right + 40.73}] [expr {$y_bias + 102.0}] [expr {$right + 41.23}] [expr {$y_bias + 104.2}]
+
+  # Join the source gate line pb between the blocks
+  m3_path [expr {$right + 20.14}] [expr {$y_bias + 102.0}] [expr {$right + 20.14}] [expr {$y_bias + 104.95}]
+  m3_path [expr {$right + 20.14}] [expr {$y_bias + 104.95}] [expr {$right + 5.225}] [expr {$y_rows + 0.6}]
+
+  # Take in over the trunks to the rows
+  set x_in [expr {$left + $in_width + 0.6}]
+  m3_path $edge [expr {$y_in + 146.9}] $x_in [expr {$y_rows + 16.25}]
+  hop $x_in [expr {$right + 0.75}] [expr {$y_rows + 16.25}]
+
+  # Bring n and ib_cc out to the right edge
+  pin n metal3 [expr {$width - 1.5}] [expr {$y_rows + 6.4}] $width [expr {$y_rows + 7.4}]
+  rect m3 [expr {$right + 47.25}] [expr {$y_bias + 4.585}] $width [expr {$y_bias + 5.585}]
+  pin ib_cc metal3 [expr {$width - 1.5}] [expr {$y_bias + 4.585}] $width [expr {$y_bias + 5.585}]
+}
+
+# Draw the blocks, then the core
+cellname rename (UNNAMED) fe_core
+foreach name {rows input_stage bias_lines lf_ota} { block $name }
+load fe_core
+draw_fe_core 64.015 46.65 47.95 49.25 50.55
+
+# Write the views
+save fe_core
+writeall force
+gds write fe_core.gds
+quit -noprompt

@@ -42,31 +42,34 @@ MCG. The canceller passes k = 0.08 of the DC and all of the fast current, with i
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ingtot.toml` on this tree (the CI
-run below), on the schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C, typical
+Every figure below comes from one run of `signoff run` on this tree (the CI run below). The
+front-end core (fe_core: conveyor, copy mirror and low-frequency amplifier) is simulated from its
+drawn layout, extracted with its wiring capacitance. The other blocks are simulated from their
+schematics. The sign-off table of `ingtot.toml` says "on the schematic" for every row, because
+that configuration is of kind models, although its fe_core netlist is the extraction. Corners are tt (1.8 V, 27 C, typical
 passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold
 (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C, high passives).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| zin_10meg (ohm) | at most 40 | 17.7 | 16.2 | 22.2 | 14.0 | 23.4 |
-| pm_booster (deg) | at least 55 | 77.9 | 79.6 | 77.8 | 78.6 | 79.2 |
-| pm_lf (deg) | at least 55 | 81.9 | 81.9 | 80.7 | 82.7 | 81.1 |
-| pm_tia (deg) | at least 55 | 81.6 | 77.3 | 91.6 | 75.5 | 87.0 |
+| zin_10meg (ohm) | at most 40 | 18.5 | 17.2 | 23.1 | 14.7 | 24.1 |
+| pm_booster (deg) | at least 55 | 75.4 | 77.6 | 75.4 | 76.0 | 76.8 |
+| pm_lf (deg) | at least 55 | 79.7 | 79.4 | 78.7 | 80.2 | 79.1 |
+| pm_tia (deg) | at least 55 | 77.7 | 73.6 | 88.2 | 71.5 | 83.2 |
 | startup, startup_slow_ramp, startup_release | 1 | 1 | 1 | 1 | 1 | 1 |
-| fwhm_1pe (ns) | at most 15 | 11.52 | 8.89 | 13.93 | 8.39 | 13.50 |
-| noise_ratio | at most 0.1 | 0.0790 | 0.0815 | 0.0630 | 0.0853 | 0.0635 |
-| noise_ratio_stretch (not met) | at most 0.05 | 0.0790 | 0.0815 | 0.0630 | 0.0853 | 0.0635 |
+| fwhm_1pe (ns) | at most 15 | 11.44 | 8.83 | 13.86 | 8.27 | 13.33 |
+| noise_ratio | at most 0.1 | 0.0728 | 0.0753 | 0.0584 | 0.0777 | 0.0586 |
+| noise_ratio_stretch (not met) | at most 0.05 | 0.0728 | 0.0753 | 0.0584 | 0.0777 | 0.0586 |
 | function_tt, function_all | 1 | 1 | 1 | 1 | 1 | 1 |
 | yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
-| tot_inject_10pe (%) | at most 15 | 1.47 | 2.33 | 5.31 | 3.49 | 4.73 |
+| tot_inject_10pe (%) | at most 15 | 1.46 | 2.83 | 5.53 | 4.11 | 4.91 |
 | power_tt (mW) | at most 4 | 3.43 | | | | |
 | model_tot (%) | at most 10 | not built | | | | |
-| zin_peak (ohm) | at most 40 | 20.7 | 19.3 | 26.1 | 16.6 | 27.1 |
-| pm_booster_68p (deg) | at least 55 | 74.1 | 76.3 | 74.0 | 74.9 | 75.9 |
-| pm_vcm (deg) | at least 55 | 69.9 | 72.6 | 68.2 | 71.1 | 70.9 |
+| zin_peak (ohm) | at most 40 | 21.8 | 20.3 | 27.9 | 17.2 | 28.7 |
+| pm_booster_68p (deg) | at least 55 | 71.0 | 73.8 | 71.1 | 71.6 | 72.8 |
+| pm_vcm (deg) | at least 55 | 69.8 | 72.6 | 68.1 | 71.1 | 70.9 |
 | function_bypass, function_dark | 1 | 1 | 1 | 1 | 1 | 1 |
-| anode_error_dark (mV) | at most 10 | 0.10 | 0.35 | 0.16 | 0.10 | 0.01 |
+| anode_error_dark (mV) | at most 10 | 0.06 | 0.20 | 0.11 | 0.06 | 0.02 |
 | baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.83 | 2.52 | 1.95 | 2.66 |
 
 The rows from zin_peak down are the project's own. The same run prints the front end's working
@@ -74,27 +77,27 @@ levels:
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| alpha at 10 MHz (zin) | 0.917 | 0.911 | 0.929 | 0.905 | 0.926 |
-| OTA output (V, lf_loop) | 0.84 | 0.99 | 0.81 | 0.88 | 0.70 |
-| OTA gain at 1 Hz (dB, lf_loop) | 58.9 | 52.2 | 51.1 | 62.2 | 50.6 |
+| alpha at 10 MHz (zin of `fe_core.toml`) | 0.888 | 0.875 | 0.907 | 0.868 | 0.904 |
+| follower output (V, lf_loop) | 0.69 | 0.74 | 0.67 | 0.71 | 0.63 |
+| loop gain from the anode error to the follower at 1 Hz (dB, lf_loop) | 62.8 | 56.2 | 55.1 | 66.2 | 54.1 |
 
 Power is 3.43 mW at tt, within the 4 mW row. Most of it goes to the front end: the common-gate
 branch (I_B = 320 uA), the booster and its load (800 uA) and the copy and subtraction sources
 (160 uA). `make op` prints every front-end and TIA device's current, gm/ID and vds - vdsat.
 
-The schematic carries targets that leave room for extraction and mismatch. All but one are met.
+The design carries targets that leave room for mismatch. All are met with the drawn core.
 
-| target | worst on the schematic | verdict |
+| target | worst | verdict |
 |---|---|---|
-| Zin at most 32 ohm at every corner, near 22 ohm at tt | 23.4 ohm (ff_hot), 17.7 ohm at tt | met |
-| zin_peak at most 34 ohm | 27.1 ohm (ff_hot) | met |
-| noise ratio at most 0.085 | 0.0853 (ff_cold) | missed by 0.0003 |
-| FWHM at most 14 ns | 13.93 ns (ss_hot) | met |
-| every phase margin at least 60 degrees | 68.2 degrees (pm_vcm, ss_hot) | met |
+| Zin at most 32 ohm at every corner, near 22 ohm at tt | 24.1 ohm (ff_hot), 18.5 ohm at tt | met |
+| zin_peak at most 34 ohm | 28.7 ohm (ff_hot) | met |
+| noise ratio at most 0.085 | 0.0777 (ff_cold) | met |
+| FWHM at most 14 ns | 13.86 ns (ss_hot) | met |
+| every phase margin at least 60 degrees | 68.1 degrees (pm_vcm, ss_hot) | met |
 
-The noise target and the FWHM target pull against each other through the shaping. Low passives
-make the pulse fast at ff_cold, where the noise band is widest, and high passives make it slow at
-ss_hot. A slower shaping that meets the noise target at ff_cold takes ss_hot over 14 ns.
+alpha at 10 MHz at tt was 0.917 on the schematic before the amplifier was resized for its offset,
+0.902 after it, and is 0.888 on the drawn core. Zin at tt went from 17.9 ohm on the schematic to
+18.5 ohm on the drawn core.
 
 The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the threshold
 must follow it.
@@ -107,26 +110,86 @@ quiet on every 0.3 photoelectron. Over its samples:
 
 | figure | mean | sigma | least | greatest | budget (sigma) |
 |---|---|---|---|---|---|
-| sample baseline less the mismatch-free baseline (mV) | -0.2 | 6.1 | -14.5 | 12.3 | 5 |
-| comparator offset (mV) | -1.7 | 3.8 | -10.0 | 5.8 | 4 |
+| sample baseline less the mismatch-free baseline (mV) | -1.8 | 5.3 | -9.6 | 10.3 | 5 |
+| comparator offset (mV) | -1.4 | 2.7 | -6.7 | 5.5 | 4 |
 
-The baseline spread is over its 5 mV budget. It comes mostly from the copy ratio, the pb sources
-and the TIA input pair. A 1 photoelectron amplitude of 108 mV at ss_cold leaves a quiet margin of
-about 21 mV, 3.0 times the sigma of the two spreads together (7.1 mV).
+The baseline spread is just over its 5 mV budget. It comes mostly from the copy ratio, the pb
+sources and the TIA input pair. A 1 photoelectron amplitude of 107 mV at ss_cold leaves a quiet
+margin of about 21 mV, 3.6 times the sigma of the two spreads together (5.9 mV).
 
 ### Corner crossings
 
 `make crossings` runs the shortest bench of each block once, outside CI, at the four corner
 combinations that the five corners leave out. `doc/crossings.rst` holds its last run, on the
-schematic. Every row is met there, and the noise ratio stays under the schematic target (0.083 at
-worst, ss_hot with low passives).
+schematic, after the amplifier was resized. Every row is met there, and the noise ratio stays
+under the 0.085 target (0.080 at worst, ss_hot with low passives).
 
 Unmet rows and unbuilt parts are listed, with their reasons, in `signoff/pending`, which CI
 prints.
 
+## Layout
+
+The front-end core is drawn. `layout/fe_core.tcl` is one Magic script that places the kit's
+device generators (sky130_fd_pr through `magic::gencell`) and paints the wiring between them.
+`make layout` runs it in batch and writes `build/layout/fe_core.gds`, with each block as a cell
+of its own. Nothing under `build/` is committed. `make plots` draws `doc/fe_core_layout.png` from
+that GDS with `layout/plot.py`, which generated the committed plot.
+
+![fe_core layout](doc/fe_core_layout.png)
+
+The core is 335.5 um by 215.1 um (fe_core.area_um2 = 72151 um2). The input stage sits at the
+left, with the anode pin beside the common gate and the booster, and the coupling capacitor Cc as
+four 70 um MIM units. The low-frequency amplifier sits under it. The matched rows sit at the top
+right, with the bias lines under them. Between the two columns run m, pl and the supply trunks on
+m3, and the wires that cross the trunks hop over them on m4.
+
+| matching | how it is drawn |
+|---|---|
+| mirror input and copy, 2:1 | one diffusion of 38 fingers (5/1.5 um), units of two fingers in the pattern A B A A B A three times, a dummy at each end with its gate on the ring, one gate line |
+| MPB and the subtraction source, 2:1 | one diffusion of 50 fingers (8/2 um), the same pattern four times, dummies at both ends |
+| amplifier input pair | one diffusion, dummy A A B B B B A A dummy (common centroid), dummies on tail |
+| amplifier mirror sinks and folding sources | one diffusion each, the same pattern, dummies at both ends |
+| common gate (MCG) and booster (MB) | next to the `in` pin, with wide m2, m3 and m4 (2.2 um and more) on `in` and a 1.4 um m2 strip on the common-gate gate |
+
+Every MOS has its own guard ring, tied to vss (NMOS) or vdd (PMOS) inside the cell, and the MOS
+capacitors keep their few wide fingers. The ports are labelled on m3 in the top cell:
+
+| edge | ports |
+|---|---|
+| left | in, drive and gate side by side, fo_rg and fo side by side, vref, ib_ota |
+| right | n, ib_cc |
+| supply trunks (m3, between the columns) | vdd, vss |
+
+The macro joins drive to gate and fo to fo_rg with a short strap beside the core. The loop
+benches open the loops at those pairs, so the drawn gate net enters the phase margins.
+
+`signoff run signoff/fe_core.toml` checks the core alone. It gave zero DRC errors in Magic and in
+KLayout, an LVS match (47 devices, 11 ports), 4.4 pF of extracted wiring capacitance, and these
+figures on the extracted core:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| zin_10meg (ohm) | at most 40 | 18.5 | 17.2 | 23.1 | 14.7 | 24.1 |
+
+### Matching on the drawn core
+
+Two project rows of `fe_core.toml` run 30 fixed-seed mismatch samples of the extracted core at
+tt, among its real neighbours:
+
+| row | figure | limit | result |
+|---|---|---|---|
+| copy_ratio_spread | sigma/mean of the copy ratio, from a 20 uA step of dark current | at most 0.0068 | 0.0026 |
+| anode_offset (mV) | anode DC level less vref, every sample | -10 to 10 | -1.7 to 3.3 |
+
+The copy ratio's limit takes the whole 5 mV baseline budget at tia_out. The copy carries 160 uA,
+and tia_out moves 2.3 mV for each microampere of anode dark current, which is 4.6 mV for each
+microampere at the copy node. 5 mV is then 1.09 uA, or 0.68 % of the copy current. The anode
+offset's limit is the anode DC error budget of 10 mV, held by every sample. The copy ratio itself
+is 0.47 rather than 0.5, on the schematic as well. The row judges its spread.
+
 ## Use
 
-You need ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with venv, and `signoff`, the
+You need ngspice, Magic, the SKY130 kit under `PDK_ROOT`, Python 3 with venv, and `signoff`, the
 project's sign-off command (installed on the machine, read `signoff help`). Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. While rows stand in `signoff/pending` the run ends
 in SIGNOFF OPEN.
@@ -135,6 +198,8 @@ in SIGNOFF OPEN.
 |---|---|
 | `make` | runs the readout bench at tt and prints its figures |
 | `make sim BENCH=pulse CORNER=ss_cold` | runs one bench at one corner |
+| `make layout` | draws the front-end core in Magic and writes `build/layout/fe_core.gds` |
+| `make plots` | draws `doc/fe_core_layout.png` from that layout, with the klayout module of `$PYTHON_EXE` |
 | `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end and the TIA, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
 | `make crossings` | runs the shortest bench of each block, as listed in `CROSSING_BENCHES`, at the four corner crossings outside CI and writes `doc/crossings.rst` |
 | `make check` | builds the Python environment, runs the measurement tests and `signoff run` on each configuration in `signoff/` |
@@ -152,8 +217,9 @@ there, because that clone had no locked copy beside it. The README's figures are
 
 | folder | contents |
 |---|---|
+| layout/ | the Magic script of the front-end core and the script that plots it |
 | cells/ | one block a file; `ingtot.spice` holds the macro (`ingtot`) and the same channel with its four loops open (`ingtot_open`) |
-| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, and `middlebrook.inc`, `readout.inc` and `zin.inc` are shared measurement steps |
+| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, `core.inc` puts fe_core among its neighbours, and `middlebrook.inc`, `readout.inc` and `zin.inc` are shared measurement steps |
 | meas/ | measurements run after the decks (FWHM, TOT, phase margin from a Middlebrook double injection, noise contributors), the operating-point table and the corner-crossing table |
 | tests/ | pytest tests of the measurements and of the cells' naming and junction geometry; `faults/` holds the planted faults and `cases/` the inputs that the tests write |
 | signoff/ | the configurations (`ingtot.toml` for the channel, `fe_core.toml` for the front-end core), the locked limits and the pending list |
