@@ -16,15 +16,34 @@ proc place {name type x y angle params} {
   select cell $name
   if {$angle != 0} { clockwise $angle }
   lassign [box values] x1 y1 x2 y2
-  set dx [expr {$x - ($x1 + $x2) / 400.0}]
-  set dy [expr {$y - ($y1 + $y2) / 400.0}]
-  if {$dx >= 0} { move e [g $dx]um } else { move w [g [expr {-$dx}]]um }
-  if {$dy >= 0} { move n [g $dy]um } else { move s [g [expr {-$dy}]]um }
   select clear
-  set D($name) [dict create x $x y $y hx [expr {($x2 - $x1) / 400.0}] hy [expr {($y2 - $y1) / 400.0}] {*}$params]
+  set D($name) [dict create x [expr {($x1 + $x2) / 400.0}] y [expr {($y1 + $y2) / 400.0}] \
+    hx [expr {($x2 - $x1) / 400.0}] hy [expr {($y2 - $y1) / 400.0}] {*}$params]
+  shift $name [expr {$x - [p $name x]}] [expr {$y - [p $name y]}]
+
+  # Record the asked centre exactly, so that later coordinates round as the move did
+  dict set D($name) x $x
+  dict set D($name) y $y
   return $name
 }
 proc dev {name type x y args} { return [place $name $type $x $y 0 $args] }
+
+# Place a kit device by its lower-left corner
+proc dev_at {name type left bottom args} {
+  dev $name $type 0 0 {*}$args
+  shift $name [expr {$left + [p $name hx]}] [expr {$bottom + [p $name hy]}]
+}
+
+# Move a placed device by (dx, dy)
+proc shift {name dx dy} {
+  global D
+  select cell $name
+  if {$dx > 0} { move e [g $dx]um } elseif {$dx < 0} { move w [g [expr {-$dx}]]um }
+  if {$dy > 0} { move n [g $dy]um } elseif {$dy < 0} { move s [g [expr {-$dy}]]um }
+  select clear
+  dict set D($name) x [expr {[p $name x] + $dx}]
+  dict set D($name) y [expr {[p $name y] + $dy}]
+}
 
 # Read a placed device's parameter or centre
 proc p {name key} { global D; return [dict get $D($name) $key] }
@@ -35,8 +54,12 @@ proc sx {name k} {
   return [expr {[p $name x] + ($k - [p $name nf] / 2.0) * $pitch}]
 }
 
-# Find the guard ring's centre line, bottom (-1) or top (1)
+# Find the middle of finger f, 1 at the left
+proc fx {name f} { return [expr {([sx $name [expr {$f - 1}]] + [sx $name $f]) / 2.0}] }
+
+# Find the guard ring's centre line, bottom (-1) or top (1), or its side, left (-1) or right (1)
 proc ring_y {name side} { return [expr {[p $name y] + $side * ([p $name hy] - 0.265)}] }
+proc ring_x {name side} { return [expr {[p $name x] + $side * ([p $name hx] - 0.265)}] }
 
 # Drop kit vias centred at (x, y)
 proc via1 {x y} { bx [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]; sky130::via1_draw }
@@ -73,6 +96,15 @@ proc tie_gate {name f side} {
   set yp [expr {[p $name y] + $side * ([p $name w] / 2.0 + 0.3)}]
   set yr [ring_y $name $side]
   rect m1 $x1 [expr {min($yp, $yr)}] $x2 [expr {max($yp, $yr)}]
+}
+
+# Draw a wire of half width h through Manhattan points x1 y1 x2 y2 ...
+proc path {layer h args} {
+  foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+    if {$x2 eq ""} { break }
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+      [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+  }
 }
 
 # Label a port on metal over the box
@@ -177,23 +209,6 @@ proc draw_rows {} {
 
 # Input stage of the current conveyor
 
-# Move a placed device by (dx, dy)
-proc in_shift {name dx dy} {
-  global D
-  select cell $name
-  if {$dx > 0} { move e [g $dx]um } elseif {$dx < 0} { move w [g [expr {-$dx}]]um }
-  if {$dy > 0} { move n [g $dy]um } elseif {$dy < 0} { move s [g [expr {-$dy}]]um }
-  select clear
-  dict set D($name) x [expr {[p $name x] + $dx}]
-  dict set D($name) y [expr {[p $name y] + $dy}]
-}
-
-# Place a kit device by its lower-left corner
-proc in_dev {name type left bottom args} {
-  dev $name $type 0 0 {*}$args
-  in_shift $name [expr {$left + [p $name hx]}] [expr {$bottom + [p $name hy]}]
-}
-
 # Paint a via over a box, cut array included
 proc in_via {kind x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; sky130::${kind}_draw }
 
@@ -232,9 +247,6 @@ proc in_stripes {k1 k2} {
   return $ks
 }
 
-# Find the centre between stripes k - 1 and k
-proc in_finger_x {name k} { return [expr {([sx $name [expr {$k - 1}]] + [sx $name $k]) / 2.0}] }
-
 # Draw the block with its lower-left corner at (0, 0)
 proc draw_input_stage {} {
   set x0 1.0
@@ -242,22 +254,22 @@ proc draw_input_stage {} {
 
   # Place the booster and both resistors on the vss rail
   # A cell's outline lies 0.265 um outside its ring's centre line, so each bottom ring runs along the rail.
-  in_dev in_mb sky130_fd_pr__nfet_01v8 $x0 $y0 w 10 l 0.5 nf 40 guard 1 botc 0 viagb 100
+  dev_at in_mb sky130_fd_pr__nfet_01v8 $x0 $y0 w 10 l 0.5 nf 40 guard 1 botc 0 viagb 100
   set xrl [expr {$x0 + 2 * [p in_mb hx] + 1.5}]
-  in_dev in_rlimit sky130_fd_pr__res_high_po_1p41 $xrl $y0 w 1.41 l 5.6 guard 1 viagb 100
+  dev_at in_rlimit sky130_fd_pr__res_high_po_1p41 $xrl $y0 w 1.41 l 5.6 guard 1 viagb 100
   set xrg [expr {$xrl + 2 * [p in_rlimit hx] + 1.5}]
 
   # The snake's bends extract 3.51 um short of six segments, so each segment is 7.75 um for l = 43 um.
-  in_dev in_rg sky130_fd_pr__res_high_po_0p35 $xrg $y0 w 0.35 l 7.75 nx 6 snake 1 guard 1 viagb 100
+  dev_at in_rg sky130_fd_pr__res_high_po_0p35 $xrg $y0 w 0.35 l 7.75 nx 6 snake 1 guard 1 viagb 100
 
   # Place the common gate above the booster
   set y [expr {$y0 + 2 * [p in_mb hy] + 1.5}]
-  in_dev in_cg sky130_fd_pr__pfet_01v8_lvt $x0 $y w 5 l 0.35 nf 32 guard 1 viagt 100
+  dev_at in_cg sky130_fd_pr__pfet_01v8_lvt $x0 $y w 5 l 0.35 nf 32 guard 1 viagt 100
 
   # Stack the four load cells
   set y [expr {$y + 2 * [p in_cg hy] + 1.5}]
   foreach i {1 2 3 4} {
-    in_dev in_load$i sky130_fd_pr__pfet_01v8_lvt $x0 $y w 2 l 2 nf 20 guard 1 botc 0 viagb 100
+    dev_at in_load$i sky130_fd_pr__pfet_01v8_lvt $x0 $y w 2 l 2 nf 20 guard 1 botc 0 viagb 100
     set y [expr {$y + 2 * [p in_load$i hy] + 1.5}]
   }
 
@@ -270,7 +282,7 @@ proc draw_input_stage {} {
   set ch 70.84
   set side 70
   foreach {name column row} {in_cc1 0 0 in_cc2 1 0 in_cc3 0 1 in_cc4 1 1} {
-    in_dev $name sky130_fd_pr__cap_mim_m3_1 [expr {$xc + $column * $cw}] [expr {$yc + $row * $ch}] \
+    dev_at $name sky130_fd_pr__cap_mim_m3_1 [expr {$xc + $column * $cw}] [expr {$yc + $row * $ch}] \
       w $side l $side wmax 70 lmax 70
   }
   set ytop [expr {$yc + 2 * $ch - 0.44}]
@@ -278,8 +290,8 @@ proc draw_input_stage {} {
   set wb [expr {$xc + 2 * $cw + 2.28}]
 
   # Place the limit capacitor under the vdd rail
-  in_dev in_limit_cap sky130_fd_pr__pfet_01v8_lvt $x0 0 w 100 l 4 nf 6 guard 1 viagt 100
-  in_shift in_limit_cap 0 [expr {$hb - 0.235 - 2 * [p in_limit_cap hy]}]
+  dev_at in_limit_cap sky130_fd_pr__pfet_01v8_lvt $x0 0 w 100 l 4 nf 6 guard 1 viagt 100
+  shift in_limit_cap 0 [expr {$hb - 0.235 - 2 * [p in_limit_cap hy]}]
 
   # Draw the rails
   pin vss metal2 0 0 $wb 1
@@ -323,7 +335,7 @@ proc draw_input_stage {} {
 
   # Join the booster gate, Rg and the bottom plates
   set ybo [in_gate_bar in_mb 1]
-  set xb [in_finger_x in_mb 40]
+  set xb [fx in_mb 40]
   via1 $xb $ybo
   rect m2 [expr {$xb - 0.2}] [expr {$ybo - 0.18}] [expr {$xb + 1.5}] [expr {$ybo + 0.18}]
   via2 [expr {$xb + 1.3}] $ybo
@@ -340,7 +352,7 @@ proc draw_input_stage {} {
   # Join the common gate's gate pads to the gate pad
   in_gate_bar in_cg 1
   set ygc [in_gate_bar in_cg -1]
-  for {set f 1} {$f <= 32} {incr f 2} { via1 [in_finger_x in_cg $f] $ygc }
+  for {set f 1} {$f <= 32} {incr f 2} { via1 [fx in_cg $f] $ygc }
   set xcg [expr {[sx in_cg 32] + 0.3}]
   rect m2 0 [expr {$ygc - 1.2}] $xcg [expr {$ygc + 0.18}]
   pin gate metal3 0 [expr {$ygc - 1.2}] 1.6 [expr {$ygc + 0.15}]
@@ -378,7 +390,7 @@ proc draw_input_stage {} {
     rect m2 [expr {[sx $name 0] - 0.2}] [expr {$yl + 0.55}] [expr {[sx $name 20] + 0.2}] [expr {$yl + 1.25}]
     in_via via2 [expr {$xdr - 0.14}] [expr {$yl + 0.6}] [expr {$xdr + 0.14}] [expr {$yl + 1.2}]
     set ygl [in_gate_bar $name 1]
-    set xf [in_finger_x $name 20]
+    set xf [fx $name 20]
     via1 $xf $ygl
     rect m2 [expr {$xf - 0.2}] [expr {$ygl - 0.18}] [expr {$xpl + 0.2}] [expr {$ygl + 0.18}]
     foreach xv {3.7 15.7} {
@@ -412,7 +424,7 @@ proc draw_input_stage {} {
 
   # Join both gate bars of the limit capacitor to limit
   # The top bar leaves sideways and drops below the rail before its via.
-  set xgl [in_finger_x in_limit_cap 6]
+  set xgl [fx in_limit_cap 6]
   set ycb [in_gate_bar in_limit_cap -1]
   via1 $xgl $ycb
   rect m2 [expr {$xgl - 0.2}] [expr {$ycb - 0.18}] [expr {$xlim + 0.3}] [expr {$ycb + 0.18}]
@@ -464,18 +476,12 @@ proc draw_input_stage {} {
 
 # Place a kit device by its outline edges, e.g. {left 0} {top 100}
 proc bias_place {name type xedge yedge args} {
-  global D
   dev $name $type 0 0 {*}$args
   lassign $xedge side value
   set x [expr {$side eq "left" ? $value + [p $name hx] : $value - [p $name hx]}]
   lassign $yedge side value
   set y [expr {$side eq "bottom" ? $value + [p $name hy] : $value - [p $name hy]}]
-  select cell $name
-  if {$x >= 0} { move e [g $x]um } else { move w [g [expr {-$x}]]um }
-  if {$y >= 0} { move n [g $y]um } else { move s [g [expr {-$y}]]um }
-  select clear
-  dict set D($name) x $x
-  dict set D($name) y $y
+  shift $name $x $y
   return $name
 }
 
@@ -486,15 +492,6 @@ proc bias_edge {name side} {
     right { return [expr {[p $name x] + [p $name hx]}] }
     bottom { return [expr {[p $name y] - [p $name hy]}] }
     top { return [expr {[p $name y] + [p $name hy]}] }
-  }
-}
-
-# Draw a wire of half width h through Manhattan points x1 y1 x2 y2 ...
-proc bias_path {layer h args} {
-  foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-    if {$x2 eq ""} { break }
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-      [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
   }
 }
 
@@ -516,21 +513,15 @@ proc bias_res_metal {name side} {
   return [list $x $y]
 }
 
-# Find a MOS finger's centre, 1 at the left
-proc bias_finger {name f} { return [expr {[sx $name $f] - ([p $name l] + 0.29) / 2.0}] }
-
-# Find a MOS ring's side line, left (-1) or right (1)
-proc bias_ring_x {name side} { return [expr {[p $name x] + $side * ([p $name hx] - 0.265)}] }
-
 # Strap every stripe of a MOS capacitor to both ring sides at height dy
 proc bias_strap_ring {name dy} {
   set y [expr {[p $name y] + $dy}]
-  set xl [bias_ring_x $name -1]
-  set xr [bias_ring_x $name 1]
+  set xl [ring_x $name -1]
+  set xr [ring_x $name 1]
   for {set k 0} {$k <= [p $name nf]} {incr k} { via1 [sx $name $k] $y }
   via1 $xl $y
   via1 $xr $y
-  bias_path m2 0.18 $xl $y $xr $y
+  path m2 0.18 $xl $y $xr $y
 }
 
 proc draw_bias_lines {} {
@@ -577,7 +568,7 @@ proc draw_bias_lines {} {
   foreach name {bias_turn bias_ref bias_turn_load} {
     set y [p $name y]
     via1 [sx $name 0] [expr {$y - 0.55}]
-    bias_path m2 0.18 [sx $name 0] [expr {$y - 0.55}] [sx $name 0] 0.5
+    path m2 0.18 [sx $name 0] [expr {$y - 0.55}] [sx $name 0] 0.5
     via1 [p $name x] [ring_y $name -1]
   }
 
@@ -591,8 +582,8 @@ proc draw_bias_lines {} {
   set y_ib [expr {[bias_edge bias_ref top] + 0.75}]
   via1 [sx bias_ref 1] $y_drain
   via1 [p bias_ref x] $y_gate
-  bias_path m2 0.18 [sx bias_ref 1] $y_drain [sx bias_ref 1] $y_ib
-  bias_path m2 0.18 [p bias_ref x] $y_gate [p bias_ref x] $y_ib [expr {$width - 0.18}] $y_ib
+  path m2 0.18 [sx bias_ref 1] $y_drain [sx bias_ref 1] $y_ib
+  path m2 0.18 [p bias_ref x] $y_gate [p bias_ref x] $y_ib [expr {$width - 0.18}] $y_ib
   via2 [expr {$width - 0.5}] $y_ib
   pin ib_cc metal3 [expr {$width - 1}] [expr {$y_ib - 0.5}] $width [expr {$y_ib + 0.5}]
 
@@ -600,15 +591,15 @@ proc draw_bias_lines {} {
   set name bias_pb_diode
   set y [expr {[p $name y] + 2}]
   via1 [sx $name 0] $y
-  via1 [bias_ring_x $name -1] $y
-  via1 [bias_ring_x bias_cap_pb 1] $y
-  bias_path m2 0.18 [bias_ring_x bias_cap_pb 1] $y [sx $name 0] $y
+  via1 [ring_x $name -1] $y
+  via1 [ring_x bias_cap_pb 1] $y
+  path m2 0.18 [ring_x bias_cap_pb 1] $y [sx $name 0] $y
   set name bias_pl_diode
   set y [expr {[p $name y] + 0.5}]
   via1 [sx $name 1] $y
-  via1 [bias_ring_x $name 1] $y
-  via1 [bias_ring_x bias_cap_pl -1] $y
-  bias_path m2 0.18 [sx $name 1] $y [bias_ring_x bias_cap_pl -1] $y
+  via1 [ring_x $name 1] $y
+  via1 [ring_x bias_cap_pl -1] $y
+  path m2 0.18 [sx $name 1] $y [ring_x bias_cap_pl -1] $y
 
   # Close the pb_diode line
   set xa [sx bias_turn 1]
@@ -620,12 +611,12 @@ proc draw_bias_lines {} {
   via1 [p $name x] $yg
   via1 [sx $name 1] $yd
   via2 $xa $yg
-  bias_path m2 0.18 [p $name x] $yg [sx $name 1] $yg [sx $name 1] $yd
+  path m2 0.18 [p $name x] $yg [sx $name 1] $yg [sx $name 1] $yd
   lassign [bias_res_metal bias_res_pb -1] xr yr
   via1 $xr $yr
   via2 $xa $yr
-  bias_path m2 0.18 $xr $yr $xa $yr
-  bias_path m3 0.2 $xa $y_drain $xa $yr
+  path m2 0.18 $xr $yr $xa $yr
+  path m3 0.2 $xa $y_drain $xa $yr
 
   # Close the pl_diode line
   set xb [sx bias_turn_load 1]
@@ -637,12 +628,12 @@ proc draw_bias_lines {} {
   via1 [p $name x] $yg
   via1 [sx $name 0] $yd
   via2 $xb $yg
-  bias_path m2 0.18 [sx $name 0] $yd [sx $name 0] $yg $xb $yg
+  path m2 0.18 [sx $name 0] $yd [sx $name 0] $yg $xb $yg
   lassign [bias_res_metal bias_res_pl -1] xr yr
   via1 $xr $yr
   via2 $xb $yr
-  bias_path m2 0.18 $xr $yr $xb $yr
-  bias_path m3 0.2 $xb $y_drain $xb $yr
+  path m2 0.18 $xr $yr $xb $yr
+  path m3 0.2 $xb $y_drain $xb $yr
 
   # Tie the resistor rings to the vss rail
   set y [ring_y bias_res_pb -1]
@@ -651,26 +642,26 @@ proc draw_bias_lines {} {
   set xv [p bias_ref x]
   via1 $x1 $y
   via1 $x2 $y
-  bias_path m2 0.18 $x1 $y $x2 $y
+  path m2 0.18 $x1 $y $x2 $y
   via2 $xv $y
   via2 $xv 0.5
-  bias_path m3 0.2 $xv $y $xv 0.5
+  path m3 0.2 $xv $y $xv 0.5
 
   # Join the capacitor gates
   set y_pad [expr {[p bias_cap_pb y] + [p bias_cap_pb w] / 2.0 + 0.3}]
   gates bias_cap_pb 1 5 1
   gates bias_cap_pl 1 2 1
   foreach {name nf} {bias_cap_pb 5 bias_cap_pl 2} {
-    for {set f 1} {$f <= $nf} {incr f} { via1 [bias_finger $name $f] $y_pad }
+    for {set f 1} {$f <= $nf} {incr f} { via1 [fx $name $f] $y_pad }
   }
 
   # Run pb and pl from the resistors to the gates
   lassign [bias_res_metal bias_res_pb 1] xr yr
   via1 $xr $yr
-  bias_path m2 0.18 [bias_finger bias_cap_pb 1] $y_pad $xr $y_pad $xr $yr
+  path m2 0.18 [fx bias_cap_pb 1] $y_pad $xr $y_pad $xr $yr
   lassign [bias_res_metal bias_res_pl 1] xr yr
   via1 $xr $yr
-  bias_path m2 0.18 [bias_finger bias_cap_pl 2] $y_pad $xr $y_pad $xr $yr
+  path m2 0.18 [fx bias_cap_pl 2] $y_pad $xr $y_pad $xr $yr
 
   # Strap the capacitor stripes to their rings
   foreach name {bias_cap_pb bias_cap_pl} {
@@ -690,7 +681,7 @@ proc draw_bias_lines {} {
   foreach name {bias_cap_pb bias_cap_pl} {
     set y [ring_y $name 1]
     foreach side {-1 1} {
-      set x [bias_ring_x $name $side]
+      set x [ring_x $name $side]
       rect m1 [expr {$x - 0.115}] [expr {[p $name y] + [p $name w] / 2.0}] [expr {$x + 0.115}] $y
       via1 $x $y
     }
@@ -698,7 +689,7 @@ proc draw_bias_lines {} {
 
   # Bring pb and pl up to the top edge
   foreach {port name f} {pb bias_cap_pb 5 pl bias_cap_pl 1} {
-    set x [bias_finger $name $f]
+    set x [fx $name $f]
     via2 $x $y_pad
     pin $port metal3 [expr {$x - 0.5}] [expr {$y_pad - 0.3}] [expr {$x + 0.5}] $height
   }
@@ -722,9 +713,6 @@ proc ota_rise {x y1 y2} {
 
 # Find the gate bar's centre line, bottom (-1) or top (1)
 proc ota_gate_y {name side} { return [expr {[p $name y] + $side * ([p $name w] / 2.0 + 0.2975)}] }
-
-# Find the middle of finger f
-proc ota_finger {name f} { return [expr {([sx $name [expr {$f - 1}]] + [sx $name $f]) / 2.0}] }
 
 # Take a terminal to its track
 proc ota_leg {x y ys yt} {
@@ -848,7 +836,7 @@ proc draw_lf_ota {} {
   ota_stub $xdiode $mirror_ends $yg
 
   # Join the mirror gates to the diode
-  set x [ota_finger ota_mirror 9]
+  set x [fx ota_mirror 9]
   via1 $x $yg
   rect m2 [expr {$x - 0.18}] [expr {$yg - 0.19}] [expr {$xdiode + 0.14}] [expr {$yg + 0.19}]
 
@@ -899,7 +887,7 @@ proc draw_lf_ota {} {
   # Tie the pair's dummy gates to tail
   foreach f {1 10} {
     gates ota_pair $f $f 1
-    set x [ota_finger ota_pair $f]
+    set x [fx ota_pair $f]
     via1 $x [ota_gate_y ota_pair 1]
     ota_stub $x $ys [ota_gate_y ota_pair 1]
   }
@@ -908,8 +896,8 @@ proc draw_lf_ota {} {
   set ygate [expr {$middle_bottom - 0.745}]
   gates ota_pair 2 3 -1
   gates ota_pair 8 9 -1
-  set xa1 [ota_finger ota_pair 2]
-  set xa2 [ota_finger ota_pair 9]
+  set xa1 [fx ota_pair 2]
+  set xa2 [fx ota_pair 9]
   foreach x [list $xa1 $xa2] {
     via1 $x [ota_gate_y ota_pair -1]
     ota_stub $x $ygate [ota_gate_y ota_pair -1]
@@ -919,7 +907,7 @@ proc draw_lf_ota {} {
 
   # Take the B gates up
   gates ota_pair 4 7 1
-  set xb [ota_finger ota_pair 5]
+  set xb [fx ota_pair 5]
   via1 $xb [ota_gate_y ota_pair 1]
   ota_stub $xb [ota_gate_y ota_pair 1] $middle_ends
   ota_rise $xb $middle_ends $t(vref)
@@ -955,7 +943,7 @@ proc draw_lf_ota {} {
   }
 
   # Wire the PMOS bias devices
-  set x [ota_finger ota_pbias 1]
+  set x [fx ota_pbias 1]
   via1 $x [ota_gate_y ota_pbias -1]
   ota_stub $x [ota_gate_y ota_pbias -1] $pmos_ends
   rect m2 [expr {$x - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$xd(ota_pbias) + 0.14}] [expr {$pmos_ends + 0.19}]
@@ -982,7 +970,7 @@ proc draw_lf_ota {} {
   gates ota_fold 2 9 -1
   tie_gate ota_fold 1 1
   tie_gate ota_fold 10 1
-  set x [ota_finger ota_fold 7]
+  set x [fx ota_fold 7]
   via1 $x [ota_gate_y ota_fold -1]
   ota_stub $x [ota_gate_y ota_fold -1] $pmos_ends
   ota_rise $x $pmos_ends $t(pbias)
@@ -1079,24 +1067,11 @@ proc tie_rail {x1 x2 y1 y2 xt} {
   foreach dx {0.5 1.0 1.5} { via2 [expr {$xt + $dx}] [expr {($y1 + $y2) / 2.0}] }
 }
 
-# Hop over the trunks on m4 between two m3 points
-proc hop {x1 x2 y} {
-  via3 $x1 $y
-  via3 $x2 $y
-  rect m4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
-# Rise on m4 between two m3 points at x
-proc hop_up {x y1 y2} {
-  via3 $x $y1
-  via3 $x $y2
-  rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
-
-# Run an m3 line between two points, one bend
-proc m3_path {x1 y1 x2 y2 {half 0.25}} {
-  rect m3 [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
-  rect m3 [expr {$x2 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x2 + $half}] [expr {max($y1, $y2) + $half}]
+# Hop on m4 between two m3 points in line, over whatever m3 lies between
+proc hop {x1 y1 x2 y2} {
+  via3 $x1 $y1
+  via3 $x2 $y2
+  path m4 0.2 $x1 $y1 $x2 $y2
 }
 
 proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
@@ -1147,31 +1122,31 @@ proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
   port_left vref metal3 $pad $ota_vref [expr {$ota_vref + 1.0}]
   port_left ib_ota metal3 $pad $ota_ib [expr {$ota_ib + 1.0}]
   rect m3 2.25 $ota_fo $pad [expr {$ota_fo + 1.0}]
-  hop_up 2.5 [expr {$ota_fo + 0.5}] [expr {$y_in + 0.8}]
+  hop 2.5 [expr {$ota_fo + 0.5}] 2.5 [expr {$y_in + 0.8}]
   port_left fo metal3 2.9 [expr {$y_in + 0.2}] [expr {$y_in + 1.4}]
 
   # Join the amplifier's input to the anode
   rect m3 3.75 $ota_in $pad [expr {$ota_in + 1.0}]
-  hop_up 4.0 [expr {$ota_in + 0.5}] [expr {$y_in + 18.5}]
+  hop 4.0 [expr {$ota_in + 0.5}] 4.0 [expr {$y_in + 18.5}]
 
   # Take m and pl up the channel
   set x_pl [expr {$left + $in_width + 1.6}]
   set x_m [expr {$left + $in_width + 3.1}]
   set edge [expr {$left + $in_width - 0.6}]
-  m3_path $edge [expr {$y_in + 1.7}] $x_m [expr {$y_rows + 7.7}]
-  hop $x_m [expr {$right + 0.75}] [expr {$y_rows + 7.7}]
-  m3_path $edge [expr {$y_in + 5.6}] $x_pl [expr {$y_bias + 103.95}]
-  hop $x_pl [expr {$right + 40.98}] [expr {$y_bias + 103.95}]
+  path m3 0.25 $edge [expr {$y_in + 1.7}] $x_m [expr {$y_in + 1.7}] $x_m [expr {$y_rows + 7.7}]
+  hop $x_m [expr {$y_rows + 7.7}] [expr {$right + 0.75}] [expr {$y_rows + 7.7}]
+  path m3 0.25 $edge [expr {$y_in + 5.6}] $x_pl [expr {$y_in + 5.6}] $x_pl [expr {$y_bias + 103.95}]
+  hop $x_pl [expr {$y_bias + 103.95}] [expr {$right + 40.98}] [expr {$y_bias + 103.95}]
   rect m3 [expr {$right + 40.73}] [expr {$y_bias + 102.0}] [expr {$right + 41.23}] [expr {$y_bias + 104.2}]
 
   # Join the source gate line pb between the blocks
-  m3_path [expr {$right + 20.14}] [expr {$y_bias + 102.0}] [expr {$right + 20.14}] [expr {$y_bias + 104.95}]
-  m3_path [expr {$right + 20.14}] [expr {$y_bias + 104.95}] [expr {$right + 5.225}] [expr {$y_rows + 0.6}]
+  path m3 0.25 [expr {$right + 20.14}] [expr {$y_bias + 102.0}] [expr {$right + 20.14}] [expr {$y_bias + 104.95}] \
+    [expr {$right + 5.225}] [expr {$y_bias + 104.95}] [expr {$right + 5.225}] [expr {$y_rows + 0.6}]
 
   # Take in over the trunks to the rows
   set x_in [expr {$left + $in_width + 0.6}]
-  m3_path $edge [expr {$y_in + 146.9}] $x_in [expr {$y_rows + 16.25}]
-  hop $x_in [expr {$right + 0.75}] [expr {$y_rows + 16.25}]
+  path m3 0.25 $edge [expr {$y_in + 146.9}] $x_in [expr {$y_in + 146.9}] $x_in [expr {$y_rows + 16.25}]
+  hop $x_in [expr {$y_rows + 16.25}] [expr {$right + 0.75}] [expr {$y_rows + 16.25}]
 
   # Bring n and ib_cc out to the right edge
   pin n metal3 [expr {$width - 1.5}] [expr {$y_rows + 6.4}] $width [expr {$y_rows + 7.4}]

@@ -1,7 +1,6 @@
 """Layout plot of the drawn front-end core."""
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # Layers shown, GDS layer/datatype: diffusion, poly, li, m1 to m4, MIM top plate
