@@ -235,3 +235,16 @@ Metal-3 spacing beside the input stage
 The `in` wire that runs from the input stage to the rows first passed 0.15 um from the stage's
 own m3 near its right edge (Magic and KLayout m3.2). It now runs 0.35 um away, with the `pl` and
 `m` wires moved out alike.
+
+Amplifier output out of reach after extraction
+----------------------------------------------
+The first channel run on the drawn core gave no value for pm_lf at any corner. The lf_loop deck
+also printed the amplifier's output through a net inside fe_core, and the probe was not mapped to
+the extracted netlist through the open channel, so ngspice stopped. The deck now prints the
+follower output and the loop gain at the port fo, and pm_lf is 78.7 to 80.2 degrees.
+
+Dummy tie beside a ring via
+---------------------------
+In the first mirror row, the m1 that ties a dummy's gate to the guard ring ran 0.02 um from the
+via that joins the ring to the source strap (Magic and KLayout m1.2). The ring vias now sit on
+source stripes away from the end fingers.

@@ -209,7 +209,7 @@ in SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. On a clean clone
-of this tree with an empty HOME it took 21 min 0 s on an 8-core machine. `fe_core.toml` ended in
+of this tree with an empty HOME it took 20 min 6 s on an 8-core machine. `fe_core.toml` ended in
 SIGNOFF PASS, and `ingtot.toml` in SIGNOFF OPEN with only the items of `signoff/pending` open. The
 lock comparison read N/A there, because that clone had no locked copy beside it. The channel's
 benches take most of the time, since the extracted core holds every finger as a device. The
