@@ -11,7 +11,7 @@ CROSSING_BENCHES ?= zin booster_loop lf_loop pulse noise inject tia_loop readout
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_cold_high,ff_hot_low
 CROSSING_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: all readout venv layout plots test check signoff sim op crossings clean
+.PHONY: all readout venv layout model plots test check signoff sim op crossings clean
 
 all: readout
 
@@ -34,17 +34,26 @@ build/layout/fe_core.gds: layout/fe_core.tcl
 	@grep -i "error" build/layout/magic.log && exit 1 || true
 	@test -s $@ && echo "layout: wrote $@"
 
-# Layout plot for the documents, outside CI ($(PYTHON_EXE) has the klayout module)
-plots: layout
+# Behavioural model, compiled for ngspice
+model: build/model/ingtot.osdi
+
+build/model/ingtot.osdi: model/ingtot.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ && echo "model: wrote $@"
+
+# Plots for the documents, outside CI, after make signoff ($(PYTHON_EXE) has the klayout module)
+plots: layout $(PYTHON)
 	$(PYTHON_EXE) layout/plot.py build/layout/fe_core.gds doc/fe_core_layout.png \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	$(PYTHON) -m doc.plots build/signoff/ingtot doc
 
 # Main function at one corner
-readout: $(PYTHON)
+readout: $(PYTHON) model
 	signoff sim signoff/ingtot.toml readout --corner $(CORNER) -j 1
 
 # One bench while designing: make sim BENCH=pulse CORNER=ss_cold
-sim: $(PYTHON)
+sim: $(PYTHON) model
 	signoff sim signoff/ingtot.toml $(BENCH) --corner $(CORNER) -j 1
 
 # Operating point of the front end and the TIA at each corner
@@ -72,7 +81,7 @@ crossing-%: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) layout model
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config -j $(JOBS); done
 

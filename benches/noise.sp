@@ -18,6 +18,8 @@ set amplitude_value = $&amplitude
 
 * Output noise, 10 kHz to 1 GHz
 noise v(tia_out) inoise dec 20 10k 1g 1
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 print onoise_total
 let noise_to_amplitude = onoise_total/$amplitude_value

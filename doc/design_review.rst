@@ -38,8 +38,9 @@ Before the first circuit
      - The low-frequency loop sensed the copy node, so it removed signal current below its
        crossover: TOT moved by -15 % to -38 % at 50 photoelectrons and ff_cold.
      - serious
-     - The OTA senses ``in``, which the loop holds at vref, so no signal is removed.
-     - ``lf_loop`` (row pm_lf), ``zin`` (rows zin_10meg, zin_peak)
+     - The OTA senses ``in``, which the loop holds at vref, so no signal is removed. The model
+       takes the loops' handover from Zin (tau_h).
+     - ``lf_loop`` (row pm_lf), ``zin`` (rows zin_10meg, zin_peak), ``model`` (model_tot)
    * - 4
      - A level-shift follower pole at 1.5 times the booster crossover left a phase margin of
        55.6 degrees at tt.
@@ -243,3 +244,49 @@ on the extracted netlist. The cases below were found in that work.
      - minor
      - The low-frequency loop bench prints the follower output and the loop gain at the port fo.
      - ``lf_loop`` (follower_output_v, lf_gain_db)
+
+When the model was built
+------------------------
+
+The behavioural model was built from block runs and held to the transistors at 1 to 50
+photoelectrons at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - A tanh on the output of a linear chain holds no charge. At 10 and more photoelectrons the
+       amplifier sits at its rail while its input and the canceller's capacitor take charge, and
+       the TOT on transistors is twice the linear one at 50 photoelectrons.
+     - serious
+     - The canceller and the amplifier are networks on node voltages in the model, the amplifier
+       a transconductor whose push toward its rail fades at v_sat, with no wind-up.
+     - ``model`` (model_tot)
+   * - 29
+     - The comparator kicks back about 7 fF times its swing into tia_out as it switches, which
+       lengthens the 1 photoelectron TOT on transistors by about 1 ns.
+     - moderate
+     - The discriminator's block run measures the kick-back charge and both delays, and the model
+       draws that charge from tia_out.
+     - ``model`` (c_kick_ff, t_rise_ns, t_fall_ns)
+   * - 30
+     - After saturation at 50 photoelectrons the tail is the difference between the copy's pull and
+       R2's return, two currents near 100 uA, and the model's copy, fitted to 2 to 4 uA, moves
+       the TOT by 15 % at ff_cold.
+     - serious
+     - None found after three attempts (Design failures, model against transistors). The row
+       stays open at ff_cold with its best figure.
+     - ``model`` (model_tot), pending list
+   * - 31
+     - A fault in the canceller's zero showed only through the injected TOT, a long bench.
+     - moderate
+     - The zero fitted from the canceller's block run is a project row, canceller_zero, between 41
+       and 82 ns (the kit's R1 C1 alone spans 41.7 to 80.6 ns over the corners). R1 at half its
+       length gives 21.2 to 41.0 ns and fails it at every corner.
+     - ``canceller`` (canceller_zero), fault ``pz_r1_half_zero``

@@ -248,3 +248,32 @@ Dummy tie beside a ring via
 In the first mirror row, the m1 that ties a dummy's gate to the guard ring ran 0.02 um from the
 via that joins the ring to the source strap (Magic and KLayout m1.2). The ring vias now sit on
 source stripes away from the end fingers.
+
+Model against transistors
+-------------------------
+The model's TOT is held to the transistors' at 1 to 50 photoelectrons (model_tot, at most 10 %).
+Three attempts are recorded here; the row stays open at ff_cold.
+
+1. A linear chain: Zin with the sensor, the conveyor's pole, the canceller's transfer, the
+   transimpedance with two poles and a tanh on its output, and an ideal comparator. 50.9 % at tt:
+   at 50 photoelectrons the model gave 23 ns against 47 ns. On transistors the amplifier sits at
+   its rail while its input falls to 0.33 V and the canceller's capacitor takes charge, and the
+   output leaves the rail only when that charge is back. A tanh after a linear chain holds no
+   charge.
+2. The canceller and the amplifier as networks on node voltages (R1 || C1, R2, the feedback, the
+   amplifier's input capacitance, a saturating amplifier), and the comparator's two delays from a
+   block run. tt 6.2 %, ss_cold 6.1 %, ss_hot 6.6 %, ff_hot 5.8 %, ff_cold 13.0 %: at 50
+   photoelectrons the model was short at every corner. The copy node fell far below vss in the
+   model, where on transistors the copy leaves saturation near 0.12 V.
+3. The copy's current against its node voltage from a block run with the node held (knee, output
+   conductance, subtraction current), vcm's output impedance from its own block run, the amplifier
+   as a transconductor into its output node, and the comparator's kick back into tia_out. With
+   these the model follows the 1 photoelectron pulse on transistors within a few millivolts, and
+   tt, ss_cold, ss_hot and ff_hot are within 8.2 %. ff_cold stays at 15.6 to 18.8 % (tanh or
+   rounded knee), the model long at 50 photoelectrons. After the amplifier leaves its rail, the
+   current that it must still supply through Rf is the difference between the copy's pull and
+   R2's return, two currents near 100 uA. The copy's knee as fitted is 2 to 4 uA off its
+   simulated curve between 0.2 and 0.4 V, which moves the 50 photoelectron TOT by 15 % there.
+
+Cause: a static fit of the copy cannot hold that difference to 1 uA. Fix not found: the row stays
+open at ff_cold with its best figure in the pending list.

@@ -1,0 +1,19 @@
+* Model bench: vcm reference block run
+* The model bench puts the corner's header and the cell netlists ahead of this deck.
+
+* Supply and the reference, with the macro's wire load
+vsupply vdd 0 {vdd}
+vground vss 0 0
+xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
+cwire_vcm vcm vss 30f
+
+* Test current drawn from vcm, as the canceller draws it
+iload vcm 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1k 1g
+let zout = -v(vcm)
+wrdata vcm.txt zout
+.endc

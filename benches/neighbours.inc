@@ -1,0 +1,20 @@
+* fe_core wired to its neighbours
+* Cells come from the including deck.
+
+* Front-end core, loops closed
+xfront in vref core_n ib_cc ib_ota booster_gate booster_gate follower follower vdd vss fe_core
+
+* Copy current sensor
+vcopy core_n n dc 0
+
+* Neighbours as in the macro
+xshaper n x vcm pz_en vdd vss pz_filter
+xamplifier x tia_out tia_out vcm ib_tia vdd vss tia
+xcomparator tia_out vth tot_out ib_disc vdd vss discriminator
+xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
+
+* Wire loads between blocks (estimates)
+cwire_n n vss 20f
+cwire_x x vss 10f
+cwire_vcm vcm vss 30f
+cwire_in in vss 50f

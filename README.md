@@ -27,6 +27,10 @@ common-gate gate pole stays well above the crossover. Below the handover, the fo
 amplifier holds `in` at vref through a native follower and Rg, and sinks the dark current through
 MCG. The canceller passes k = 0.08 of the DC and all of the fast current, with its zero at 60 ns.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), tells you how to use the macro: ports,
+operating conditions, electrical characteristics over the corners, the threshold, test injection,
+the behavioural model and what is not covered.
+
 ## Ports
 
 | port | kind | use |
@@ -64,13 +68,14 @@ passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high pas
 | yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
 | tot_inject_10pe (%) | at most 15 | 1.46 | 2.83 | 5.53 | 4.11 | 4.91 |
 | power_tt (mW) | at most 4 | 3.43 | | | | |
-| model_tot (%) | at most 10 | not built | | | | |
+| model_tot (%), not met at ff_cold | at most 10 | @MT_tt@ | @MT_ss_cold@ | @MT_ss_hot@ | @MT_ff_cold@ | @MT_ff_hot@ |
 | zin_peak (ohm) | at most 40 | 21.8 | 20.3 | 27.9 | 17.2 | 28.7 |
 | pm_booster_68p (deg) | at least 55 | 71.0 | 73.8 | 71.1 | 71.6 | 72.8 |
 | pm_vcm (deg) | at least 55 | 69.8 | 72.6 | 68.1 | 71.1 | 70.9 |
 | function_bypass, function_dark | 1 | 1 | 1 | 1 | 1 | 1 |
 | anode_error_dark (mV) | at most 10 | 0.06 | 0.20 | 0.11 | 0.06 | 0.02 |
 | baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.83 | 2.52 | 1.95 | 2.66 |
+| canceller_zero (ns) | 41 to 82 | 58.9 | 41.7 | 75.4 | 44.6 | 80.6 |
 
 The rows from zin_peak down are the project's own. The same run prints the front end's working
 levels:
@@ -189,7 +194,7 @@ is 0.47 rather than 0.5, on the schematic as well. The row judges its spread.
 
 ## Use
 
-You need ngspice, Magic, the SKY130 kit under `PDK_ROOT`, Python 3 with venv, and `signoff`, the
+You need ngspice, Magic, OpenVAF, the SKY130 kit under `PDK_ROOT`, Python 3 with venv, and `signoff`, the
 project's sign-off command (installed on the machine, read `signoff help`). Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. While rows stand in `signoff/pending` the run ends
 in SIGNOFF OPEN.
@@ -199,7 +204,8 @@ in SIGNOFF OPEN.
 | `make` | runs the readout bench at tt and prints its figures |
 | `make sim BENCH=pulse CORNER=ss_cold` | runs one bench at one corner |
 | `make layout` | draws the front-end core in Magic and writes `build/layout/fe_core.gds` |
-| `make plots` | draws `doc/fe_core_layout.png` from that layout, with the klayout module of `$PYTHON_EXE` |
+| `make model` | compiles `model/ingtot.va` with OpenVAF into `build/model/ingtot.osdi` |
+| `make plots` | after `make signoff`, draws `doc/fe_core_layout.png` from the layout (klayout module of `$PYTHON_EXE`) and the datasheet's plots from `build/signoff/ingtot` with `doc/plots.py` |
 | `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end and the TIA, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
 | `make crossings` | runs the shortest bench of each block, as listed in `CROSSING_BENCHES`, at the four corner crossings outside CI and writes `doc/crossings.rst` |
 | `make check` | builds the Python environment, runs the measurement tests and `signoff run` on each configuration in `signoff/` |
@@ -221,9 +227,10 @@ README's figures are those of that run.
 |---|---|
 | layout/ | the Magic script of the front-end core and the script that plots it |
 | cells/ | one block a file; `ingtot.spice` holds the macro (`ingtot`) and the same channel with its four loops open (`ingtot_open`) |
-| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, `core.inc` puts fe_core among its neighbours, and `middlebrook.inc`, `readout.inc` and `zin.inc` are shared measurement steps |
-| meas/ | measurements run after the decks (FWHM, TOT, phase margin from a Middlebrook double injection, noise contributors), the operating-point table and the corner-crossing table |
+| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, `core.inc` puts fe_core among its neighbours (wired in `neighbours.inc`), and `middlebrook.inc`, `readout.inc` and `zin.inc` are shared measurement steps; the `model_*.sp` decks are the model bench's block runs and TOT runs, which its command completes with the corner's header and cells |
+| model/ | the behavioural model, `ingtot.va` |
+| meas/ | measurements run after the decks (FWHM, TOT, phase margin from a Middlebrook double injection, noise contributors), the model bench (`model.py`: block runs, fits, model against transistors), the operating-point table and the corner-crossing table |
 | tests/ | pytest tests of the measurements and of the cells' naming and junction geometry; `faults/` holds the planted faults and `cases/` the inputs that the tests write |
 | signoff/ | the configurations (`ingtot.toml` for the channel, `fe_core.toml` for the front-end core), the locked limits and the pending list |
 | sweeps/ | configurations run outside CI, for the operating-point print and the corner crossings |
-| doc/ | the design review, the design failures and the generated corner-crossing table |
+| doc/ | the datasheet, the design review, the design failures, the generated corner-crossing table, and the plots with `plots.py`, which generated them |
