@@ -91,8 +91,8 @@ Electrical characteristics
 Minimum, typical (tt) and maximum over the five corners: tt (1.8 V, 27 C, typical passives),
 ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V,
 -40 C, low passives) and ff_hot (1.62 V, 85 C, high passives). Every figure comes from the run of
-``signoff run signoff/ingtot.toml`` and ``signoff run signoff/fe_core.toml`` recorded in the README
-(CI). The source column says what was simulated: *extracted* is the channel with the drawn
+``signoff run signoff/ingtot.toml`` and ``signoff run signoff/fe_core.toml`` recorded in the
+ingtot overview, section CI. The source column says what was simulated: *extracted* is the channel with the drawn
 front-end core extracted and the other blocks as schematics; *model* is the behavioural model
 with parameters from that corner's block runs.
 
@@ -119,15 +119,15 @@ with parameters from that corner's block runs.
      - ohm
      - extracted (zin)
    * - 1 photoelectron amplitude A1 at tia_out
-     - @A1_MIN@
-     - @A1_TYP@
-     - @A1_MAX@
+     - 107
+     - 138
+     - 165
      - mV
      - extracted (model, transistor part)
    * - tia_out baseline
-     - @BASE_MIN@
-     - @BASE_TYP@
-     - @BASE_MAX@
+     - 0.640
+     - 0.683
+     - 0.695
      - V
      - extracted (model, transistor part)
    * - 1 photoelectron FWHM
@@ -142,22 +142,22 @@ with parameters from that corner's block runs.
      - 0.078
      - 
      - extracted (noise)
-   * - TOT at 1 photoelectron
-     - @TOT1_MIN@
-     - @TOT1_TYP@
-     - @TOT1_MAX@
+   * - TOT at 1 photoelectron, threshold at half A1
+     - 9.74
+     - 12.15
+     - 15.13
      - ns
      - extracted (model, transistor part)
-   * - TOT at 10 photoelectrons
-     - @TOT10_MIN@
-     - @TOT10_TYP@
-     - @TOT10_MAX@
+   * - TOT at 10 photoelectrons, same threshold
+     - 17.85
+     - 22.56
+     - 30.28
      - ns
      - extracted (model, transistor part)
-   * - TOT at 50 photoelectrons
-     - @TOT50_MIN@
-     - @TOT50_TYP@
-     - @TOT50_MAX@
+   * - TOT at 50 photoelectrons, same threshold
+     - 41.53
+     - 47.09
+     - 59.53
      - ns
      - extracted (model, transistor part)
    * - injected against sensor TOT at 10 photoelectrons
@@ -209,15 +209,15 @@ with parameters from that corner's block runs.
      - ns
      - schematic (canceller)
    * - comparator delay, rising and falling, on the 1 photoelectron pulse
-     - @TR_MIN@; @TF_MIN@
-     - @TR_TYP@; @TF_TYP@
-     - @TR_MAX@; @TF_MAX@
+     - 1.41; 2.41
+     - 1.66; 2.41
+     - 2.02; 2.74
      - ns
      - schematic (model, discriminator block run)
    * - model TOT against transistors, 1 to 50 photoelectrons
-     - @MT_MIN@
-     - @MT_TYP@
-     - @MT_MAX@
+     - 5.7
+     - 5.7
+     - 15.6
      - %
      - model against extracted (model)
    * - idle power
@@ -236,8 +236,8 @@ Setting the threshold
 ---------------------
 
 1. With no light and the sensor's dark current flowing, measure the ``tia_out`` baseline. It sits
-   near 0.68 V and moves by 1.8 to 2.7 mV for each microampere of dark current (about 230 mV at
-   100 uA), so measure it at the dark current that you will run with.
+   between 0.64 and 0.69 V and moves by 1.8 to 2.7 mV for each microampere of dark current
+   (about 225 mV at 100 uA at tt), so measure it at the dark current that you will run with.
 2. Measure A1, the height of a single photoelectron above that baseline (107 to 165 mV over the
    corners).
 3. Set ``vth`` to the baseline plus half of A1. The benches do exactly this, with the mismatch-free
@@ -294,9 +294,9 @@ instantiate it as an N device with a model card of type ``ingtot``.
 
 The model bench (``model`` in ``ingtot.toml``) makes these block runs at each corner, fits the
 parameters, prints them, and runs the model and the transistors at 1, 2, 5, 10, 20 and 50
-photoelectrons at the same threshold. It follows the transistors' 1 photoelectron pulse within a
-few millivolts. Its worst TOT error is @MT_TYP@ % at tt and at most @MT_MET@ % at tt, ss_cold,
-ss_hot and ff_hot, but @MT_FFC@ % at ff_cold (50 photoelectrons), over the 10 % row: after a
+photoelectrons at the same threshold. At tt, with the comparator held quiet, it followed the
+transistors' 1 photoelectron pulse within 5 mV (a check run once outside CI). Its worst TOT error is 5.7 % at tt and at most 7.2 % at tt, ss_cold,
+ss_hot and ff_hot, but 15.6 % at ff_cold (50 photoelectrons), over the 10 % row: after a
 saturating pulse the tail is set by a difference of two currents near 100 uA that the model's
 copy does not hold closely enough. Use the model for long records at the other corners, and check
 large pulses at ff_cold on transistors.

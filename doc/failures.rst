@@ -269,8 +269,8 @@ Three attempts are recorded here; the row stays open at ff_cold.
    conductance, subtraction current), vcm's output impedance from its own block run, the amplifier
    as a transconductor into its output node, and the comparator's kick back into tia_out. With
    these the model follows the 1 photoelectron pulse on transistors within a few millivolts, and
-   tt, ss_cold, ss_hot and ff_hot are within 8.2 %. ff_cold stays at 15.6 to 18.8 % (tanh or
-   rounded knee), the model long at 50 photoelectrons. After the amplifier leaves its rail, the
+   tt, ss_cold, ss_hot and ff_hot are within 7.2 % in the recorded CI run. ff_cold stays at 15.6
+   to 18.8 % (rounded or tanh knee), the model long at 50 photoelectrons. After the amplifier leaves its rail, the
    current that it must still supply through Rf is the difference between the copy's pull and
    R2's return, two currents near 100 uA. The copy's knee as fitted is 2 to 4 uA off its
    simulated curve between 0.2 and 0.4 V, which moves the 50 photoelectron TOT by 15 % there.

@@ -68,7 +68,7 @@ passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high pas
 | yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
 | tot_inject_10pe (%) | at most 15 | 1.46 | 2.83 | 5.53 | 4.11 | 4.91 |
 | power_tt (mW) | at most 4 | 3.43 | | | | |
-| model_tot (%), not met at ff_cold | at most 10 | @MT_tt@ | @MT_ss_cold@ | @MT_ss_hot@ | @MT_ff_cold@ | @MT_ff_hot@ |
+| model_tot (%), not met at ff_cold | at most 10 | 5.7 | 6.7 | 6.2 | 15.6 | 7.2 |
 | zin_peak (ohm) | at most 40 | 21.8 | 20.3 | 27.9 | 17.2 | 28.7 |
 | pm_booster_68p (deg) | at least 55 | 71.0 | 73.8 | 71.1 | 71.6 | 72.8 |
 | pm_vcm (deg) | at least 55 | 69.8 | 72.6 | 68.1 | 71.1 | 70.9 |
@@ -77,8 +77,9 @@ passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high pas
 | baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.83 | 2.52 | 1.95 | 2.66 |
 | canceller_zero (ns) | 41 to 82 | 58.9 | 41.7 | 75.4 | 44.6 | 80.6 |
 
-The rows from zin_peak down are the project's own. The same run prints the front end's working
-levels:
+The rows from zin_peak down are the project's own. model_tot compares the behavioural model with
+the transistors (next section); it is met at four corners and stays open at ff_cold. The same run
+prints the front end's working levels:
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -106,6 +107,29 @@ alpha at 10 MHz at tt was 0.917 on the schematic before the amplifier was resize
 
 The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the threshold
 must follow it.
+
+### Behavioural model
+
+`model/ingtot.va` is a continuous-time Verilog-A model of the channel, compiled by `make model`
+with OpenVAF. The `model` bench of `ingtot.toml` is one command (`meas/model.py`) that, at each
+corner, makes the block runs (front end with the sensor, the copy with its node held, the
+canceller, vcm, the transimpedance stage, the channel's mismatch-free baseline and amplitude, the
+comparator on the replayed pulse), fits the model's parameters and prints them, and then runs the
+model and the transistors at 1, 2, 5, 10, 20 and 50 photoelectrons at the same threshold. In the
+run above:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst TOT error (%) | 5.7 | 6.7 | 6.2 | 15.6 | 7.2 |
+| where (photoelectrons) | 2 | 50 | 1 | 50 | 50 |
+| TOT at 1 / 10 / 50 photoelectrons, transistors (ns) | 12.15 / 22.56 / 47.09 | 9.74 / 18.94 / 41.94 | 14.45 / 29.11 / 57.76 | 10.06 / 17.85 / 41.53 | 15.13 / 30.28 / 59.53 |
+
+At ff_cold the model's TOT at 50 photoelectrons is 48.0 ns against 41.5 ns. After the amplifier
+leaves its rail, the tail is the difference between the copy's pull and R2's return, two currents
+near 100 uA, and the model's copy is fitted to 2 to 4 uA. Three attempts are recorded in Design
+failures, section Model against transistors; the row stays in `signoff/pending`. The canceller's zero, as the model takes
+it, is the project row canceller_zero; the fault pz_r1_half_zero (R1 at half its length) moves it
+to 21.2 to 41.0 ns and fails it.
 
 ### Mismatch
 
@@ -215,11 +239,13 @@ in SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. On a clean clone
-of this tree with an empty HOME it took 20 min 6 s on an 8-core machine. `fe_core.toml` ended in
-SIGNOFF PASS, and `ingtot.toml` in SIGNOFF OPEN with only the items of `signoff/pending` open. The
-lock comparison read N/A there, because that clone had no locked copy beside it. The channel's
-benches take most of the time, since the extracted core holds every finger as a device. The
-README's figures are those of that run.
+of this tree with an empty HOME it took 25 min 49 s on an 8-core machine. `fe_core.toml` ended in
+SIGNOFF PASS. `ingtot.toml` ended in SIGNOFF OPEN: 22 of 23 spec items passed, model_tot failed at
+ff_cold only and is on `signoff/pending`, the stretch row was printed unmet, and all three faults
+were caught. The lock comparison read N/A there, because that clone had no locked copy beside it;
+`signoff lock` in the working tree gives LOCK PASS. The channel's benches take most of the time,
+since the extracted core holds every finger as a device. The figures above are those of that
+run, and the datasheet's plots were drawn from its tables.
 
 ## Files
 
