@@ -275,5 +275,17 @@ Three attempts are recorded here; the row stays open at ff_cold.
    R2's return, two currents near 100 uA. The copy's knee as fitted is 2 to 4 uA off its
    simulated curve between 0.2 and 0.4 V, which moves the 50 photoelectron TOT by 15 % there.
 
-Cause: a static fit of the copy cannot hold that difference to 1 uA. Fix not found: the row stays
-open at ff_cold with its best figure in the pending list.
+Checks run once outside CI at ff_cold, 50 photoelectrons (transistors 41.5 ns, model 48.0 ns):
+
+- the transistors' copy current, fed into the model's copy node in place of the model's copy: 43.0 ns,
+  so the canceller, amplifier and discriminator of the model hold;
+- the transistors' copy current into a held node, with the model's knee and output conductance: 47.5
+  ns, so the conveyor's current is not the cause;
+- the copy's gain into a held node with the node's own 0.13 pF added to the model: 15.1 %.
+
+On transistors the copy pulls 3 to 5 uA more in the tail than its DC curves at the same node voltage
+and anode current, and the model's fitted curve sits on the other side of them.
+
+Cause: the copy's pull in the tail is not a static function of its node voltage to the 1 uA that this
+difference needs. Fix not found: the row stays open at ff_cold with its best figure in the pending
+list.
