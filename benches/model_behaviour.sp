@@ -7,12 +7,6 @@
 ndut in vref vth tia_out tot_out vdd vss ingtot_card
 
 .control
-set wr_singlescale
-set wr_vecnames
-foreach count $counts
-  alterparam npe_a=$count
-  reset
-  tran 0.05n $stop
-  wrdata model_{$count}.txt v(tot_out) v(tia_out)
-end
+set prefix = model
 .endc
+.include model_counts.inc

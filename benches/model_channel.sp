@@ -4,12 +4,6 @@
 .include channel.inc
 
 .control
-set wr_singlescale
-set wr_vecnames
-foreach count $counts
-  alterparam npe_a=$count
-  reset
-  tran 0.05n $stop
-  wrdata channel_{$count}.txt v(tot_out) v(tia_out)
-end
+set prefix = channel
 .endc
+.include model_counts.inc

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from .post import FIRST_EVENT, show, single_tot
 from .waveform import MeasureError, baseline, column, guarded, peak, pulses, read_table, worst
 
 COUNTS = (1, 2, 5, 10, 20, 50)
-FIRST_EVENT = 100e-9
 STOP = "600n"
 OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_2"
 HELD = 0.69  # V, the copy node in the front-end run, near the canceller's rest
@@ -20,13 +20,13 @@ HELD = 0.69  # V, the copy node in the front-end run, near the canceller's rest
 
 # Fits of the block runs
 
-def in_band(frequency, response, start, stop, least=5):
-    """s and the response over [start, stop] Hz."""
-    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+def in_band(frequency, start, stop, *responses, least=5):
+    """s and each response over [start, stop] Hz."""
+    frequency = np.asarray(frequency, float)
     band = (frequency >= start) & (frequency <= stop)
     if band.sum() < least:
         raise MeasureError(f"too few points between {start:.3g} and {stop:.3g} Hz")
-    return 2j * math.pi * frequency[band], response[band]
+    return (2j * math.pi * frequency[band], *(np.asarray(response, complex)[band] for response in responses))
 
 
 def fit_logs(error, start, what):
@@ -43,14 +43,14 @@ def fit_logs(error, start, what):
 
 def fit_input(frequency, impedance, start=0.3e6, stop=300e6):
     """zin (ohm), tau_h (s) and lin (H) of Zin = zin s tau_h / (1 + s tau_h) + s lin over [start, stop]."""
-    s, data = in_band(frequency, impedance, start, stop)
+    s, data = in_band(frequency, start, stop, impedance)
     return fit_logs(lambda zin, tau_h, lin: (zin * s * tau_h / (1 + s * tau_h) + s * lin - data) / np.abs(data),
                     [20, 30e-9, 10e-9], "input")
 
 
 def fit_poles(frequency, response, count, start, stop):
     """Gain and `count` real poles (s) of response = gain / prod(1 + s tau) over [start, stop]."""
-    s, data = in_band(frequency, response, start, stop, count + 2)
+    s, data = in_band(frequency, start, stop, response, least=count + 2)
 
     def error(gain, *taus):
         return np.log(gain / np.prod([1 + s * tau for tau in taus], axis=0)) - np.log(data)
@@ -66,17 +66,12 @@ def fit_feedback(frequency, runs, stop=100e6):
     current drawn from the input (0 or 1). Each frequency gives the input node's current sum,
     drawn + s c_x vx + (vx - vo) (1 / r_f + s c_f) = 0, which is linear in the three unknowns.
     """
-    frequency = np.asarray(frequency, float)
-    band = frequency <= stop
-    if band.sum() < 5:
-        raise MeasureError(f"too few points below {stop:.3g} Hz")
-    s = 2j * math.pi * frequency[band]
     terms, known = [], []
     for output, inverting, drawn in runs:
-        output, inverting = np.asarray(output, complex)[band], np.asarray(inverting, complex)[band]
+        s, output, inverting = in_band(frequency, 0, stop, output, inverting)
         across = inverting - output
         terms.append(np.stack([across, s * across, s * inverting], axis=1))
-        known.append(np.full(band.sum(), -float(drawn), complex))
+        known.append(np.full(len(s), -float(drawn), complex))
     terms, known = np.concatenate(terms), np.concatenate(known)
     solution = np.linalg.lstsq(np.concatenate([terms.real, terms.imag]), np.concatenate([known.real, known.imag]),
                                rcond=None)[0]
@@ -94,24 +89,19 @@ def fit_amplifier(frequency, drawn_run, pushed_run, r_f, c_f, stop=300e6):
     output node's current sum, -g_m error + pushed = vo (g_o + s c_o) + (vo - vx) (1 / r_f + s c_f), gives g_m
     and the output admittance at each frequency from the two runs.
     """
-    frequency = np.asarray(frequency, float)
-    band = frequency <= stop
-    if band.sum() < 5:
-        raise MeasureError(f"too few points below {stop:.3g} Hz")
-    s = 2j * math.pi * frequency[band]
-    feedback = 1 / r_f + s * c_f
     rows = []
     for (output, inverting, error), pushed in ((drawn_run, 0.0), (pushed_run, 1.0)):
-        output, inverting, error = (np.asarray(value, complex)[band] for value in (output, inverting, error))
-        rows.append((-error, -output, (output - inverting) * feedback - pushed))
+        s, output, inverting, error = in_band(frequency, 0, stop, output, inverting, error)
+        rows.append((-error, -output, (output - inverting) * (1 / r_f + s * c_f) - pushed))
     (e1, o1, k1), (e2, o2, k2) = rows
     determinant = e1 * o2 - e2 * o1
     if np.any(np.abs(determinant) == 0):
         raise MeasureError("the two amplifier runs do not separate g_m from the output admittance")
     transconductance = (k1 * o2 - k2 * o1) / determinant
     admittance = (e1 * k2 - e2 * k1) / determinant
-    g_m, (tau_g,) = fit_poles(frequency[band], transconductance, 1, frequency[band][0], stop)
-    terms = np.stack([np.ones(band.sum()), s], axis=1)
+    frequency = s.imag / (2 * math.pi)
+    g_m, (tau_g,) = fit_poles(frequency, transconductance, 1, 0, stop)
+    terms = np.stack([np.ones(len(s)), s], axis=1)
     g_o, c_o = (float(value) for value in np.linalg.lstsq(np.concatenate([terms.real, terms.imag]),
                                                            np.concatenate([admittance.real, admittance.imag]), rcond=None)[0])
     if g_m <= 0 or g_o < 0 or c_o < 0:
@@ -160,7 +150,7 @@ def copy_current(voltage, anode, k_m, i_sub, v_copy, g_copy, p_copy, rest):
 
 def fit_reference(frequency, impedance, stop=100e6):
     """r_cm, r_hf (ohm) and tau_cm (s) of Z = r_cm + r_hf s tau_cm / (1 + s tau_cm) up to stop."""
-    s, data = in_band(frequency, impedance, 0, stop)
+    s, data = in_band(frequency, 0, stop, impedance)
     if data[0].real <= 0:
         raise MeasureError(f"the reference's output resistance is {data[0].real:.3g} ohm")
     resistance = float(data[0].real)
@@ -169,7 +159,7 @@ def fit_reference(frequency, impedance, stop=100e6):
 
 
 def fit_copy(voltage, curves, k_loaded, r_n, rest):
-    """i_sub (A), v_copy (V), g_copy (S) and p_copy of the copy from its pulled current against its node voltage.
+    """k_m, i_sub (A), v_copy (V), g_copy (S) and p_copy of the copy from its pulled current against its node voltage.
 
     curves maps each anode current (A) to the pulled current along voltage, which starts at 0 V, where the copy
     is off and the subtraction source alone is left. The curves are taken relative to the rest curve at rest (V).
@@ -185,29 +175,31 @@ def fit_copy(voltage, curves, k_loaded, r_n, rest):
     if start <= 0:
         raise MeasureError(f"the copy pushes {-start:.3g} A at 0 V: no subtraction current")
 
+    def held(g_copy):
+        return k_loaded * (1 + g_copy * r_n)
+
     def residual(values):
         i_sub, v_copy, g_copy, p_copy = values
-        k_m = k_loaded * (1 + g_copy * r_n)
-        return np.concatenate([1e6 * (copy_current(voltage, anode, k_m, i_sub, v_copy, g_copy, p_copy, rest) - (pulled - offset))
-                               for anode, pulled in curves.items()])
+        return np.concatenate([1e6 * (copy_current(voltage, anode, held(g_copy), i_sub, v_copy, g_copy, p_copy, rest)
+                                      - (pulled - offset)) for anode, pulled in curves.items()])
 
     found = least_squares(residual, [start, 0.1, 1e-5, 2.5], bounds=([start / 2, 1e-3, 0, 0.5], [2 * start, 1, 1e-3, 20]))
     if not found.success:
         raise MeasureError(f"the copy fit did not converge: {found.message}")
     i_sub, v_copy, g_copy, p_copy = (float(value) for value in found.x)
-    return i_sub, v_copy, g_copy, p_copy
+    return held(g_copy), i_sub, v_copy, g_copy, p_copy
 
 
 def fit_pole_pair(frequency, response, start, stop):
     """Gain, tau (s) and q of response = gain / (1 + s tau / q + (s tau)^2) over [start, stop]."""
-    s, data = in_band(frequency, response, start, stop)
+    s, data = in_band(frequency, start, stop, response)
     return fit_logs(lambda gain, tau, q: np.log(gain / (1 + s * tau / q + (s * tau) ** 2)) - np.log(data),
                     [abs(data[0]), 1 / (2 * math.pi * stop), 0.7], "pole-pair")
 
 
 def fit_canceller(frequency, response, start=10e3, stop=100e6):
     """k, tau1 and tau2 (s) of response = k (1 + s tau1) / (1 + s tau2) over [start, stop]."""
-    s, data = in_band(frequency, response, start, stop)
+    s, data = in_band(frequency, start, stop, response)
     if abs(data[0].imag) > 0.1 * abs(data[0].real) or data[0].real <= 0:
         raise MeasureError(f"the canceller's low-frequency share {data[0]:.3g} is not a positive real")
     share = float(data[0].real)
@@ -248,14 +240,6 @@ def delays(time, drive, logic, vth, level):
     return rise, fall
 
 
-def single_tot(time, logic, level):
-    found = pulses(time, logic, level, FIRST_EVENT, math.inf)
-    if len(found) != 1:
-        raise MeasureError(f"expected one TOT pulse, found {len(found)}")
-    rise, fall = found[0]
-    return fall - rise
-
-
 def tot_error(transistors, model):
     """Worst TOT error of the model in percent of the transistors' TOT, and the count where it lies."""
     if set(transistors) != set(model) or not transistors:
@@ -291,7 +275,10 @@ class Corner:
         self.kit = Path(environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
     def buffer(self):
-        """The output load cell, cut from the kit's standard-cell netlist into the run folder."""
+        """The output load cell, cut once from the kit's standard-cell netlist into the run folder."""
+        path = self.folder / "buffer.spice"
+        if path.is_file():
+            return path
         try:
             text = self.kit.read_text()
         except OSError as error:
@@ -300,7 +287,6 @@ class Corner:
         end = text.find(".ends", begin)
         if begin < 0 or end < 0:
             raise MeasureError(f"{OUTPUT_BUFFER} is not in {self.kit}")
-        path = self.folder / "buffer.spice"
         path.write_text(text[begin:end] + ".ends\n")
         return path
 
@@ -347,12 +333,6 @@ SHOWN = {"zin": ("zin_ohm", 1), "tau_h": ("tau_h_ns", 1e9), "lin": ("lin_nh", 1e
          "t_rise": ("t_rise_ns", 1e9), "t_fall": ("t_fall_ns", 1e9), "c_kick": ("c_kick_ff", 1e15)}
 
 
-def show(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not a number")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def show_parameters(parameters):
     for name, value in parameters.items():
         printed, scale = SHOWN[name]
@@ -392,10 +372,10 @@ def copy(corner, k_loaded, r_n):
     """The copy at its node voltage. The front-end run's ratio is into the canceller, whose resistance r_n takes
     its share against the copy's output conductance; the model needs the ratio into a held node."""
     corner.run("copy", "model_copy.sp")
-    curves = {anode: column(corner.table(f"copy_{name}.txt"), "pulled") for anode, name in ((0, "0"), (300e-6, "300u"))}
-    voltage = column(corner.table("copy_0.txt"), "v-sweep")
-    i_sub, v_copy, g_copy, p_copy = fit_copy(voltage, curves, k_loaded, r_n, HELD)
-    return {"k_m": k_loaded * (1 + g_copy * r_n), "i_sub": i_sub, "v_copy": v_copy, "g_copy": g_copy, "p_copy": p_copy}
+    tables = {anode: corner.table(f"copy_{name}.txt") for anode, name in ((0, "0"), (300e-6, "300u"))}
+    curves = {anode: column(table, "pulled") for anode, table in tables.items()}
+    fitted = fit_copy(column(tables[0], "v-sweep"), curves, k_loaded, r_n, HELD)
+    return dict(zip(("k_m", "i_sub", "v_copy", "g_copy", "p_copy"), fitted))
 
 
 def reference(corner):
@@ -464,8 +444,7 @@ def model_bench():
     transistors, model = {}, {}
     for count in COUNTS:
         for found, prefix in ((transistors, "channel"), (model, "model")):
-            table = corner.table(f"{prefix}_{count}.txt")
-            found[count] = single_tot(column(table, "time"), column(table, "v(tot_out)"), corner.vdd / 2)
+            found[count] = single_tot(corner.table(f"{prefix}_{count}.txt"))
         print(f"{count} photoelectrons: TOT {1e9 * transistors[count]:.2f} ns on transistors, "
               f"{1e9 * model[count]:.2f} ns in the model", flush=True)
     count, error = tot_error(transistors, model)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from meas import model
+from meas import model, post
 from meas.waveform import MeasureError
 
 FREQUENCY = np.logspace(3, 9, 121)
@@ -48,7 +48,8 @@ def test_copy_fit_recovers_its_curve():
     k_m = k_loaded * (1 + 12e-6 * r_n)
     curves = {anode: model.copy_current(voltage, anode, k_m, 205e-6, 0.1, 12e-6, 2.5, rest) - 3e-6
               for anode in (0, 300e-6)}
-    i_sub, v_copy, g_copy, p_copy = model.fit_copy(voltage, curves, k_loaded, r_n, rest)
+    k_fitted, i_sub, v_copy, g_copy, p_copy = model.fit_copy(voltage, curves, k_loaded, r_n, rest)
+    assert k_fitted == pytest.approx(k_m, rel=0.01)
     assert i_sub == pytest.approx(205e-6, rel=0.01)
     assert v_copy == pytest.approx(0.1, rel=0.02)
     assert g_copy == pytest.approx(12e-6, rel=0.05)
@@ -186,12 +187,14 @@ def test_replay_holds_the_pulse():
     assert pairs[:, 1].max() == pytest.approx(0.82, abs=2e-3)
 
 
-def test_single_tot_refuses_two_pulses():
+def test_single_tot_refuses_two_pulses(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time = np.linspace(0, 400e-9, 4001)
     logic = np.where(((time > 110e-9) & (time < 120e-9)) | ((time > 200e-9) & (time < 210e-9)), 1.8, 0.0)
     with pytest.raises(MeasureError):
-        model.single_tot(time, logic, 0.9)
-    assert model.single_tot(time, np.where((time > 110e-9) & (time < 122e-9), 1.8, 0.0), 0.9) == pytest.approx(12e-9, abs=0.2e-9)
+        post.single_tot({"time": time, "v(tot_out)": logic})
+    single = np.where((time > 110e-9) & (time < 122e-9), 1.8, 0.0)
+    assert post.single_tot({"time": time, "v(tot_out)": single}) == pytest.approx(12e-9, abs=0.2e-9)
 
 
 def test_tot_error_picks_the_worst_in_both_orders():

@@ -1,0 +1,13 @@
+* Model bench: one run at each photoelectron count
+* The including deck sets prefix, the model bench sets counts and stop.
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach count $counts
+  alterparam npe_a=$count
+  reset
+  tran 0.05n $stop
+  wrdata {$prefix}_{$count}.txt v(tot_out) v(tia_out)
+end
+.endc
