@@ -78,8 +78,9 @@ passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high pas
 | canceller_zero (ns) | 41 to 82 | 58.9 | 41.7 | 75.4 | 44.6 | 80.6 |
 
 The rows from zin_peak down are the project's own. model_tot compares the behavioural model with
-the transistors (next section); it is met at four corners and stays open at ff_cold. The same run
-prints the front end's working levels:
+the channel on the extracted core (next section); it is met at four corners and stays open at
+ff_cold. canceller_zero comes from the canceller's schematic alone. The same run prints the front
+end's working levels:
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -239,7 +240,7 @@ in SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. On a clean clone
-of this tree with an empty HOME it took 25 min 49 s on an 8-core machine. `fe_core.toml` ended in
+of this tree with an empty HOME it took 25 min 51 s on an 8-core machine. `fe_core.toml` ended in
 SIGNOFF PASS. `ingtot.toml` ended in SIGNOFF OPEN: 22 of 23 spec items passed, model_tot failed at
 ff_cold only and is on `signoff/pending`, the stretch row was printed unmet, and all three faults
 were caught. The lock comparison read N/A there, because that clone had no locked copy beside it;
