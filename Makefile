@@ -49,11 +49,11 @@ plots: layout $(PYTHON)
 	$(PYTHON) -m doc.plots build/signoff/ingtot doc
 
 # Main function at one corner
-readout: $(PYTHON) model
+readout: $(PYTHON) layout model
 	signoff sim signoff/ingtot.toml readout --corner $(CORNER) -j 1
 
 # One bench while designing: make sim BENCH=pulse CORNER=ss_cold
-sim: $(PYTHON) model
+sim: $(PYTHON) layout model
 	signoff sim signoff/ingtot.toml $(BENCH) --corner $(CORNER) -j 1
 
 # Operating point of the front end and the TIA at each corner
