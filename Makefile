@@ -9,9 +9,10 @@ CORNER ?= tt
 OP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSING_BENCHES ?= zin booster_loop lf_loop pulse noise inject tia_loop readout startup vcm_loop
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_cold_high,ff_hot_low
+REPLAY_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 CROSSING_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: all readout venv layout model plots test check signoff sim op crossings clean
+.PHONY: all readout venv layout model plots test check signoff sim op crossings replay clean
 
 all: readout
 
@@ -77,6 +78,13 @@ crossing-%: $(PYTHON)
 	@echo "crossings: $*"
 	@signoff sim sweeps/crossings.toml $* --corner $(CROSSING_CORNERS) --schematic -j 1 --out build/crossings/$* \
 	  > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; test $$status -le 1
+
+# Model replay at each corner, outside CI: the transistors' copy in place of the model's
+replay: $(PYTHON) model
+	rm -rf build/replay
+	@set -e; for corner in $(REPLAY_CORNERS); do \
+	  signoff sim sweeps/replay.toml replay --corner $$corner -j 1 --out build/replay/$$corner; done
+	$(PYTHON) -m meas.replay doc/replay.rst $(foreach corner,$(REPLAY_CORNERS),build/replay/$(corner)/spec/replay/$(corner)/replay.csv)
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -2,8 +2,4 @@
 * The model bench puts the corner's header, the cell netlists and the counts ahead of this deck.
 
 .include channel.inc
-
-.control
-set prefix = channel
-.endc
 .include model_counts.inc

@@ -1,5 +1,5 @@
 * Model bench: one run at each photoelectron count
-* The including deck sets prefix, the model bench sets counts and stop.
+* The model bench sets counts, stop and prefix.
 
 .control
 set wr_singlescale

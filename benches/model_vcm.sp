@@ -16,4 +16,8 @@ set wr_vecnames
 ac dec 20 1k 1g
 let zout = -v(vcm)
 wrdata vcm.txt zout
+
+* Level, unloaded first
+dc iload 0 1u 1u
+wrdata vcm_level.txt v(vcm)
 .endc

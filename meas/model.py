@@ -14,8 +14,12 @@ from .waveform import MeasureError, baseline, column, guarded, peak, pulses, rea
 
 COUNTS = (1, 2, 5, 10, 20, 50)
 STOP = "600n"
+STOP_TIME = 600e-9
 OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_2"
-HELD = 0.69  # V, the copy node in the front-end run, near the canceller's rest
+COPY_ANODES = (0, 100e-6, 200e-6, 300e-6, 450e-6, 600e-6)  # A, up to the 50 photoelectron peak
+COPY_LEVELS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5)  # V, the copy node held below its rest
+CHARGE_BAND = (5e6, 50e6)  # Hz, where the copy node's admittance is its capacitance
+COPY_FLOOR = 0.05  # V, under the lowest copy node on transistors at 50 photoelectrons (0.12 V)
 
 
 # Fits of the block runs
@@ -111,7 +115,8 @@ def fit_amplifier(frequency, drawn_run, pushed_run, r_f, c_f, stop=300e6):
 
 def kick(firing, quiet, vth, swing, before=1e-9, after=5e-9):
     """Capacitance (F) that moves the comparator's kick-back charge: the extra charge that its drive delivers
-    while it fires, over the rising crossing of vth, divided by the output swing.
+    while it fires, over the rising crossing of vth, divided by the output swing. Negative where the firing
+    comparator gives charge back.
 
     firing and quiet are tables of time, v(tia_out) and i(vdrive) from the same drive, with the comparator
     firing and held quiet.
@@ -126,7 +131,15 @@ def kick(firing, quiet, vth, swing, before=1e-9, after=5e-9):
         raise MeasureError("too few points around the comparator's crossing")
     steady = np.interp(time, column(quiet, "time"), column(quiet, "i(vdrive)"))
     extra = -(column(firing, "i(vdrive)") - steady)[inside]
-    return max(float(np.trapezoid(extra, time[inside])) / swing, 0.0)
+    return float(np.trapezoid(extra, time[inside])) / swing
+
+
+def clipped(name, value, scale, unit):
+    """value, or 0 with a printed notice where it is negative and the model can't take it."""
+    if value >= 0:
+        return value
+    print(f"{name} fitted as {scale * value:.4g} {unit}, negative: the model takes 0", flush=True)
+    return 0.0
 
 
 def bandwidth(frequency, response):
@@ -140,12 +153,117 @@ def bandwidth(frequency, response):
     return float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share)
 
 
-def copy_current(voltage, anode, k_m, i_sub, v_copy, g_copy, p_copy, rest):
-    """Current that the copy draws from its node, as the model has it."""
+def knee(anode, k_m, i_sub, v_copy, e_copy):
+    """The copy's knee voltage (V) with the anode current anode (A)."""
+    return v_copy * (abs(i_sub + k_m * anode) / i_sub + 1e-6) ** e_copy
+
+
+def shape(share, p_copy):
+    """The knee function of the node voltage over the knee, with slope 1 at 0 and 1 past the knee."""
+    return share / (1 + np.abs(share) ** p_copy) ** (1 / p_copy)
+
+
+def shape_slope(share, p_copy):
+    return (1 + np.abs(share) ** p_copy) ** (-1 - 1 / p_copy)
+
+
+COPY_NAMES = ("k_m", "i_sub", "v_copy", "e_copy", "lambda_copy", "g_copy", "p_copy", "i_rest")
+
+
+def copy_current(voltage, anode, k_m, i_sub, v_copy, e_copy, lambda_copy, g_copy, p_copy, i_rest, rest):
+    """Current that the copy draws from its node, as the model has it: i_rest at rest (V) without anode current."""
     voltage = np.asarray(voltage, float)
-    total = i_sub + k_m * anode
-    share = voltage / (v_copy * np.sqrt(abs(total) / i_sub + 1e-6))
-    return total * share / (1 + np.abs(share) ** p_copy) ** (1 / p_copy) - i_sub + g_copy * (voltage - rest)
+    share = voltage / knee(anode, k_m, i_sub, v_copy, e_copy)
+    balance = i_sub * shape(rest / knee(0, k_m, i_sub, v_copy, e_copy), p_copy)
+    return ((i_sub + k_m * anode) * shape(share, p_copy) * (1 + lambda_copy * (voltage - rest)) - balance
+            + g_copy * (voltage - rest) + i_rest)
+
+
+def fit_copy(voltage, curves, k_loaded, r_n, rest, floor=COPY_FLOOR):
+    """The copy's parameters (COPY_NAMES) from its pulled current against its node voltage, and the fit's worst
+    residual (A) from floor up, with the anode current (A) and node voltage (V) where it lies.
+
+    curves maps each anode current (A) to the pulled current along voltage, which starts at 0 V, where the copy
+    is off and the subtraction source alone is left. i_rest is the rest curve at rest (V), the mismatch of the
+    copy and the subtraction source. The output conductance at rest, g = lambda_copy i_sub + g_copy, makes the
+    ratio into a held node k_loaded (1 + g r_n), from the ratio k_loaded into a resistance r_n.
+    """
+    voltage = np.asarray(voltage, float)
+    if len(voltage) < 5 or voltage[0] != 0 or not floor < rest < voltage[-1]:
+        raise MeasureError("the copy sweep does not run from 0 V past the rest voltage")
+    if 0 not in curves or len(curves) < 3:
+        raise MeasureError("the copy sweep needs the rest curve and two with anode current")
+    if any(len(pulled) != len(voltage) for pulled in curves.values()):
+        raise MeasureError("a copy curve and its voltage sweep differ in length")
+    offset = float(np.interp(rest, voltage, curves[0]))
+    start = offset - float(curves[0][0])
+    if start <= 0:
+        raise MeasureError(f"the copy pushes {-start:.3g} A at 0 V: no subtraction current")
+    used = voltage >= floor
+
+    def held(i_sub, lambda_copy, g_copy):
+        return k_loaded * (1 + (lambda_copy * i_sub + g_copy) * r_n)
+
+    def errors(values):
+        i_sub, v_copy, e_copy, lambda_copy, g_copy, p_copy = values
+        k_m = held(i_sub, lambda_copy, g_copy)
+        return {anode: (copy_current(voltage, anode, k_m, *values, offset, rest) - pulled)[used] for anode, pulled in curves.items()}
+
+    found = least_squares(lambda values: 1e6 * np.concatenate(list(errors(values).values())), [start, 0.1, 0.5, 0.02, 5e-6, 2.5],
+                          bounds=([start / 2, 1e-3, 0.05, 0, 0, 0.5], [2 * start, 1, 2, 1, 1e-3, 20]), x_scale="jac")
+    if not found.success:
+        raise MeasureError(f"the copy fit did not converge: {found.message}")
+    values = [float(value) for value in found.x]
+    misses = {(anode, float(voltage[used][np.argmax(np.abs(miss))])): float(np.max(np.abs(miss)))
+              for anode, miss in errors(values).items()}
+    (anode, where), residual = worst(misses)
+    return dict(zip(COPY_NAMES, (held(values[0], values[3], values[4]), *values, offset))), (residual, anode, where)
+
+
+def node_capacitance(frequency, admittance, band=CHARGE_BAND):
+    """Capacitance (F) of a node from its admittance: the median of Im(Y) / omega over band (Hz)."""
+    s, admittance = in_band(frequency, *band, admittance, least=3)
+    capacitance = float(np.median(admittance.imag / s.imag))
+    if not capacitance > 0:
+        raise MeasureError(f"the node's admittance gives {capacitance:.3g} F between {band[0]:.3g} and {band[1]:.3g} Hz")
+    return capacitance
+
+
+def fit_charge(runs, copy):
+    """c_triode, c_node (F), w_charge and p_charge of the copy's node, and the worst residual (F) with the anode
+    current (A) and node voltage (V) where it lies.
+
+    runs maps each anode current (A) to (levels, capacitances): the node's capacitance held at each level. The
+    model's capacitance is c_node + c_triode times the slope of the knee function, with the DC knee of the copy's
+    fit (a dict of COPY_NAMES) widened by w_charge and its own sharpness p_charge.
+    """
+    places, knees, known = [], [], []
+    for anode, (levels, capacitances) in runs.items():
+        if len(levels) != len(capacitances):
+            raise MeasureError("the copy's held levels and capacitances differ in length")
+        places += [(anode, float(level)) for level in levels]
+        knees += [knee(anode, copy["k_m"], copy["i_sub"], copy["v_copy"], copy["e_copy"])] * len(levels)
+        known += list(capacitances)
+    levels, knees, known = np.array([level for _, level in places]), np.array(knees), np.array(known)
+    if len(known) < 5 or levels.min() > np.min(knees):
+        raise MeasureError("the copy's held levels do not reach below its knee")
+
+    def model_capacitance(values):
+        c_triode, c_node, w_charge, p_charge = values
+        return c_node + c_triode * shape_slope(levels / (w_charge * knees), p_charge)
+
+    found = least_squares(lambda values: 1e15 * (model_capacitance(values) - known),
+                          [np.ptp(known), np.min(known), 1.5, 3], bounds=([0, 0, 0.2, 0.5], [np.inf, np.inf, 10, 20]))
+    if not found.success:
+        raise MeasureError(f"the copy's charge fit did not converge: {found.message}")
+    misses = dict(zip(places, np.abs(model_capacitance(found.x) - known)))
+    place, residual = worst(misses)
+    return (*(float(value) for value in found.x), (float(residual), *place))
+
+
+def canceller_node(k, tau1, tau2, r_2):
+    """Capacitance (F) on the canceller's side of n, from tau2 = (R1 || R2) (C1 + c_n) and k tau1 = (R1 || R2) C1."""
+    return (tau2 - k * tau1) / (r_2 * (1 - k))
 
 
 def fit_reference(frequency, impedance, stop=100e6):
@@ -156,38 +274,6 @@ def fit_reference(frequency, impedance, stop=100e6):
     resistance = float(data[0].real)
     return fit_logs(lambda r_cm, r_hf, tau_cm: (r_cm + r_hf * s * tau_cm / (1 + s * tau_cm) - data) / np.abs(data),
                     [resistance, 10 * resistance, 10e-9], "reference")
-
-
-def fit_copy(voltage, curves, k_loaded, r_n, rest):
-    """k_m, i_sub (A), v_copy (V), g_copy (S) and p_copy of the copy from its pulled current against its node voltage.
-
-    curves maps each anode current (A) to the pulled current along voltage, which starts at 0 V, where the copy
-    is off and the subtraction source alone is left. The curves are taken relative to the rest curve at rest (V).
-    The ratio into a held node is k_loaded (1 + g_copy r_n), from the ratio k_loaded into a resistance r_n.
-    """
-    voltage = np.asarray(voltage, float)
-    if len(voltage) < 5 or voltage[0] != 0 or not voltage[0] < rest < voltage[-1]:
-        raise MeasureError("the copy sweep does not run from 0 V past the rest voltage")
-    if 0 not in curves or len(curves) < 2:
-        raise MeasureError("the copy sweep needs the rest curve and one with anode current")
-    offset = float(np.interp(rest, voltage, curves[0]))
-    start = offset - float(curves[0][0])
-    if start <= 0:
-        raise MeasureError(f"the copy pushes {-start:.3g} A at 0 V: no subtraction current")
-
-    def held(g_copy):
-        return k_loaded * (1 + g_copy * r_n)
-
-    def residual(values):
-        i_sub, v_copy, g_copy, p_copy = values
-        return np.concatenate([1e6 * (copy_current(voltage, anode, held(g_copy), i_sub, v_copy, g_copy, p_copy, rest)
-                                      - (pulled - offset)) for anode, pulled in curves.items()])
-
-    found = least_squares(residual, [start, 0.1, 1e-5, 2.5], bounds=([start / 2, 1e-3, 0, 0.5], [2 * start, 1, 1e-3, 20]))
-    if not found.success:
-        raise MeasureError(f"the copy fit did not converge: {found.message}")
-    i_sub, v_copy, g_copy, p_copy = (float(value) for value in found.x)
-    return held(g_copy), i_sub, v_copy, g_copy, p_copy
 
 
 def fit_pole_pair(frequency, response, start, stop):
@@ -216,12 +302,12 @@ def threshold(time, output):
     return rest, height, rest + height / 2
 
 
-def replay(time, value, start=0.0, stop=200e-9, step=0.2e-9):
-    """A PWL voltage source named vdrive on node drive that replays value(time) from start to stop."""
+def replay(time, value, start=0.0, stop=200e-9, step=0.2e-9, source="vdrive drive 0", digits=6):
+    """A PWL source (by default the voltage vdrive on node drive) that replays value(time) from start to stop."""
     moments = np.arange(start, stop + step / 2, step)
     levels = np.interp(moments, np.asarray(time, float), np.asarray(value, float))
-    pairs = [f"{moment:.4e} {level:.6f}" for moment, level in zip(moments, levels)]
-    lines = ["vdrive drive 0 pwl("]
+    pairs = [f"{moment:.4e} {level:.{digits}g}" for moment, level in zip(moments, levels)]
+    lines = [f"{source} pwl("]
     lines += [f"+ {' '.join(pairs[number:number + 6])}" for number in range(0, len(pairs), 6)]
     lines.append("+ )")
     return lines
@@ -296,6 +382,7 @@ class Corner:
             parameters = [line for line in self.header.read_text().splitlines() if line.lower().startswith(".param")]
         except OSError as error:
             raise MeasureError(f"can't read the header: {error}") from None
+        print(f"block run {name} at {self.name}", flush=True)
         lines = [f"* model bench: {name} at {self.name}", ".control", "set num_threads=1"]
         if model:
             if not self.model.is_file():
@@ -319,32 +406,55 @@ class Corner:
         return read_table(self.folder / name, complex_values)
 
 
-def counts_preamble(counts, stop):
-    return [".control", f"set counts = ( {' '.join(str(count) for count in counts)} )", f"set stop = {stop}", ".endc"]
+def counts_preamble(counts, stop, prefix):
+    return [".control", f"set counts = ( {' '.join(str(count) for count in counts)} )", f"set stop = {stop}",
+            f"set prefix = {prefix}", ".endc"]
 
 
-# Printed name and scale of each model parameter
-SHOWN = {"zin": ("zin_ohm", 1), "tau_h": ("tau_h_ns", 1e9), "lin": ("lin_nh", 1e9), "tau_cc": ("tau_cc_ns", 1e9),
-         "q_cc": ("q_cc", 1), "k_m": ("k_m", 1), "i_sub": ("i_sub_ua", 1e6), "v_copy": ("v_copy_v", 1),
-         "g_copy": ("g_copy_us", 1e6), "p_copy": ("p_copy", 1), "k": ("k", 1), "tau1": ("tau1_ns", 1e9), "r_2": ("r_2_kohm", 1e-3),
-         "r_cm": ("r_cm_ohm", 1), "r_hf": ("r_hf_ohm", 1), "tau_cm": ("tau_cm_ns", 1e9), "r_f": ("r_f_kohm", 1e-3),
-         "c_f": ("c_f_ff", 1e15), "c_x": ("c_x_ff", 1e15), "g_m": ("g_m_ms", 1e3), "tau_g": ("tau_g_ns", 1e9),
-         "g_o": ("g_o_us", 1e6), "c_o": ("c_o_ff", 1e15), "v_sat": ("v_sat_v", 1), "v_base": ("v_base_v", 1),
-         "t_rise": ("t_rise_ns", 1e9), "t_fall": ("t_fall_ns", 1e9), "c_kick": ("c_kick_ff", 1e15)}
+# Printed name and scale of each model parameter, by module
+SHOWN = {
+    "front": {"zin": ("zin_ohm", 1), "tau_h": ("tau_h_ns", 1e9), "lin": ("lin_nh", 1e9), "tau_cc": ("tau_cc_ns", 1e9),
+              "q_cc": ("q_cc", 1)},
+    "copy": {"k_m": ("k_m", 1), "i_sub": ("i_sub_ua", 1e6), "v_copy": ("v_copy_v", 1), "e_copy": ("e_copy", 1),
+             "lambda_copy": ("lambda_copy_per_v", 1), "g_copy": ("g_copy_us", 1e6), "p_copy": ("p_copy", 1), "i_rest": ("i_rest_ua", 1e6), "v_rest": ("v_rest_v", 1),
+             "c_triode": ("c_triode_ff", 1e15), "c_node": ("c_node_ff", 1e15), "w_charge": ("w_charge", 1),
+             "p_charge": ("p_charge", 1)},
+    "back": {"k": ("k", 1), "tau1": ("tau1_ns", 1e9), "r_2": ("r_2_kohm", 1e-3), "c_n": ("c_n_ff", 1e15),
+             "v_cm": ("v_cm_v", 1), "r_cm": ("r_cm_ohm", 1), "r_hf": ("r_hf_ohm", 1), "tau_cm": ("tau_cm_ns", 1e9),
+             "r_f": ("r_f_kohm", 1e-3), "c_f": ("c_f_ff", 1e15), "c_x": ("c_x_ff", 1e15), "g_m": ("g_m_ms", 1e3),
+             "tau_g": ("tau_g_ns", 1e9), "g_o": ("g_o_us", 1e6), "c_o": ("c_o_ff", 1e15), "v_sat": ("v_sat_v", 1),
+             "v_base": ("v_base_v", 1), "t_rise": ("t_rise_ns", 1e9),
+             "t_fall": ("t_fall_ns", 1e9), "c_kick": ("c_kick_ff", 1e15)},
+}
 
 
 def show_parameters(parameters):
-    for name, value in parameters.items():
-        printed, scale = SHOWN[name]
-        show(printed, scale * value)
+    for names in SHOWN.values():
+        for name, (printed, scale) in names.items():
+            if name in parameters:
+                show(printed, scale * parameters[name])
 
 
-def card(parameters):
-    """The model card of the fitted parameters."""
-    missing = [name for name in SHOWN if name not in parameters]
+def card(parameters, **changed):
+    """The model cards of the three modules, ingtot_front_card, ingtot_copy_card and ingtot_back_card, with the
+    fitted parameters and any changed ones."""
+    values = {**parameters, **changed}
+    missing = [name for names in SHOWN.values() for name in names if name not in values]
     if missing:
         raise MeasureError(f"no fitted value for {', '.join(missing)}")
-    return ".model ingtot_card ingtot " + " ".join(f"{name}={parameters[name]:.6g}" for name in SHOWN)
+    known = [name for names in (*SHOWN.values(), *MODULE_ONLY.values()) for name in names]
+    extra = [name for name in changed if name not in known]
+    if extra:
+        raise MeasureError(f"the model has no parameter {', '.join(extra)}")
+    lines = []
+    for module, names in SHOWN.items():
+        own = [name for name in (*names, *MODULE_ONLY.get(module, ())) if name in values]
+        lines.append(f".model ingtot_{module}_card ingtot_{module} " + " ".join(f"{name}={values[name]:.6g}" for name in own))
+    return lines
+
+
+# Parameters that only a replay changes
+MODULE_ONLY = {"copy": ("pull",)}
 
 
 # Block runs
@@ -360,30 +470,69 @@ def front_end(corner):
 
 
 def canceller(corner):
-    """k, tau1 and R2 of the canceller between a current drive and a held amplifier input."""
+    """k, tau1, R2 and the node capacitance of the canceller between a current drive and a held amplifier input,
+    with tau2 and the resistance at n."""
     corner.run("canceller", "model_canceller.sp")
     table = corner.table("canceller.txt", complex_values=True)
     k, tau1, tau2 = fit_canceller(column(table, "frequency"), column(table, "out_i"))
     r_n = float(column(table, "v(n)")[0].real)
-    return {"k": k, "tau1": tau1, "r_2": r_n / (1 - k)}, tau2, r_n
+    r_2 = r_n / (1 - k)
+    c_n = clipped("the canceller's node capacitance", canceller_node(k, tau1, tau2, r_2), 1e15, "fF")
+    return {"k": k, "tau1": tau1, "r_2": r_2, "c_n": c_n}, tau2, r_n
 
 
-def copy(corner, k_loaded, r_n):
-    """The copy at its node voltage. The front-end run's ratio is into the canceller, whose resistance r_n takes
-    its share against the copy's output conductance; the model needs the ratio into a held node."""
-    corner.run("copy", "model_copy.sp")
-    tables = {anode: corner.table(f"copy_{name}.txt") for anode, name in ((0, "0"), (300e-6, "300u"))}
-    curves = {anode: column(table, "pulled") for anode, table in tables.items()}
-    fitted = fit_copy(column(tables[0], "v-sweep"), curves, k_loaded, r_n, HELD)
-    return dict(zip(("k_m", "i_sub", "v_copy", "g_copy", "p_copy"), fitted))
+def spice_current(anode):
+    """An anode current as ngspice writes it back from a list variable."""
+    return f"{anode:g}"
+
+
+def copy_tables(corner):
+    """The copy's DC curves {anode: pulled} on their voltage sweep."""
+    tables = {anode: corner.table(f"copy_{spice_current(anode)}.txt") for anode in COPY_ANODES}
+    voltage = column(tables[0], "v-sweep")
+    return voltage, {anode: column(table, "pulled") for anode, table in tables.items()}
+
+
+def copy(corner, k_loaded, r_n, rest):
+    """The copy at its node voltage about rest (V), the corner's vcm. The front-end run's ratio is into the
+    canceller, whose resistance r_n takes its share against the copy's output conductance; the model needs the
+    ratio into a held node."""
+    largest = spice_current(max(COPY_ANODES))
+    levels = [f"{level:.4g}" for level in COPY_LEVELS]
+    preamble = [".control", f"set anodes = ( {' '.join(spice_current(anode) for anode in COPY_ANODES)} )",
+                f"set largest = {largest}", f"set levels = ( {' '.join(levels)} {rest:.4g} )", ".endc"]
+    corner.run("copy", "model_copy.sp", preamble=preamble, after=[f".param held={rest:.6g}"])
+    voltage, curves = copy_tables(corner)
+    fitted, (residual, anode, where) = fit_copy(voltage, curves, k_loaded, r_n, rest)
+    print(f"copy DC fit over {len(curves)} anode currents: worst residual {1e6 * residual:.3g} uA "
+          f"at {1e6 * anode:.0f} uA and {where:.2f} V", flush=True)
+    show("copy_residual_ua", 1e6 * residual)
+
+    runs = {}
+    for anode, name in ((0, "0"), (max(COPY_ANODES), largest)):
+        held = [*levels, f"{rest:.4g}"]
+        capacitances = []
+        for level in held:
+            table = corner.table(f"copy_ac_{name}_{level}.txt", complex_values=True)
+            capacitances.append(node_capacitance(column(table, "frequency"), column(table, "admittance")))
+        runs[anode] = ([float(level) for level in held], capacitances)
+        print(f"copy node at {1e6 * anode:.0f} uA: " + ", ".join(f"{1e15 * value:.0f} fF at {level} V"
+                                                                 for level, value in zip(held, capacitances)), flush=True)
+    c_triode, c_node, w_charge, p_charge, (miss, anode, where) = fit_charge(runs, fitted)
+    print(f"copy charge fit: worst residual {1e15 * miss:.3g} fF at {1e6 * anode:.0f} uA and {where:.2f} V", flush=True)
+    show("charge_residual_ff", 1e15 * miss)
+    return {**fitted, "v_rest": rest, "c_triode": c_triode, "c_node": c_node, "w_charge": w_charge, "p_charge": p_charge}
 
 
 def reference(corner):
-    """Output impedance of vcm."""
+    """Output impedance and level of vcm."""
     corner.run("vcm", "model_vcm.sp")
     table = corner.table("vcm.txt", complex_values=True)
     r_cm, r_hf, tau_cm = fit_reference(column(table, "frequency"), column(table, "zout"))
-    return {"r_cm": r_cm, "r_hf": r_hf, "tau_cm": tau_cm}
+    level = float(column(corner.table("vcm_level.txt"), "v(vcm)")[0])
+    if not 0 < level < corner.vdd:
+        raise MeasureError(f"vcm sits at {level:.3g} V")
+    return {"r_cm": r_cm, "r_hf": r_hf, "tau_cm": tau_cm, "v_cm": level}
 
 
 def amplifier(corner):
@@ -401,8 +550,9 @@ def amplifier(corner):
 
 def baseline_and_threshold(corner):
     """Mismatch-free baseline, photoelectron amplitude and the threshold at half of it, with the pulse."""
-    corner.run("threshold", "model_channel.sp", preamble=counts_preamble((1,), "300n"), after=[".param mismatch_factor=0"])
-    table = corner.table("channel_1.txt")
+    corner.run("threshold", "model_channel.sp", preamble=counts_preamble((1,), "300n", "threshold"),
+               after=[".param mismatch_factor=0"])
+    table = corner.table("threshold_1.txt")
     v_base, amplitude, vth = threshold(column(table, "time"), column(table, "v(tia_out)"))
     return v_base, amplitude, vth, table
 
@@ -413,43 +563,114 @@ def discriminator(corner, pulse, vth):
                after=[f".param vth_level={vth:.6g}"])
     table, quiet = corner.table("discriminator.txt"), corner.table("quiet.txt")
     t_rise, t_fall = delays(column(table, "time"), column(table, "v(tia_out)"), column(table, "v(tot_out)"), vth, corner.vdd / 2)
-    return {"t_rise": t_rise, "t_fall": t_fall, "c_kick": kick(table, quiet, vth, corner.vdd)}
+    c_kick = kick(table, quiet, vth, corner.vdd)
+    show("kick_charge_fc", 1e15 * c_kick * corner.vdd)
+    return {"t_rise": t_rise, "t_fall": t_fall, "c_kick": clipped("the comparator's kick-back capacitance", c_kick, 1e15, "fF")}
 
 
-# Benches
-
-def model_bench():
-    corner = Corner()
+def fit_model(corner):
+    """Every block run and fit of a corner: the model's parameters and the threshold (V)."""
     parameters, k_loaded = front_end(corner)
     shaping, tau2, r_n = canceller(corner)
-    parameters.update(copy(corner, k_loaded, r_n))
     parameters.update(shaping)
     parameters.update(reference(corner))
-    stage, f_tia = amplifier(corner)
-    parameters.update(stage)
+    parameters.update(copy(corner, k_loaded, r_n, parameters["v_cm"]))
     v_base, amplitude, vth, pulse = baseline_and_threshold(corner)
     parameters["v_base"] = v_base
+    stage, f_tia = amplifier(corner)
+    parameters.update(stage)
     parameters.update(discriminator(corner, pulse, vth))
     show_parameters(parameters)
     show("tau2_ns", 1e9 * tau2)
     show("f_tia_mhz", f_tia / 1e6)
     show("amplitude_mv", 1000 * amplitude)
     show("vth_v", vth)
+    return parameters, vth
+
+
+def count_runs(corner, prefix, deck, counts, cells=True, preamble=(), after=(), model=False):
+    """TOT (s) at each count, one ngspice run per count, each reported as it ends."""
+    found = {}
+    for count in counts:
+        corner.run(f"{prefix}_{count}", deck, cells=cells, preamble=[*preamble, *counts_preamble((count,), STOP, prefix)],
+                   after=after, model=model)
+        found[count] = single_tot(corner.table(f"{prefix}_{count}.txt"))
+        print(f"{prefix}: {count} photoelectrons, TOT {1e9 * found[count]:.2f} ns", flush=True)
+    return found
+
+
+# Benches
+
+def model_bench():
+    corner = Corner()
+    parameters, vth = fit_model(corner)
 
     # Transistors and model at each count, same threshold
     level = [f".param vth_level={vth:.6g}"]
-    corner.run("channel", "model_channel.sp", preamble=counts_preamble(COUNTS, STOP), after=level)
-    corner.run("behaviour", "model_behaviour.sp", cells=False, preamble=[card(parameters), *counts_preamble(COUNTS, STOP)],
-               after=level, model=True)
-    transistors, model = {}, {}
+    transistors = count_runs(corner, "channel", "model_channel.sp", COUNTS, after=level)
+    model = count_runs(corner, "model", "model_behaviour.sp", COUNTS, cells=False, preamble=card(parameters), after=level,
+                       model=True)
     for count in COUNTS:
-        for found, prefix in ((transistors, "channel"), (model, "model")):
-            found[count] = single_tot(corner.table(f"{prefix}_{count}.txt"))
         print(f"{count} photoelectrons: TOT {1e9 * transistors[count]:.2f} ns on transistors, "
               f"{1e9 * model[count]:.2f} ns in the model", flush=True)
     count, error = tot_error(transistors, model)
     print(f"worst TOT error at {count} photoelectrons", flush=True)
     show("tot_error_pct", error)
+
+
+def copy_table_source(voltage, curves):
+    """A B source that draws the copy's DC current from n, interpolated in its tables along V(n) and along the
+    conveyor current V(cc) (1 V for 1 mA)."""
+    anodes = sorted(curves)
+    if len(anodes) < 2 or anodes[0] != 0:
+        raise MeasureError("the copy tables need the rest curve and one with anode current")
+    terms = []
+    for number, anode in enumerate(anodes):
+        below = anodes[number - 1] if number else None
+        above = anodes[number + 1] if number + 1 < len(anodes) else None
+        # Hat weight in the anode current, flat past the last curve
+        rising = f"max(0, min(1, (v(cc) - {1e3 * below:.6g}) / {1e3 * (anode - below):.6g}))" if below is not None else "1"
+        falling = f"max(0, min(1, ({1e3 * above:.6g} - v(cc)) / {1e3 * (above - anode):.6g}))" if above is not None else "1"
+        pairs = ", ".join(f"{point:.4g}, {value:.6e}" for point, value in zip(voltage, curves[anode]))
+        terms.append(f"+ + {rising} * {falling} * pwl(v(n), {pairs})")
+    terms[0] = "+ " + terms[0][4:]
+    return ["bcopy n vss i = ("] + terms + ["+ )"]
+
+
+# Replays: each puts one part of the transistors in place of the model's, with its deck and card changes
+REPLAYS = {
+    "model": ("the model", "model_behaviour.sp", {}),
+    "copy_current": ("the transistors' copy current into the model's back end", "model_replay_copy.sp", {}),
+    "copy_tables": ("the transistors' DC copy curves with the model's charge", "model_replay_tables.sp", {"pull": 0}),
+    "copy_tables_no_charge": ("the transistors' DC copy curves alone", "model_replay_tables.sp",
+                              {"pull": 0, "c_triode": 0, "c_node": 0}),
+}
+
+
+def replay_bench():
+    corner = Corner()
+    parameters, vth = fit_model(corner)
+    level = [f".param vth_level={vth:.6g}"]
+    voltage, curves = copy_tables(corner)
+    tables = copy_table_source(voltage, curves)
+    rows = []
+    for count in COUNTS:
+        found = {"transistors": count_runs(corner, "sensed", "model_replay_channel.sp", (count,), after=level)[count]}
+        recorded = corner.table(f"sensed_{count}.txt")
+        sources = {"model": [], "copy_tables": tables, "copy_tables_no_charge": tables,
+                   "copy_current": replay(column(recorded, "time"), -column(recorded, "i(vcopy)"), stop=STOP_TIME,
+                                          source="icopy n vss")}
+        for name, (_, deck, changed) in REPLAYS.items():
+            found[name] = count_runs(corner, name, deck, (count,), cells=False,
+                                     preamble=[*card(parameters, **changed), *sources[name]], after=level, model=True)[count]
+        rows += [(count, name, value) for name, value in found.items()]
+    with open(corner.folder / "replay.csv", "w") as handle:
+        handle.write("count,run,tot_ns\n" + "".join(f"{count},{name},{1e9 * value:.4f}\n" for count, name, value in rows))
+    transistors = {count: value for count, name, value in rows if name == "transistors"}
+    for name in REPLAYS:
+        count, error = tot_error(transistors, {count: value for count, run, value in rows if run == name})
+        print(f"{REPLAYS[name][0]}: worst TOT error at {count} photoelectrons", flush=True)
+        show(f"{name}_error_pct", error)
 
 
 def canceller_bench():
@@ -458,7 +679,7 @@ def canceller_bench():
     show("tau2_ns", 1e9 * tau2)
 
 
-BENCHES = {"model": model_bench, "canceller": canceller_bench}
+BENCHES = {"model": model_bench, "canceller": canceller_bench, "replay": replay_bench}
 
 
 def main(arguments):

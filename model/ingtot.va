@@ -4,31 +4,95 @@
 // conveyor are carried as voltages, 1 V for 1 mA, so that ngspice's voltage tolerance stays far
 // below a photoelectron's 12 uA. The canceller and the transimpedance stage are networks on real
 // node voltages, so that a saturated amplifier lets its input move as the transistors' does.
+// The channel is three modules joined by the subcircuit ingtot_model: the conveyor, the copy
+// and the back end, so that a replay can put a recorded or tabulated copy between them.
 
 `include "disciplines.vams"
 
-module ingtot(in, vref, vth, tia_out, tot_out, vdd, vss);
-    inout in, vref, vth, tia_out, tot_out, vdd, vss;
-    electrical in, vref, vth, tia_out, tot_out, vdd, vss;
-    electrical i_in, i_low, p, i_cc, i_rate, n, x, a, cm, cm_hf, i_cm;
+// Conveyor: anode input, and its current into cc, 1 V for 1 mA
+module ingtot_front(in, vref, cc, vss);
+    inout in, vref, cc, vss;
+    electrical in, vref, cc, vss;
+    electrical i_in, i_low, p, i_rate;
 
-    // Conveyor: Zin = zin s tau_h / (1 + s tau_h) + s lin, current bandwidth
+    // Zin = zin s tau_h / (1 + s tau_h) + s lin, current bandwidth
     parameter real zin = 20 from (0:inf);            // ohm, input resistance above the handover
     parameter real tau_h = 50e-9 from (0:inf);       // s, handover below which the loops hold the anode
     parameter real lin = 0 from [0:inf);             // H, rise of Zin with frequency
     parameter real tau_cc = 0.3e-9 from (0:inf);     // s, 1 / (2 pi f0) of the conveyor's pole pair
     parameter real q_cc = 0.7 from (0:inf);          // quality factor of that pair
-    // Copy mirror: the copy leaves saturation as n falls toward vss, the subtraction source does not
+
+    localparam real unit = 1e-3;                     // A for each volt on a current node
+
+    analog begin
+        // Input: zin in parallel with zin tau_h (the handover, held by the loops) across p, then lin.
+        // The sensor capacitance makes the input pole. The anode current leaves through vss, as it
+        // does through the conveyor, never through vref.
+        I(i_in) <+ V(i_in) - V(i_low) - V(p, vss) / (zin * unit);
+        I(i_low) <+ zin * tau_h * unit * ddt(V(i_low)) - V(p, vss);
+        I(p, vss) <+ (V(p, vss) + lin * unit * ddt(V(i_in)) - V(in, vref)) / zin;
+        I(in, vss) <+ unit * V(i_in);
+
+        // Current gain and bandwidth: 1 / (1 + s tau_cc / q_cc + (s tau_cc)^2),
+        // i_rate = tau_cc dcc/dt
+        I(i_rate) <+ V(i_rate) - tau_cc * ddt(V(cc));
+        I(cc) <+ V(cc) + tau_cc / q_cc * ddt(V(cc)) + tau_cc * ddt(V(i_rate)) - V(i_in);
+    end
+endmodule
+
+// Copy mirror: pulls k_m of the conveyor current from n, less as n falls toward vss
+module ingtot_copy(cc, n, vss);
+    inout cc, n, vss;
+    electrical cc, n, vss;
+
     parameter real k_m = 0.5 from (0:inf);           // copy ratio into a held node
-    parameter real i_sub = 200e-6 from (0:inf);      // A, subtraction source, equal to the copy at rest
-    parameter real v_copy = 0.1 from (0:inf);        // V, the copy's knee at rest, growing as the root of its current
-    parameter real g_copy = 0 from [0:inf);          // S, output conductance of the copy and subtraction pair
+    parameter real i_sub = 200e-6 from (0:inf);      // A, the copy's current at rest, saturated
+    parameter real v_copy = 0.1 from (0:inf);        // V, the copy's knee at rest
+    parameter real e_copy = 0.5 from (0:inf);        // growth of the knee with the copy current, as its power
+    parameter real lambda_copy = 0 from [0:inf);     // 1/V, the copy's channel-length modulation
+    parameter real g_copy = 0 from [0:inf);          // S, output conductance of the subtraction source
     parameter real p_copy = 2.5 from (0:inf);        // sharpness of the copy's knee
-    // Pole-zero canceller: R1 || C1 from n to x, R2 from n to vcm
+    parameter real i_rest = 0;                       // A, pull at rest, the mismatch of copy and subtraction source
+    parameter real v_rest = 0.69;                    // V, the node at rest (vcm)
+    parameter real c_triode = 0 from [0:inf);        // F, channel capacitance added at 0 V, fading past the knee
+    parameter real w_charge = 1 from (0:inf);        // knee of the charge over the DC knee
+    parameter real p_charge = 2.5 from (0:inf);      // sharpness of the charge's knee
+    parameter real c_node = 0 from [0:inf);          // F, node capacitance in saturation
+    parameter real pull = 1 from [0:1];              // share of the DC pull, 0 where a replay tabulates it
+
+    localparam real unit = 1e-3;
+
+    real copy, knee, shape, balance, wide;
+
+    analog begin
+        // The subtraction source takes what the copy pulls at rest without anode current, less i_rest
+        copy = i_sub + k_m * unit * V(cc);
+        knee = v_copy * pow(abs(copy) / i_sub + 1e-6, e_copy);
+        shape = V(n, vss) / knee / pow(1 + pow(abs(V(n, vss) / knee), p_copy), 1 / p_copy);
+        balance = i_sub * v_rest / v_copy / pow(1 + pow(abs(v_rest / v_copy), p_copy), 1 / p_copy);
+        I(n, vss) <+ pull * (copy * shape * (1 + lambda_copy * (V(n, vss) - v_rest)) - balance
+                             + g_copy * (V(n, vss) - v_rest) + i_rest);
+
+        // Charge of the copy's channel: c_triode V near 0 V, levelling off past its own knee
+        wide = w_charge * knee;
+        I(n, vss) <+ ddt(c_triode * V(n, vss) / pow(1 + pow(abs(V(n, vss) / wide), p_charge), 1 / p_charge)
+                         + c_node * V(n, vss));
+    end
+endmodule
+
+// Canceller, vcm, transimpedance stage and discriminator from the copy node n
+module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
+    inout n, vth, tia_out, tot_out, vdd, vss;
+    electrical n, vth, tia_out, tot_out, vdd, vss;
+    electrical x, a, cm, cm_hf, i_cm;
+
+    // Pole-zero canceller: R1 || C1 from n to x, R2 from n to vcm, c_n from n to vss
     parameter real k = 0.08 from (0:1);              // DC share, R2 / (R1 + R2)
     parameter real tau1 = 60e-9 from (0:inf);        // s, zero R1 C1
     parameter real r_2 = 5e3 from (0:inf);           // ohm, R2
+    parameter real c_n = 0 from [0:inf);             // F, the canceller's side of n, from its pole tau2
     // vcm reference: r_cm, then r_hf in parallel with r_hf tau_cm (its buffer's falling gain)
+    parameter real v_cm = 0.69;                      // V
     parameter real r_cm = 20 from (0:inf);           // ohm
     parameter real r_hf = 300 from (0:inf);          // ohm
     parameter real tau_cm = 10e-9 from (0:inf);      // s
@@ -42,49 +106,38 @@ module ingtot(in, vref, vth, tia_out, tot_out, vdd, vss);
     parameter real c_o = 0.1e-12 from [0:inf);       // F, output node, bench load excluded
     parameter real v_base = 0.7;                     // V, baseline at tia_out
     parameter real v_sat = 1.7;                      // V, rail that the pulse saturates at
-    parameter real v_knee = 10e-3 from (0:inf);      // V, width of the tanh at the rail
+    // On the transistors the output stays within 4 mV of its highest level once the input error passes
+    // 40 mV, so the rail's bend is given far narrower than the pulse swing.
+    parameter real v_rail = 10e-3 from (0:inf);      // V, width of the tanh at the rail
     // Discriminator
+    // The comparator's timing is t_rise and t_fall, measured on the 1 photoelectron pulse from the crossing
+    // of vth. v_soft, v_switch and r_d are given so small that they add little to it: v_soft against the
+    // pulse's mV over the delays, v_switch against the output swing, r_d times the output load (about 60 fF)
+    // against the delays.
     parameter real v_soft = 2e-3 from (0:inf);       // V, width of the tanh about vth
     parameter real t_rise = 1e-9 from (0:inf);       // s, delay of the rising output
     parameter real t_fall = 2e-9 from (0:inf);       // s, delay of the falling output
-    parameter real r_d = 1e3 from (0:inf);           // ohm, output resistance
+    parameter real v_switch = 10e-3 from (0:inf);    // V, width over which the lag turns from fall to rise
+    parameter real r_d = 100 from (0:inf);           // ohm, output resistance
     parameter real c_kick = 0 from [0:inf);          // F, charge that its switching draws from tia_out per volt
 
-    localparam real unit = 1e-3;                     // A for each volt on a current node
+    localparam real unit = 1e-3;
 
-    real copy, knee, share, r_1, c_1, toward, room, target, rising, lag;
+    real r_1, c_1, toward, room, target, rising, lag;
 
     analog begin
         r_1 = r_2 * (1 - k) / k;
         c_1 = tau1 / r_1;
 
-        // Input: zin in parallel with zin tau_h (the handover, held by the loops) across p, then lin.
-        // The sensor capacitance makes the input pole. The anode current leaves through vss, as it
-        // does through the conveyor, never through vref.
-        I(i_in) <+ V(i_in) - V(i_low) - V(p, vss) / (zin * unit);
-        I(i_low) <+ zin * tau_h * unit * ddt(V(i_low)) - V(p, vss);
-        I(p, vss) <+ (V(p, vss) + lin * unit * ddt(V(i_in)) - V(in, vref)) / zin;
-        I(in, vss) <+ unit * V(i_in);
-
-        // Conveyor current gain and bandwidth: 1 / (1 + s tau_cc / q_cc + (s tau_cc)^2),
-        // i_rate = tau_cc di_cc/dt
-        I(i_rate) <+ V(i_rate) - tau_cc * ddt(V(i_cc));
-        I(i_cc) <+ V(i_cc) + tau_cc / q_cc * ddt(V(i_cc)) + tau_cc * ddt(V(i_rate)) - V(i_in);
-
-        // Copy pulls k_m of it from n, less as n falls
-        copy = i_sub + k_m * unit * V(i_cc);
-        knee = v_copy * sqrt(abs(copy) / i_sub + 1e-6);
-        share = V(n, vss) / knee;
-        I(n, vss) <+ copy * share / pow(1 + pow(abs(share), p_copy), 1 / p_copy) - i_sub + g_copy * (V(n, vss) - v_base);
-
-        // Canceller: k (1 + s tau1) / (1 + s k tau1) into a held x
+        // Canceller: k (1 + s tau1) / (1 + s tau2) into a held x
         I(n, x) <+ V(n, x) / r_1 + c_1 * ddt(V(n, x));
         I(n, cm) <+ V(n, cm) / r_2;
+        I(n, vss) <+ c_n * ddt(V(n, vss));
 
-        // vcm at v_base behind its output impedance
+        // vcm behind its output impedance
         I(cm, cm_hf) <+ V(cm, cm_hf) / r_cm;
-        I(cm_hf, vss) <+ (V(cm_hf, vss) - v_base) / r_hf + unit * V(i_cm);
-        I(i_cm) <+ (r_hf * tau_cm * unit * ddt(V(i_cm)) - V(cm_hf, vss) + v_base) / r_hf;
+        I(cm_hf, vss) <+ (V(cm_hf, vss) - v_cm) / r_hf + unit * V(i_cm);
+        I(i_cm) <+ (r_hf * tau_cm * unit * ddt(V(i_cm)) - V(cm_hf, vss) + v_cm) / r_hf;
 
         // Transimpedance: feedback and input capacitance at x
         I(x, tia_out) <+ V(x, tia_out) / r_f + c_f * ddt(V(x, tia_out));
@@ -95,14 +148,14 @@ module ingtot(in, vref, vth, tia_out, tot_out, vdd, vss);
         // turns; below the rail the stage is linear.
         I(a) <+ V(a) + tau_g * ddt(V(a)) - g_m * V(cm, x) / unit;
         toward = (1 + tanh(V(a) / 1e-3)) / 2;
-        room = (1 - tanh((V(tia_out, vss) - v_sat) / v_knee)) / 2;
+        room = (1 - tanh((V(tia_out, vss) - v_sat) / v_rail)) / 2;
         I(tia_out, vss) <+ -unit * V(a) * (toward * room + 1 - toward);
         I(tia_out, vss) <+ (V(tia_out, vss) - v_base) * g_o + c_o * ddt(V(tia_out, vss));
 
         // Discriminator: tanh about vth, then a lag that reaches half the supply after t_rise or
         // t_fall, whichever way the output moves
         target = V(vdd, vss) / 2 * (1 + tanh(V(tia_out, vth) / v_soft));
-        rising = (1 + tanh((target - V(tot_out, vss)) / v_knee)) / 2;
+        rising = (1 + tanh((target - V(tot_out, vss)) / v_switch)) / 2;
         lag = (t_fall + (t_rise - t_fall) * rising) / ln(2);
         I(tot_out, vss) <+ (V(tot_out, vss) - target + lag * ddt(V(tot_out, vss))) / r_d;
 

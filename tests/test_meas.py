@@ -1,6 +1,7 @@
 """Tests of the ingtot measurements"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -193,27 +194,27 @@ def test_readout_needs_the_supply(tmp_path, monkeypatch):
         post.readout_ok(tmp_path)
 
 
-def test_inject_error_in_both_orders(tmp_path, monkeypatch, capsys):
+def test_inject_error_in_both_orders(tmp_path, monkeypatch, printed):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     tot_table(tmp_path / "sensor.txt", [(110e-9, 210e-9)])
     tot_table(tmp_path / "injected.txt", [(110e-9, 230e-9)])
     post.inject(tmp_path)
-    assert "tot_error_pct = 20" in capsys.readouterr().out
+    assert printed()["tot_error_pct"] == pytest.approx(20, abs=0.05)
     tot_table(tmp_path / "sensor.txt", [(110e-9, 230e-9)])
     tot_table(tmp_path / "injected.txt", [(110e-9, 210e-9)])
     post.inject(tmp_path)
-    assert "tot_error_pct = 16.66" in capsys.readouterr().out
+    assert printed()["tot_error_pct"] == pytest.approx(100 / 6, abs=0.05)
 
 
-def test_pulse_figures(tmp_path, capsys):
+def test_pulse_figures(tmp_path, printed):
     time = np.linspace(0, 400e-9, 8001)
     output = 0.7 + 0.15 * np.exp(-0.5 * ((time - 150e-9) / 4e-9) ** 2) - 0.015 * np.exp(-0.5 * ((time - 200e-9) / 10e-9) ** 2)
     write_table(tmp_path / "pulse.txt", ["time", "v(tia_out)"], np.column_stack([time, output]))
     post.pulse(tmp_path)
-    printed = capsys.readouterr().out
-    assert "amplitude_mv = 150" in printed
-    assert "fwhm_ns = 9.4" in printed
-    assert "undershoot_pct = 10" in printed
+    found = printed()
+    assert found["amplitude_mv"] == pytest.approx(150, abs=0.5)
+    assert found["fwhm_ns"] == pytest.approx(9.42, abs=0.05)
+    assert found["undershoot_pct"] == pytest.approx(10, abs=0.5)
 
 
 def test_loop_bench_needs_both_sensors(tmp_path):
@@ -228,7 +229,7 @@ def test_loop_bench_needs_both_sensors(tmp_path):
         post.booster_loop(tmp_path)
 
 
-def test_vcm_loop_prints_one_margin_and_refuses_a_second_probe(tmp_path, capsys):
+def test_vcm_loop_prints_one_margin_and_refuses_a_second_probe(tmp_path, printed):
     frequency = np.logspace(1, 10, 361)
     gain = single_pole(frequency, 200, 1e5) / (1 + 1j * frequency / 4e7)
     load_v = np.ones_like(gain)
@@ -237,7 +238,7 @@ def test_vcm_loop_prints_one_margin_and_refuses_a_second_probe(tmp_path, capsys)
     names = ["frequency", "driver_v", "driver_v", "load_v", "load_v", "probe_i", "probe_i"]
     write_table(tmp_path / "loop_100p.txt", names, rows)
     post.BENCHES["vcm_loop"](tmp_path)
-    assert "pm_deg = 65.8" in capsys.readouterr().out
+    assert printed()["pm_deg"] == pytest.approx(65.8, abs=0.1)
     write_table(tmp_path / "loop_68p.txt", names, rows)
     with pytest.raises(MeasureError):
         post.BENCHES["vcm_loop"](tmp_path)
@@ -251,20 +252,21 @@ def startup_tables(folder, anode, reference, release_current=-1.2e-3):
                     np.column_stack([time, anode + 0 * time, reference + 0 * time, current + 0 * time]))
 
 
-def test_startup_fails_a_dead_reference(tmp_path, capsys):
+def test_startup_fails_a_dead_reference(tmp_path, printed):
     startup_tables(tmp_path, 1.1, 1.1, release_current=-1e-6)
     post.startup(tmp_path)
-    printed = capsys.readouterr().out
-    assert "ok_fast_ramp = 1" in printed and "ok_release = 0" in printed and "ok = 0" in printed
+    found = printed()
+    assert (found["ok_fast_ramp"], found["ok_release"], found["ok"]) == (1, 0, 0)
 
 
-def test_startup_takes_the_anode_against_the_measured_reference(tmp_path, capsys):
+def test_startup_takes_the_anode_against_the_measured_reference(tmp_path, printed):
     for anode, reference, expected in ((1.13, 1.1, 0), (1.1, 1.13, 0), (1.2, 1.2, 1), (1.105, 1.1, 1)):
         startup_tables(tmp_path, anode, reference)
         post.startup(tmp_path)
-        printed = capsys.readouterr().out
-        assert f"ok = {expected}" in printed, (anode, reference)
-    assert "anode error 5.0 mV" in printed
+        found = printed()
+        assert found["ok"] == expected, (anode, reference)
+    errors = [float(value) for value in re.findall(r"anode error (\S+) mV", found["text"])]
+    assert errors and errors == pytest.approx([5.0] * len(errors), abs=0.05)
 
 
 def test_startup_without_the_reference_column_fails(tmp_path):
@@ -276,14 +278,16 @@ def test_startup_without_the_reference_column_fails(tmp_path):
         post.startup(tmp_path)
 
 
-def test_noise_lists_devices_not_their_parts(tmp_path, capsys):
+def test_noise_lists_devices_not_their_parts(tmp_path, printed):
     (tmp_path / "contributors.txt").write_text(
         "onoise_total = 3e-3\nonoise_total_m.x1.m0 = 2e-3\nonoise_total_m.x1.m0_id = 1.9e-3\n"
         "onoise_total_r.x1.r2 = 5e-4\nonoise_total_r.x1.r2_thermal = 5e-4\n"
         "onoise_total.m.x2.mb = 2.5e-3\nonoise_total.m.x2.mb.id = 2.4e-3\n")
     post.noise(tmp_path)
-    printed = capsys.readouterr().out
-    assert "largest: m.x2.mb\n" in printed and "m.x1.m0: 0.002" in printed and ".id" not in printed and "_thermal" not in printed and "m0_id" not in printed
+    found = printed()
+    text = found["text"]
+    assert "largest: m.x2.mb\n" in text and ".id" not in text and "_thermal" not in text and "m0_id" not in text
+    assert found["m.x1.m0"] == pytest.approx(2e-3, rel=1e-3)
 
 
 def test_noise_without_contributors_fails(tmp_path):

@@ -133,17 +133,17 @@ def test_instance_with_wrong_node_count_fails():
 
 # Whole bench
 
-def test_tables_of_a_made_up_run(tmp_path, monkeypatch, capsys):
+def test_tables_of_a_made_up_run(tmp_path, monkeypatch, printed):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     op.post(run_folder(tmp_path))
-    printed = capsys.readouterr().out
+    found = printed()
     table = (tmp_path / "op_table.txt").read_text()
     cg = next(line for line in table.splitlines() if line.startswith("xconveyor.xmcg "))
     assert cg.split() == ["xconveyor.xmcg", "pfet_01v8_lvt", "200", "11", "140", "sat", "moderate",
                           "300", "9", "40", "sat", "strong"]
     assert "xmtail" in table and "triode" in table and "xmref" not in table
     assert next(line for line in table.splitlines() if line.startswith("common-gate gate")).split()[-3:] == ["xdut.cg", "0.5300", "0.5300"]
-    assert "front_end_mos = 2" in printed and "tia_mos = 1" in printed
+    assert (found["front_end_mos"], found["tia_mos"]) == (2, 1)
 
 
 def test_made_up_run_with_a_gap_fails(tmp_path, monkeypatch):
