@@ -110,10 +110,10 @@ module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
     // 40 mV, so the rail's bend is given far narrower than the pulse swing.
     parameter real v_rail = 10e-3 from (0:inf);      // V, width of the tanh at the rail
     // Discriminator
-    // The comparator's timing is t_rise and t_fall, measured on the 1 photoelectron pulse from the crossing
-    // of vth. v_soft, v_switch and r_d are given so small that they add little to it: v_soft against the
-    // pulse's mV over the delays, v_switch against the output swing, r_d times the output load (about 60 fF)
-    // against the delays.
+    // The comparator's timing is t_rise and t_fall, measured from the crossing of vth on the replayed
+    // 1 photoelectron pulse. The three widths below are given, not fitted, and kept small against that
+    // timing: v_soft against the tens of mV that the pulse moves in one delay, v_switch against the
+    // output swing, r_d times the output load (about 60 fF, 6 ps) against the delays.
     parameter real v_soft = 2e-3 from (0:inf);       // V, width of the tanh about vth
     parameter real t_rise = 1e-9 from (0:inf);       // s, delay of the rising output
     parameter real t_fall = 2e-9 from (0:inf);       // s, delay of the falling output

@@ -147,6 +147,16 @@ def test_charge_fit_tells_the_capacitance_of_a_triode_from_its_double():
     assert double[0] == pytest.approx(2 * single[0], rel=0.01)
 
 
+def test_charge_fit_residual_names_the_worst_run_in_both_orders():
+    for bent in (0, 600e-6):
+        runs = charge_runs(320e-15, 130e-15, 1.7, 3.7)
+        levels, capacitances = runs[bent]
+        runs[bent] = (levels, np.array(capacitances) + np.where(np.array(levels) == 0.25, 40e-15, 0))
+        *_, (residual, anode, where) = model.fit_charge(runs, COPY)
+        assert (anode, where) == (bent, 0.25)
+        assert 10e-15 < residual < 40e-15
+
+
 def test_charge_fit_refuses_levels_above_the_knee_or_a_ragged_run():
     runs = {0: ((0.4, 0.5, 0.6, 0.68), (135e-15, 133e-15, 132e-15, 131e-15)),
             600e-6: ((0.4, 0.5, 0.6, 0.68), (140e-15, 135e-15, 133e-15, 131e-15))}
