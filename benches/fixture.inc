@@ -7,7 +7,7 @@
 .param csensor=100p idark=0
 .param npe_a=1 t_a=100n npe_b=0 t_b=600n
 .param pz_on=1 test_on=0 test_step=0 t_step=100n
-.param vref_level=1.1 vth_level=0.8
+.param vref_level=1.1 vth_level=0.8 vth_idle=0
 
 * Supplies
 vsupply vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
@@ -16,7 +16,8 @@ vground vss 0 0
 * References through their source impedance
 vvref vref_source 0 {vref_level}
 rvref vref_source vref 1k
-vvth vth_source 0 {vth_level}
+* vth_idle=1 holds the threshold at vdd, out of the pulse's reach
+vvth vth_source 0 {vth_level + vth_idle*(vdd - vth_level)}
 rvth vth_source vth 1k
 
 * Logic pins

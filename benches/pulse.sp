@@ -1,10 +1,15 @@
 * ingtot single photoelectron pulse
+* The comparator fires at half the mismatch-free amplitude above the baseline, as the macro is used,
+* so the pulse carries whatever the comparator kicks back.
 
 .include channel.inc
+.include threshold.inc
 
 .control
-set wr_singlescale
-set wr_vecnames
+alterparam mismatch_factor=1
+alterparam vth_idle=0
+alterparam vth_level=$&threshold
+reset
 tran 0.05n 400n
-wrdata pulse.txt v(tia_out)
+wrdata pulse.txt v(tia_out) v(tot_out)
 .endc

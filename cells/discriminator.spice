@@ -1,21 +1,34 @@
-* Two-stage discriminator
+* Buffered discriminator
 .subckt discriminator inp inm out ib_disc vdd vss
 
 * Bias mirror
-XMbias ib_disc ib_disc vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low overdrive, so that the tail keeps headroom
-XMtail tail ib_disc vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 80 uA
+XMbias ib_disc ib_disc vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA reference, long for matching
+XMfollower_sink_p fp ib_disc vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 30 uA; its mismatch moves the follower's vgs
+XMfollower_sink_m fm ib_disc vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMtail tail ib_disc vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 40 uA
+
+* Input followers
+* Both inputs go through matched native followers, so that tia_out sees a gate whose charge does not
+* change when the pair switches, and the pair's kick-back lands on a low-impedance node.
+XMfollower_p vdd inp fp vss sky130_fd_pr__nfet_03v3_nvt W=80 L=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 72 um2 for about 1 mV of offset; L at the bin's longest
+XMfollower_m vdd inm fm vss sky130_fd_pr__nfet_03v3_nvt W=80 L=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * Input pair
-XMpairp first inp tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ offset and headroom at 0.75 V
-XMpairm mirror inm tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* A native pair works at the followers' 0.55 to 0.75 V and leaves about 0.4 V for the tail at ss_cold.
+XMpair_p a fp tail vss sky130_fd_pr__nfet_03v3_nvt W=80 L=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ weak inversion, gm/ID near 20
+XMpair_m b fm tail vss sky130_fd_pr__nfet_03v3_nvt W=80 L=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* Mirror load
-XMloadm mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMloadp first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Diode loads
+* Diodes keep the pair's drains within about 0.25 V, so the pair never leaves saturation and its drains
+* swing too little to kick back through the gate-drain capacitance.
+XMload_p a a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low gm/ID for a preamplifier gain near 4
+XMload_m b b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Gain stage
-XMgain second first vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ load current density
-XMsink second ib_disc vss vss sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 60 uA
+* Output stage
+XMcopy_p second a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice the load, for the output slew
+XMcopy_m c b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMturn c c vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low gm/ID, so that its offset counts a third
+XMpull second c vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output inverters
 XMinv1n second_b second vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

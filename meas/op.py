@@ -1,4 +1,4 @@
-"""Operating-point tables of the front end and the TIA"""
+"""Operating-point tables of the front end, the TIA and the discriminator"""
 
 import math
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 from .waveform import MeasureError, guarded
 
 # Blocks of the channel: figure key, label, instance name
-BLOCKS = (("front_end", "front end", "xfront"), ("tia", "TIA", "xamplifier"))
+BLOCKS = (("front_end", "front end", "xfront"), ("tia", "TIA", "xamplifier"), ("discriminator", "discriminator", "xcomparator"))
 
 # Front-end nodes: label, instance path, net inside that instance
 NODES = (("anode", "xfront", "in"),

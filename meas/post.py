@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .waveform import MeasureError, baseline, guarded, fwhm, middlebrook, peak, phase_margin, pulses, read_table, column, worst
 
 # Stimulus times of the decks (s)
@@ -79,6 +81,31 @@ def pulse(folder):
     show("undershoot_pct", 100 * max(low, 0) / height)
 
 
+def kickback(folder):
+    """Largest move of tia_out with the comparator firing against idle, in percent of the idle amplitude."""
+    idle, firing = read_table(folder / "idle.txt"), read_table(folder / "firing.txt")
+    if tot_pulses(idle, -math.inf, math.inf):
+        raise MeasureError("the idle comparator fired")
+    fired = len(tot_pulses(firing, FIRST_EVENT, math.inf))
+    if fired != 1:
+        raise MeasureError(f"expected one TOT pulse from the firing comparator, found {fired}")
+
+    # Firing run on the idle run's time points
+    time, quiet = column(idle, "time"), column(idle, "v(tia_out)")
+    if time[0] < column(firing, "time")[0] or time[-1] > column(firing, "time")[-1]:
+        raise MeasureError("the firing run does not span the idle run")
+    moved = np.interp(time, column(firing, "time"), column(firing, "v(tia_out)"))
+    rest = baseline(time, quiet, 40e-9, 95e-9)
+    height, _ = peak(time, quiet, rest, FIRST_EVENT, time[-1])
+    if height <= 0:
+        raise MeasureError("the idle pulse does not rise above its baseline")
+    difference = moved - quiet
+    worst_at = int(np.argmax(abs(difference)))
+    print(f"largest difference {1000 * difference[worst_at]:+.2f} mV at {1e9 * time[worst_at]:.2f} ns", flush=True)
+    show("amplitude_mv", 1000 * height)
+    show("kickback_pct", 100 * abs(difference[worst_at]) / height)
+
+
 def readout_ok(folder):
     table = read_table(folder / "readout.txt")
     fired = len(tot_pulses(table, FIRST_EVENT, SECOND_EVENT))
@@ -139,7 +166,7 @@ def noise(folder):
 
 
 BENCHES = {"booster_loop": booster_loop, "lf_loop": single_loop, "tia_loop": single_loop, "pulse": pulse,
-           "vcm_loop": single_loop,
+           "vcm_loop": single_loop, "kickback": kickback,
            "readout": readout, "yield": yield_, "inject": inject, "startup": startup, "noise": noise}
 
 

@@ -1,6 +1,7 @@
 """Tests of the ingtot measurements"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -72,11 +73,13 @@ def single_pole(frequency, gain, pole):
 def test_phase_margin_of_one_and_two_poles():
     frequency = np.logspace(3, 11, 4001)
     assert phase_margin(frequency, single_pole(frequency, 1000, 1e5)) == pytest.approx(90.06, abs=0.05)
-    two = single_pole(frequency, 1000, 1e5) / (1 + 1j * frequency / 1e8)
-    crossing = frequency[np.argmin(abs(abs(two) - 1))]
+
+    # Unity crossing of 1000 / ((1 + j f/1e5)(1 + j f/1e8)) in closed form: (1 + u/1e10)(1 + u/1e16) = 1e6, u = f^2
+    a, b, c = 1e-26, 1e-10 + 1e-16, 1 - 1e6
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     expected = 180 - math.degrees(math.atan(crossing / 1e5) + math.atan(crossing / 1e8))
-    assert phase_margin(frequency, two) == pytest.approx(expected, abs=0.5)
-    assert 50 < expected < 60
+    two = single_pole(frequency, 1000, 1e5) / (1 + 1j * frequency / 1e8)
+    assert phase_margin(frequency, two) == pytest.approx(expected, abs=0.05)
 
 
 def crossing_twice(rising_phase):
@@ -214,6 +217,79 @@ def test_pulse_figures(tmp_path, capsys):
     assert "amplitude_mv = 150" in printed
     assert "fwhm_ns = 9.4" in printed
     assert "undershoot_pct = 10" in printed
+
+
+def kickback_tables(folder, kicks, fired=True, idle_fired=False):
+    """Idle and firing runs of one pulse; kicks are (volts, time) of narrow moves added to the firing run."""
+    def pulse(time):
+        return 0.68 + 0.15 * np.exp(-0.5 * ((time - 150e-9) / 4e-9) ** 2)
+
+    def tot(time, on):
+        return np.where(on & (time > 140e-9) & (time < 160e-9), 1.8, 0.0)
+
+    idle_time = np.linspace(0, 400e-9, 8001)
+    write_table(folder / "idle.txt", ["time", "v(tia_out)", "v(tot_out)"],
+                np.column_stack([idle_time, pulse(idle_time), tot(idle_time, idle_fired)]))
+    firing_time = np.linspace(0, 400e-9, 6007)
+    moved = pulse(firing_time) + sum(size * np.exp(-0.5 * ((firing_time - when) / 1e-9) ** 2) for size, when in kicks)
+    write_table(folder / "firing.txt", ["time", "v(tia_out)", "v(tot_out)"],
+                np.column_stack([firing_time, moved, tot(firing_time, fired)]))
+
+
+def printed_figure(printed, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)$", printed)
+    assert len(found) == 1, printed
+    return float(found[0])
+
+
+def test_kickback_known_answer(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    kickback_tables(tmp_path, [(-0.0075, 142e-9)])
+    post.kickback(tmp_path)
+    printed = capsys.readouterr().out
+    assert printed_figure(printed, "amplitude_mv") == pytest.approx(150, rel=1e-3)
+    assert printed_figure(printed, "kickback_pct") == pytest.approx(5.0, rel=2e-3)
+    assert "largest difference -7.50 mV at 142.00 ns" in printed
+
+    # A notch at the peak: the amplitude is the idle pulse's
+    kickback_tables(tmp_path, [(-0.0075, 150e-9)])
+    post.kickback(tmp_path)
+    printed = capsys.readouterr().out
+    assert printed_figure(printed, "amplitude_mv") == pytest.approx(150, rel=1e-3)
+    assert printed_figure(printed, "kickback_pct") == pytest.approx(5.0, rel=2e-3)
+
+
+def test_kickback_takes_the_larger_move_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for kicks, expected in (([(-0.009, 142e-9), (0.003, 158e-9)], 6.0), ([(0.009, 142e-9), (-0.003, 158e-9)], 6.0),
+                            ([(-0.003, 142e-9), (0.009, 158e-9)], 6.0), ([(0.003, 142e-9), (-0.009, 158e-9)], 6.0)):
+        kickback_tables(tmp_path, kicks)
+        post.kickback(tmp_path)
+        assert printed_figure(capsys.readouterr().out, "kickback_pct") == pytest.approx(expected, rel=2e-3), kicks
+
+
+def test_kickback_needs_both_runs_and_a_firing_comparator(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    kickback_tables(tmp_path, [(-0.0075, 142e-9)], fired=False)
+    with pytest.raises(MeasureError):
+        post.kickback(tmp_path)
+    kickback_tables(tmp_path, [(-0.0075, 142e-9)], idle_fired=True)
+    with pytest.raises(MeasureError):
+        post.kickback(tmp_path)
+    kickback_tables(tmp_path, [(-0.0075, 142e-9)])
+    (tmp_path / "firing.txt").write_text("time v(tia_out) v(tot_out)\n0 0.68 0\n1e-9 garbled 0\n2e-9 0.68 0\n")
+    with pytest.raises(MeasureError):
+        post.kickback(tmp_path)
+    (tmp_path / "firing.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.kickback(tmp_path)
+
+
+def test_kickback_needs_the_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    kickback_tables(tmp_path, [(-0.0075, 142e-9)])
+    with pytest.raises(MeasureError):
+        post.kickback(tmp_path)
 
 
 def test_loop_bench_needs_both_sensors(tmp_path):

@@ -1,0 +1,16 @@
+* Mismatch-free threshold with the comparator idle
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Baseline and amplitude, threshold held at vdd
+alterparam mismatch_factor=0
+alterparam vth_idle=1
+reset
+tran 0.05n 400n
+meas tran base_nominal avg v(tia_out) from=40n to=95n
+meas tran top_nominal max v(tia_out) from=100n to=400n
+let threshold = base_nominal + (top_nominal - base_nominal)/2
+print threshold
+.endc
