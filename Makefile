@@ -10,8 +10,11 @@ OP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSING_BENCHES ?= zin booster_loop lf_loop pulse noise inject tia_loop readout startup vcm_loop
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_cold_high,ff_hot_low
 CROSSING_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
+CHARACTERISE_BENCHES ?= readout_range tot dark settling power zin_phase psrr tot_threshold
+CHARACTERISE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CHARACTERISE_TT_ONLY := tot_threshold
 
-.PHONY: all readout venv layout model plots test check signoff sim op crossings clean
+.PHONY: all readout venv layout model plots test check signoff sim op crossings characterise clean
 
 all: readout
 
@@ -42,11 +45,13 @@ build/model/ingtot.osdi: model/ingtot.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	@test -s $@ && echo "model: wrote $@"
 
-# Plots for the documents, outside CI, after make signoff ($(PYTHON_EXE) has the klayout module)
+# Plots for the documents, outside CI, after make signoff and make characterise ($(PYTHON_EXE) has the
+# klayout module)
 plots: layout $(PYTHON)
 	$(PYTHON_EXE) layout/plot.py build/layout/fe_core.gds doc/fe_core_layout.png \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 	$(PYTHON) -m doc.plots build/signoff/ingtot doc
+	$(PYTHON) -m doc.plots characterisation doc/characterisation.rst doc
 
 # Main function at one corner
 readout: $(PYTHON) model
@@ -77,6 +82,24 @@ crossing-%: $(PYTHON)
 	@echo "crossings: $*"
 	@signoff sim sweeps/crossings.toml $* --corner $(CROSSING_CORNERS) --schematic -j 1 --out build/crossings/$* \
 	  > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; test $$status -le 1
+
+# Channel characterisation for the datasheet, outside CI, on the extracted core
+# A run that fails prints no figures at its corner, and the record refuses a figure missing at any
+# corner. The power bench's row is judged at every corner here, so a missed row alone passes.
+characterise: $(PYTHON) layout model
+	$(PYTHON) -m meas.characterise check sweeps/characterise.toml $(CHARACTERISE_BENCHES)
+	rm -rf build/characterise
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(addprefix characterise-,$(CHARACTERISE_BENCHES))
+	$(PYTHON) -m meas.characterise write sweeps/characterise.toml build/characterise doc/characterisation.rst \
+	  $(CHARACTERISE_BENCHES)
+
+# The corners of one bench share a build folder, so they run one after another.
+characterise-%: $(PYTHON)
+	@mkdir -p build/characterise
+	@echo "characterise: $*"
+	@signoff sim sweeps/characterise.toml $* --corner $(if $(filter $*,$(CHARACTERISE_TT_ONLY)),tt,$(CHARACTERISE_CORNERS)) \
+	  -j 1 --out build/characterise/$* > build/characterise/$*.log 2>&1; status=$$?; cat build/characterise/$*.log; \
+	  test $$status -le 1
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,13 @@
 
 .include readout.inc
 
+* Photoelectron amplitude of the sample at its threshold
+.control
+meas tran top_sample max v(tia_out) from=100n to=400n
+let amplitude_sample_mv = 1000*(top_sample - base_sample)
+print amplitude_sample_mv
+.endc
+
 * Comparator offset of the sample
 * Sweep the threshold pin through the sample's own baseline at rest, coarse and then fine around
 * the trip point, because each step solves the whole channel.

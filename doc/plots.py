@@ -2,7 +2,8 @@
 
 Generates doc/pulse_corners.png, doc/tot_model.png, doc/zin.png and doc/noise_density.png from the
 tables that the pulse, model, zin and noise benches leave in the run folder (build/signoff/ingtot after
-`signoff run signoff/ingtot.toml`). Each plot names its run folder in its title.
+`signoff run signoff/ingtot.toml`). Each plot names its run folder in its title. With `characterisation
+RECORD OUT_FOLDER`, it generates doc/zin_phase.png from the impedance data of the characterisation record.
 """
 
 import re
@@ -14,6 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from meas.characterise import read_zin_data  # noqa: E402
 from meas.waveform import MeasureError, baseline, column, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -90,9 +92,31 @@ def noise(run, out):
              "noise density (nV/rtHz)", "noise_density.png")
 
 
+def zin_phase(record, out):
+    data = read_zin_data(record)
+    plot, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(5.4, 5.0), dpi=100)
+    magnitude.set_title(f"Input impedance, sensor excluded, extracted core ({record.name})", fontsize=9)
+    for corner, (frequency, ohm, degrees) in data.items():
+        magnitude.loglog(frequency, ohm, label=corner)
+        phase.semilogx(frequency, degrees, label=corner)
+    magnitude.set_ylabel("|Zin| (ohm)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, alpha=0.3)
+    save(plot, magnitude, out / "zin_phase.png")
+
+
 def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "characterisation":
+        try:
+            zin_phase(Path(arguments[1]), Path(arguments[2]))
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) != 2:
-        print("usage: python -m doc.plots RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+        print("usage: python -m doc.plots RUN_FOLDER OUT_FOLDER | characterisation RECORD OUT_FOLDER", file=sys.stderr)
         return 2
     run, out = Path(arguments[0]), Path(arguments[1])
     try:

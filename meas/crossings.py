@@ -24,7 +24,7 @@ def read_toml(path):
         raise MeasureError(f"{path} is not TOML: {error}") from None
 
 
-def load_config(path, root):
+def load_config(path, root, own_corners=True):
     """The configuration's own corners, and the benches and rows of it and its includes."""
     own = read_toml(path)
     config = {"corner": list(own.get("corner", [])), "bench": [], "spec": []}
@@ -39,7 +39,7 @@ def load_config(path, root):
             config[key] += data.get(key, [])
         includes = data.get("include", [])
         pending += [Path(root) / name for name in ([includes] if isinstance(includes, str) else includes)]
-    if not config["corner"]:
+    if own_corners and not config["corner"]:
         raise MeasureError(f"{path} names no corner of its own")
     return config
 
