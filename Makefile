@@ -87,8 +87,8 @@ crossing-%: $(PYTHON)
 # A run that fails prints no figures at its corner, and the record refuses a figure missing at any
 # corner. The power bench's row is judged at every corner here, so a missed row alone passes.
 characterise: $(PYTHON) layout model
-	$(PYTHON) -m meas.characterise check sweeps/characterise.toml $(CHARACTERISE_BENCHES)
 	rm -rf build/characterise
+	$(PYTHON) -m meas.characterise check sweeps/characterise.toml build/characterise $(CHARACTERISE_BENCHES)
 	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(addprefix characterise-,$(CHARACTERISE_BENCHES))
 	$(PYTHON) -m meas.characterise write sweeps/characterise.toml build/characterise doc/characterisation.rst \
 	  $(CHARACTERISE_BENCHES)

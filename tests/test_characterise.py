@@ -219,3 +219,14 @@ def test_record_keeps_only_its_figures(tmp_path):
               {"base": "0.68..0.9", "psrr_1k_db": 30, "psrr_100k_db": 29, "psrr_10meg_db": -9})
     _, table = characterise.bench_table(tmp_path, "psrr")
     assert not any(line.startswith("base") for line in table)
+
+
+def test_record_write_needs_the_run_tree(tmp_path):
+    write_run(tmp_path, "psrr", characterise.CORNERS, {"psrr_1k_db": 30, "psrr_100k_db": 29, "psrr_10meg_db": -9})
+    output = tmp_path / "record.rst"
+    arguments = ["write", "sweeps/characterise.toml", str(tmp_path), str(output), "psrr"]
+    with pytest.raises(MeasureError):
+        characterise.record(arguments)
+    (tmp_path / "tree.txt").write_text("abc1234\n")
+    characterise.record(arguments)
+    assert "on tree\nabc1234." in output.read_text()
