@@ -11,8 +11,11 @@ CROSSING_BENCHES ?= zin booster_loop lf_loop pulse noise inject tia_loop readout
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_cold_high,ff_hot_low
 REPLAY_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 CROSSING_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
+CHARACTERISE_BENCHES ?= readout_range tot dark settling power zin_phase psrr tot_threshold
+CHARACTERISE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CHARACTERISE_TT_ONLY := tot_threshold
 
-.PHONY: all readout venv layout model plots test check signoff sim op crossings replay clean
+.PHONY: all readout venv layout model plots test check signoff sim op crossings replay characterise clean
 
 all: readout
 
@@ -43,11 +46,13 @@ build/model/ingtot.osdi: model/ingtot.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 	@test -s $@ && echo "model: wrote $@"
 
-# Plots for the documents, outside CI, after make signoff ($(PYTHON_EXE) has the klayout module)
+# Plots for the documents, outside CI, after make signoff and make characterise ($(PYTHON_EXE) has the
+# klayout module)
 plots: layout $(PYTHON)
 	$(PYTHON_EXE) layout/plot.py build/layout/fe_core.gds doc/fe_core_layout.png \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 	$(PYTHON) -m doc.plots build/signoff/ingtot doc
+	$(PYTHON) -m doc.plots characterisation doc/characterisation.rst doc
 
 # Main function at one corner
 readout: $(PYTHON) layout model
@@ -85,6 +90,24 @@ replay: $(PYTHON) model
 	@set -e; for corner in $(REPLAY_CORNERS); do \
 	  signoff sim sweeps/replay.toml replay --corner $$corner -j 1 --out build/replay/$$corner; done
 	$(PYTHON) -m meas.replay doc/replay.rst $(foreach corner,$(REPLAY_CORNERS),build/replay/$(corner)/spec/replay/$(corner)/replay.csv)
+
+# Channel characterisation for the datasheet, outside CI, on the extracted core
+# A run that fails prints no figures at its corner, and the record refuses a figure missing at any
+# corner. The power bench's row is judged at every corner here, so a missed row alone passes.
+characterise: $(PYTHON) layout model
+	rm -rf build/characterise
+	$(PYTHON) -m meas.characterise check sweeps/characterise.toml build/characterise $(CHARACTERISE_BENCHES)
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(addprefix characterise-,$(CHARACTERISE_BENCHES))
+	$(PYTHON) -m meas.characterise write sweeps/characterise.toml build/characterise doc/characterisation.rst \
+	  $(CHARACTERISE_BENCHES)
+
+# The corners of one bench share a build folder, so they run one after another.
+characterise-%: $(PYTHON)
+	@mkdir -p build/characterise
+	@echo "characterise: $*"
+	@signoff sim sweeps/characterise.toml $* --corner $(if $(filter $*,$(CHARACTERISE_TT_ONLY)),tt,$(CHARACTERISE_CORNERS)) \
+	  -j 1 --out build/characterise/$* > build/characterise/$*.log 2>&1; status=$$?; cat build/characterise/$*.log; \
+	  test $$status -le 1
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,9 @@
 set wr_singlescale
 set wr_vecnames
 
-* Threshold at half the sensor photoelectron
+* Threshold at half the sensor photoelectron, comparator idle
+alterparam vth_idle=1
+reset
 tran 0.05n 400n
 meas tran base_sensor avg v(tia_out) from=40n to=95n
 meas tran top_sensor max v(tia_out) from=100n to=400n
@@ -15,6 +17,7 @@ let threshold = base_sensor + (top_sensor - base_sensor)/2
 print threshold
 
 * Ten photoelectrons from the sensor
+alterparam vth_idle=0
 alterparam vth_level=$&threshold
 alterparam npe_a=10
 reset

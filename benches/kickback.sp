@@ -9,9 +9,7 @@
 * Comparator idle, from the threshold pass
 wrdata idle.txt v(tia_out) v(tot_out)
 
-* Comparator firing
-alterparam vth_idle=0
-alterparam vth_level=$&threshold
+* Comparator firing, at the threshold that threshold.inc set
 reset
 tran 0.05n 400n
 wrdata firing.txt v(tia_out) v(tot_out)

@@ -6,9 +6,6 @@
 .include threshold.inc
 
 .control
-alterparam mismatch_factor=1
-alterparam vth_idle=0
-alterparam vth_level=$&threshold
 reset
 tran 0.05n 400n
 wrdata pulse.txt v(tia_out) v(tot_out)

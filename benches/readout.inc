@@ -6,9 +6,6 @@
 
 .control
 * Same sample at that threshold
-alterparam mismatch_factor=1
-alterparam vth_idle=0
-alterparam vth_level=$&threshold
 reset
 tran 0.05n 1u
 meas tran base_sample avg v(tia_out) from=40n to=95n

@@ -7,7 +7,8 @@
 set wr_singlescale
 set wr_vecnames
 
-* Baseline without dark current
+* Baseline without dark current, comparator idle
+alterparam vth_idle=1
 alterparam idark=0
 reset
 tran 0.1n 90n
@@ -28,6 +29,7 @@ let baseline_shift_mv_per_ua = 1000*(base_nominal - $dark_free)/100
 print threshold anode_error_mv baseline_shift_mv_per_ua
 
 * Readout at that threshold
+alterparam vth_idle=0
 alterparam vth_level=$&threshold
 reset
 tran 0.05n 1u

@@ -11,6 +11,15 @@ reset
 tran 0.05n 400n
 meas tran base_nominal avg v(tia_out) from=40n to=95n
 meas tran top_nominal max v(tia_out) from=100n to=400n
-let threshold = base_nominal + (top_nominal - base_nominal)/2
+let amplitude = top_nominal - base_nominal
+let threshold = base_nominal + amplitude/2
 print threshold
+print base_nominal amplitude threshold > threshold.txt
+set base_value = $&base_nominal
+set amplitude_value = $&amplitude
+
+* Threshold at half the amplitude above the baseline, comparator live
+alterparam mismatch_factor=1
+alterparam vth_idle=0
+alterparam vth_level=$&threshold
 .endc

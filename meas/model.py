@@ -549,9 +549,10 @@ def amplifier(corner):
 
 
 def baseline_and_threshold(corner):
-    """Mismatch-free baseline, photoelectron amplitude and the threshold at half of it, with the pulse."""
+    """Mismatch-free baseline, photoelectron amplitude and the threshold at half of it, with the pulse of the
+    idle comparator."""
     corner.run("threshold", "model_channel.sp", preamble=counts_preamble((1,), "300n", "threshold"),
-               after=[".param mismatch_factor=0"])
+               after=[".param mismatch_factor=0 vth_idle=1"])
     table = corner.table("threshold_1.txt")
     v_base, amplitude, vth = threshold(column(table, "time"), column(table, "v(tia_out)"))
     return v_base, amplitude, vth, table
