@@ -108,9 +108,11 @@ def fit_amplifier(frequency, drawn_run, pushed_run, r_f, c_f, stop=300e6):
     terms = np.stack([np.ones(len(s)), s], axis=1)
     g_o, c_o = (float(value) for value in np.linalg.lstsq(np.concatenate([terms.real, terms.imag]),
                                                            np.concatenate([admittance.real, admittance.imag]), rcond=None)[0])
-    if g_m <= 0 or g_o < 0 or c_o < 0:
+    if g_m <= 0 or c_o < 0:
         raise MeasureError(f"the amplifier fit gives g_m {g_m:.3g} S, g_o {g_o:.3g} S, c_o {c_o:.3g} F")
-    return g_m, tau_g, g_o, c_o
+    # The comparator's input follower gives the output node a small negative conductance at high frequency,
+    # which can carry g_o's fit below zero; the feedback (1 / r_f) is far larger either way.
+    return g_m, tau_g, clipped("the amplifier's output conductance", g_o, 1e6, "uS"), c_o
 
 
 def kick(firing, quiet, vth, swing, before=1e-9, after=5e-9):

@@ -234,6 +234,19 @@ def test_feedback_and_amplifier_fits_recover_the_stage():
     assert (g_m, tau_g, g_o, c_o) == pytest.approx((1.2e-3, 0.4e-9, 2e-6, 60e-15), rel=0.02)
 
 
+def test_amplifier_fit_reports_and_clips_a_negative_output_conductance(capsys):
+    drawn, pushed = amplifier_runs(g_o=-0.5e-6)
+    g_m, _, g_o, c_o = model.fit_amplifier(FREQUENCY, drawn, pushed, 60e3, 30e-15)
+    assert (g_m, g_o, c_o) == pytest.approx((1.2e-3, 0, 60e-15), rel=0.02)
+    assert "output conductance fitted as -0.5" in capsys.readouterr().out
+
+
+def test_amplifier_fit_refuses_a_negative_output_capacitance():
+    drawn, pushed = amplifier_runs(c_o=-60e-15)
+    with pytest.raises(MeasureError):
+        model.fit_amplifier(FREQUENCY, drawn, pushed, 60e3, 30e-15)
+
+
 def test_feedback_fit_refuses_a_negative_resistance():
     drawn, pushed = amplifier_runs()
     with pytest.raises(MeasureError):
