@@ -33,7 +33,7 @@ Before the first circuit
      - serious
      - The zero is centred near 60 ns with k near 0.08, so that the error stays inside the row at
        both passive corners.
-     - ``inject`` (row tot_inject_10pe) at the four corners
+     - ``inject`` (row tot_inject_10pe) at the five corners
    * - 3
      - The low-frequency loop sensed the copy node, so it removed signal current below its
        crossover: TOT moved by -15 % to -38 % at 50 photoelectrons and ff_cold.
@@ -110,7 +110,7 @@ combinations once, outside CI.
      - Fix, or reason for none
      - Covered by
    * - 10
-     - The four corners paired slow transistors with high passives and fast ones with low passives.
+     - The first four corners paired slow transistors with high passives and fast ones with low passives.
        At ff, 1.62 V, 85 C with high passives Zin was 51.0 ohm and the FWHM 15.26 ns. At ss,
        1.62 V, -40 C with low passives the noise ratio was 0.115, the anode error 31 mV and the
        start-up rows 0.
@@ -134,7 +134,6 @@ combinations once, outside CI.
      - The booster gave 79 % of the output noise power, 45 % of it 1/f noise of a 12 um2 device.
      - serious
      - The booster is 400/0.5 um (200 um2) at 800 uA, with an LVT load at a quarter of its gm.
-       The noise ratio is 0.0853 at worst (ff_cold), 0.0003 over the 0.085 schematic target.
      - ``noise`` (noise_ratio, noise_ratio_stretch); the deck lists the main contributors
    * - 14
      - Junction geometry followed no one rule, and the mirror input's drain area was half the
@@ -164,21 +163,20 @@ combinations once, outside CI.
      - The folded cascode's output had to reach V_GS(MB) + V_GS(follower), about 1.38 V at
        ss_cold, against a ceiling near 1.42 V.
      - serious
-     - Native follower (nfet_03v3_nvt, 8/0.9 um) with 0.07 to 0.2 V of shift. The output sits at
-       0.72 to 1.01 V over the corners.
+     - Native follower (nfet_03v3_nvt, 8/0.9 um) with 0.07 to 0.2 V of shift, so the amplifier's
+       output sits well under its ceiling.
      - ``lf_loop`` (follower_output_v, lf_gain_db), ``readout_dark``, ``startup``
    * - 19
      - 30 % more gm_MCG (1 + A_B) at ff_hot would leave Zin at 39.2 ohm and the peak at 40.4 ohm.
      - serious
      - I_B is 320 uA with the copy and subtraction scaled, and the booster gm is about 1.8 times
-       the first channel's. Zin is 14.7 to 24.1 ohm over the corners on the drawn core.
+       the first channel's.
      - ``zin`` (zin_10meg, zin_peak), ``pulse`` (fwhm_1pe)
    * - 20
      - A larger booster loads the Cc divider with Miller capacitance, and alpha falls to 0.72.
      - serious
      - Cc is 39 pF with Rg at 40 kohm, and the booster gain above 1 MHz is held near 15 by an
-       AC-coupled resistor, so its Miller capacitance stays small. alpha is 0.87 to 0.91 at
-       10 MHz over the corners on the drawn core.
+       AC-coupled resistor, so its Miller capacitance stays small.
      - ``zin`` of ``fe_core.toml`` (the deck prints alpha_10meg), ``noise``, ``booster_loop``
    * - 21
      - A drawn core would not enter the phase margins, because the loop benches bypassed it.
@@ -213,7 +211,7 @@ on the extracted netlist. The cases below were found in that work.
        (sigma 4.4 mV) and up to 14.9 mV on the drawn core, against the 10 mV budget.
      - serious
      - The amplifier's folding sources, their bias diode and the cascode leg are at L = 4 um, the
-       input pair at 20/2 um and the sinks at 24/8 um. The drawn core spans -1.7 to 3.3 mV.
+       input pair at 20/2 um and the sinks at 24/8 um.
      - ``matching`` of ``fe_core.toml`` (anode_offset)
    * - 24
      - A copy finger left out of the interdigitated row moves the copy ratio by a sixth, and no
@@ -227,16 +225,14 @@ on the extracted netlist. The cases below were found in that work.
        was, so the fault would pass unseen.
      - moderate
      - The Cc fault now changes both the schematic and the drawn units, on a fixed grid, and fails
-       zin_10meg (45.0 ohm at ff_hot).
+       zin_10meg.
      - fault ``booster_cc_small``
    * - 26
      - Extraction adds 1.7 pF between `in` and the booster gate beside the four MIM units, 0.3 pF
        from the bottom plates to vss and about 0.13 pF on drive, which could move alpha, Zin and
        the booster margin.
      - moderate
-     - Every channel bench simulates the extracted core. alpha at 10 MHz falls from 0.90 to 0.89
-       at tt, and every row keeps its margin (Zin at most 24.1 ohm, pm_booster at least 75.4
-       degrees).
+     - Every channel bench simulates the extracted core, so these capacitances enter every row.
      - ``zin``, ``booster_loop``, ``pulse``, ``noise`` and the rest of ``ingtot.toml``
    * - 27
      - A net inside the drawn core is not reached from a bench through the open channel after
@@ -273,20 +269,95 @@ photoelectrons at every corner.
        lengthens the 1 photoelectron TOT on transistors by about 1 ns.
      - moderate
      - The discriminator's block run measures the kick-back charge and both delays, and the model
-       draws that charge from tia_out.
+       draws that charge from tia_out. Since case 32 the comparator sits behind followers and the
+       charge is small.
      - ``model`` (c_kick_ff, t_rise_ns, t_fall_ns)
    * - 30
      - After saturation at 50 photoelectrons the tail is the difference between the copy's pull and
        R2's return, two currents near 100 uA, and the model's copy, fitted to 2 to 4 uA, moves
        the TOT by 15 % at ff_cold.
      - serious
-     - None found after three attempts (Design failures, model against transistors). The row
-       stays open at ff_cold with its best figure.
+     - See case 33, which found the gap that this fix missed.
      - ``model`` (model_tot), pending list
    * - 31
      - A fault in the canceller's zero showed only through the injected TOT, a long bench.
      - moderate
      - The zero fitted from the canceller's block run is a project row, canceller_zero, between 41
        and 82 ns (the kit's R1 C1 alone spans 41.7 to 80.6 ns over the corners). R1 at half its
-       length gives 21.2 to 41.0 ns and fails it at every corner.
+       length fails it at every corner.
      - ``canceller`` (canceller_zero), fault ``pz_r1_half_zero``
+
+After the core was drawn and the model ran
+------------------------------------------
+
+The landed tree was rerun on a clean clone, and the drawn core, the model and the documents were
+read against that run. Cases 35 to 39 concern the modes and the whole drawn macro, which are not
+built yet. Each is listed in ``signoff/pending`` until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 32
+     - The comparator kicked back into tia_out: with the threshold at half A1, tia_out moved by
+       23 % of A1 at the firing edge against an idle comparator, and the pulse bench's fixed
+       threshold fired near the peak and notched the pulse.
+     - serious
+     - The comparator's inputs go through matched native followers into a native low-swing pair
+       with diode loads, so tia_out sees a gate whose charge does not follow the pair's switching.
+       The pulse bench and every bench that sets a threshold take it at half the mismatch-free A1
+       with the comparator idle (``benches/threshold.inc``).
+     - ``kickback`` (row kickback), ``pulse`` (fwhm_1pe), ``tia_loop`` (pm_tia), ``yield``
+   * - 33
+     - The model's copy was a memoryless curve of its node voltage, fitted at two anode currents
+       about a held node of 0.69 V at every corner, and model_tot missed at ff_cold.
+     - serious
+     - The copy has a charge below its knee fitted from AC runs of its held node, a DC fit over six
+       anode currents up to the 50 photoelectron peak with its worst residual printed, and the held
+       node at the corner's vcm. ``make replay`` runs the replay checks. No TOT data enters a fit.
+       The row is still missed at ff_cold and stays pending with its best figure.
+     - ``model`` (model_tot), ``make replay`` (``doc/replay.rst``), pending list
+   * - 34
+     - The documents disagreed with each other and with the runs, and stated ranges beyond what
+       ran.
+     - moderate
+     - Each figure names its run and view once, and superseded figures stay in the failure notes.
+       The vref range and the dark current range are run at their ends outside CI.
+     - README and datasheet against the CI run; ``make characterise``
+       (``doc/characterisation.rst``, readout_range)
+   * - 35
+     - Power-down as planned leaves the booster chain driving about 0.9 mA from ``in`` into the
+       mirror.
+     - serious
+     - Not built yet. pd must also pull the MB gate and fo to vss, the MCG gate to vdd and m to vss.
+     - pending list (power_down)
+   * - 36
+     - A sum copy without a standing current stops sinking under mismatch, and a plain cascode
+       does not fit at ss_cold.
+     - serious
+     - Not built yet. Matched returns give 85 % of the I_B share, with a low-threshold cascode.
+     - pending list (sum_outputs)
+   * - 37
+     - The sum's swing and the dark current of seven channels do not fit one gain and one
+       canceller.
+     - serious
+     - Not built yet. Two gains, a DC servo at each summing input, slowed steering.
+     - pending list (sum_outputs)
+   * - 38
+     - Extracting every leaf would take CI near 43 minutes.
+     - serious
+     - Not built yet. MOS capacitors with few wide fingers or MIM, merged parallel devices, and a
+       yield deck with only its deciding window. CI time is recorded after each step.
+     - the CI log; pending list (pz_filter, tia, discriminator, bias_gen, test_inject)
+   * - 39
+     - Configurations for the drawn leaves, the wire loads of the top level, the macro's function
+       and the abutment of two macros had blind spots in the sign-off plan.
+     - serious
+     - Not built yet. One locked limits file a configuration, top-level nets as ports with their
+       extracted loads in a bench include, and a cell of two abutted macros.
+     - lock check (``signoff lock``); pending list (macro)

@@ -249,6 +249,27 @@ In the first mirror row, the m1 that ties a dummy's gate to the guard ring ran 0
 via that joins the ring to the source strap (Magic and KLayout m1.2). The ring vias now sit on
 source stripes away from the end fingers.
 
+Comparator kick-back on tia_out
+-------------------------------
+The first discriminator had its input pair's gate on tia_out, and its drains swung by about a volt
+when it fired. With the threshold at half A1, tia_out moved by 34.5 mV (23 % of A1) at the firing
+edge against the idle comparator (pulse, tt, three runs with only vth changed). A1 fell from 150.8
+to 144.0 mV and the FWHM rose from 9.50 to 10.72 ns. The pulse bench's fixed 0.8 V threshold fired
+near the peak at three corners and notched the pulse, and its FWHM at tt read 11.44 ns. The inputs
+now go through matched native followers into a native pair with diode loads, whose drains move by
+about 0.25 V. The kick-back is 0.17 to 0.46 % of A1 over the five corners (kickback, extracted
+core, other blocks schematic). The comparator draws 189 uA at rest at tt against 80 uA before,
+both with its 10 uA reference, and its input capacitance is 50 fF against 52 fF at 1 MHz
+(schematic, a single deck with both comparators at tt).
+
+Comparator input follower in the amplifier fit
+----------------------------------------------
+With the follower on tia_out the model bench stopped at ff_cold. The fit of the amplifier's output
+admittance gave g_o = -0.044 uS, because a follower driving a capacitive load has a negative input
+conductance at high frequency (-5 uS at 100 MHz at tt, from the same single deck). The fit now
+reports a negative g_o and takes 0. The feedback conductance 1/Rf is near 17 uS, so the loss is
+not seen in the model's output.
+
 Model against transistors
 -------------------------
 The model's TOT is held to the transistors' at 1 to 50 photoelectrons (model_tot, at most 10 %).

@@ -231,8 +231,10 @@ in SIGNOFF OPEN.
 | `make layout` | draws the front-end core in Magic and writes `build/layout/fe_core.gds` |
 | `make model` | compiles `model/ingtot.va` with OpenVAF into `build/model/ingtot.osdi` |
 | `make plots` | after `make signoff`, draws `doc/fe_core_layout.png` from the layout (klayout module of `$PYTHON_EXE`) and the datasheet's plots from `build/signoff/ingtot` with `doc/plots.py` |
-| `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end and the TIA, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
+| `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end, the TIA and the discriminator, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
 | `make crossings` | runs the shortest bench of each block, as listed in `CROSSING_BENCHES`, at the four corner crossings outside CI and writes `doc/crossings.rst` |
+| `make characterise` | runs the datasheet's characterisation benches (`sweeps/characterise.toml`) at the five corners outside CI and writes `doc/characterisation.rst` |
+| `make replay` | runs the model with parts replaced by the transistors' own at the five corners outside CI and writes `doc/replay.rst` |
 | `make check` | builds the Python environment, runs the measurement tests and `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command that CI runs.
@@ -254,10 +256,10 @@ run, and the datasheet's plots were drawn from its tables.
 |---|---|
 | layout/ | the Magic script of the front-end core and the script that plots it |
 | cells/ | one block a file; `ingtot.spice` holds the macro (`ingtot`) and the same channel with its four loops open (`ingtot_open`) |
-| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, `core.inc` puts fe_core among its neighbours (wired in `neighbours.inc`), and `middlebrook.inc`, `readout.inc` and `zin.inc` are shared measurement steps; the `model_*.sp` decks are the model bench's block runs and TOT runs, which its command completes with the corner's header and cells |
+| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, `core.inc` puts fe_core among its neighbours (wired in `neighbours.inc`), and `middlebrook.inc`, `readout.inc`, `threshold.inc` (the mismatch-free threshold with the comparator idle) and `zin.inc` are shared measurement steps; the `model_*.sp` decks are the model bench's block runs and TOT runs, which its command completes with the corner's header and cells |
 | model/ | the behavioural model, `ingtot.va` |
-| meas/ | measurements run after the decks (FWHM, TOT, phase margin from a Middlebrook double injection, noise contributors), the model bench (`model.py`: block runs, fits, model against transistors), the operating-point table and the corner-crossing table |
+| meas/ | measurements run after the decks (FWHM, TOT, kick-back, phase margin from a Middlebrook double injection, noise contributors), the model bench (`model.py`: block runs, fits, model against transistors), the operating-point table, the corner-crossing table, the characterisation record and the model replay |
 | tests/ | pytest tests of the measurements and of the cells' naming and junction geometry; `faults/` holds the planted faults and `cases/` the inputs that the tests write |
 | signoff/ | the configurations (`ingtot.toml` for the channel, `fe_core.toml` for the front-end core), the locked limits and the pending list |
-| sweeps/ | configurations run outside CI, for the operating-point print and the corner crossings |
-| doc/ | the datasheet, the design review, the design failures, the generated corner-crossing table, and the plots with `plots.py`, which generated them |
+| sweeps/ | configurations run outside CI: the operating-point print, the corner crossings, the characterisation and the model replay |
+| doc/ | the datasheet, the design review, the design failures, the generated records (corner crossings, characterisation, model replay), and the plots with `plots.py`, which generated them |
