@@ -320,7 +320,7 @@ built yet. Each is listed in ``signoff/pending`` until its part is built.
      - The copy has a charge below its knee fitted from AC runs of its held node, a DC fit over six
        anode currents up to the 50 photoelectron peak with its worst residual printed, and the held
        node at the corner's vcm. ``make replay`` runs the replay checks. No TOT data enters a fit.
-       The row is still missed at ff_cold and stays pending with its best figure.
+       With the comparator of case 32 the row is met at every corner.
      - ``model`` (model_tot), ``make replay`` (``doc/replay.rst``), pending list
    * - 34
      - The documents disagreed with each other and with the runs, and stated ranges beyond what

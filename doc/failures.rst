@@ -273,7 +273,8 @@ not seen in the model's output.
 Model against transistors
 -------------------------
 The model's TOT is held to the transistors' at 1 to 50 photoelectrons (model_tot, at most 10 %).
-Three attempts are recorded here; the row stays open at ff_cold.
+Four attempts are recorded here. The fourth meets the row at every corner with the present
+comparator.
 
 1. A linear chain: Zin with the sensor, the conveyor's pole, the canceller's transfer, the
    transimpedance with two poles and a tanh on its output, and an ideal comparator. 50.9 % at tt:
@@ -308,5 +309,29 @@ On transistors the copy pulls 3 to 5 uA more in the tail than its DC curves at t
 and anode current, and the model's fitted curve sits on the other side of them.
 
 Cause: the copy's pull in the tail is not a static function of its node voltage to the 1 uA that this
-difference needs. Fix not found: the row stays open at ff_cold with its best figure in the pending
-list.
+difference needs. The third attempt's copy was also fitted at two anode currents about a held node of
+0.69 V at every corner, where vcm spans 0.65 to 0.71 V.
+
+4. The model in three modules (front end, copy, back end) joined by ``model/ingtot_model.spice``. The
+   copy's DC curves are fitted over six anode currents from 0 to 600 uA, with channel-length
+   modulation and the copy's rest current, about a node held at the corner's vcm, and the bench prints
+   the worst residual. Below its knee the copy holds a charge fitted from AC runs of the held node.
+   The amplifier's rail and the comparator's switching point are separate parameters, and tau2 sets
+   the canceller's node. On the extracted core with the first comparator (model bench and
+   ``make replay``, tree cc7cc84): tt 5.5 %, ss_cold 5.6 %, ss_hot 2.1 %, ff_hot 3.8 %, and ff_cold
+   11.1 % (46.15 against 41.53 ns at 50 photoelectrons). The replay at ff_cold split the 4.6 ns
+   as 2.5 ns in the model's back end (the transistors' copy current into it gives 43.98 ns), 0.9 ns
+   in the copy's pull beyond its DC curves and charge, and 1.2 ns in its fitted knee. The cause of
+   the back end's share was not found.
+
+The same model, fitted in the same way, meets the row at every corner once the comparator sits
+behind its followers (Comparator kick-back on tia_out): tt 6.1 %, ss_cold 4.2 %, ss_hot 5.5 %, ff_cold
+8.8 % and ff_hot 3.3 % (``make replay``, tree 00a9532). At ff_cold the worst point moved to
+1 photoelectron, and the 50 photoelectron error fell from 11.1 to 5.3 % (44.91 against 42.63 ns).
+
+The copy's block run first
+left tia_out and tot_out floating, which made every operating point singular, so ngspice fell back to
+a transient operating point at each step. Both outputs are now held by 0 V sources.
+
+A hand-run ngspice does not find the kit's OSDI settings unless SPICE_USERINIT_DIR points at the
+folder of the run's ``.spiceinit`` (``spice/`` of a signoff run folder).

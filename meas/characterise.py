@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .crossings import is_number, load_config, simple_table
+from .crossings import figures, is_number, load_config, simple_table
 from .post import FIRST_EVENT, SECOND_EVENT, logic_level, show, single_tot, tot_pulses
 from .waveform import MeasureError, baseline, column, crossings, fwhm, guarded, peak, read_table
 
@@ -303,27 +303,6 @@ def check_netlists(folder, bench, corners):
             raise MeasureError(f"{bench} at {corner} did not simulate the extracted fe_core alone: {marks or 'no extraction'}")
 
 
-def summaries(log, bench, corners):
-    """{corner: {figure: printed text}} from the summary lines of a signoff sim log.
-
-    A figure that the deck printed more than once reads as a range (low..high) and is kept as text;
-    a line that is not a list of figures is a failed run."""
-    found = {}
-    for line in log.splitlines():
-        match = re.fullmatch(rf"{re.escape(bench)} (\S+): (.*)", line.strip())
-        if not match or match.group(1) not in corners:
-            continue
-        corner, summary = match.groups()
-        pairs = [re.fullmatch(r"(\w+)=(\S+)", word) for word in summary.split(", ")]
-        if not all(pairs):
-            raise MeasureError(f"{bench} at {corner}: {summary}")
-        found[corner] = {pair.group(1): pair.group(2) for pair in pairs}
-    for corner in corners:
-        if corner not in found:
-            raise MeasureError(f"{bench} printed no figures at {corner}")
-    return found
-
-
 def bench_table(folder, bench):
     about, corners, expected = RECORD[bench]
     log_path = Path(folder) / f"{bench}.log"
@@ -331,7 +310,7 @@ def bench_table(folder, bench):
         log = log_path.read_text()
     except OSError as error:
         raise MeasureError(f"can't read {log_path}: {error}") from None
-    printed = summaries(log, bench, corners)
+    printed = figures(log, bench, corners, numeric=False)
     for corner in corners:
         for name in expected:
             if not is_number(printed[corner].get(name, "")):

@@ -1,13 +1,12 @@
 """Corner-crossing table from the runs of make crossings"""
 
-import csv
 import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-from .waveform import MeasureError, guarded
+from .waveform import MeasureError, guarded, read_rows
 
 TITLE = "Corner crossings"
 
@@ -55,8 +54,11 @@ def check(config, benches):
 
 # Run outputs
 
-def figures(log, bench, corners):
-    """{corner: {figure: printed value}} from the summary lines of a signoff sim log."""
+def figures(log, bench, corners, numeric=True):
+    """{corner: {figure: printed value}} from the summary lines of a signoff sim log.
+
+    With numeric False a figure that the deck printed more than once may read as a range (low..high),
+    kept as text."""
     found = {}
     for line in log.splitlines():
         match = re.fullmatch(rf"{re.escape(bench)} (\S+): (.*)", line.strip())
@@ -66,7 +68,7 @@ def figures(log, bench, corners):
         values = {}
         for word in summary.split(", "):
             pair = re.fullmatch(r"(\w+)=(\S+)", word)
-            if not pair or not is_number(pair.group(2)):
+            if not pair or (numeric and not is_number(pair.group(2))):
                 raise MeasureError(f"{bench} at {corner}: {summary}")
             values[pair.group(1)] = pair.group(2)
         found[corner] = values
@@ -87,11 +89,7 @@ def verdicts(log):
 
 def row_values(path):
     """{(row, corner): value} from a values.csv that signoff wrote."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
+    rows = read_rows(path)
     try:
         return {(row["row"], row["where"]): float(row["value"]) for row in rows}
     except (KeyError, TypeError, ValueError):

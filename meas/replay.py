@@ -1,22 +1,17 @@
 """Model replay record from the runs of make replay"""
 
-import csv
 import sys
 from pathlib import Path
 
 from .model import COUNTS, REPLAYS, tot_error
-from .waveform import MeasureError, guarded
+from .waveform import MeasureError, guarded, read_rows
 
 RUNS = ("transistors", *REPLAYS)
 
 
 def read_runs(path):
     """{run: {count: TOT (s)}} from one corner's replay.csv, with every run at every count."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
+    rows = read_rows(path)
     found = {run: {} for run in RUNS}
     for row in rows:
         try:

@@ -1,5 +1,6 @@
 """Pulse, loop-gain and noise measurements"""
 
+import csv
 import math
 import sys
 
@@ -21,6 +22,15 @@ def guarded(action, *arguments):
 
 
 # Read ngspice tables
+
+def read_rows(path):
+    """Rows of a CSV file with a header line, as dictionaries."""
+    try:
+        with open(path, newline="") as handle:
+            return list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+
 
 def read_table(path, complex_values=False):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""

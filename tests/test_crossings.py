@@ -99,3 +99,13 @@ def test_unknown_bench_fails():
     crossings.check(config, ["zin", "loop"])
     with pytest.raises(MeasureError, match="vcm_loop"):
         crossings.check(config, ["zin", "vcm_loop"])
+
+
+def test_figures_take_a_range_only_as_text():
+    log = "dark tt: threshold=0.75..0.91, noise_mv=9.9\ndark ss_cold: threshold=0.74..0.88, noise_mv=8.0\n"
+    found = crossings.figures(log, "dark", ("tt", "ss_cold"), numeric=False)
+    assert found["ss_cold"] == {"threshold": "0.74..0.88", "noise_mv": "8.0"}
+    with pytest.raises(MeasureError):
+        crossings.figures(log, "dark", ("tt", "ss_cold"))
+    with pytest.raises(MeasureError):
+        crossings.figures(log, "dark", ("tt", "ss_cold", "ff_hot"), numeric=False)
