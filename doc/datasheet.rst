@@ -5,7 +5,7 @@ ingtot is one SiPM readout channel, a hard macro on SKY130 at 1.8 V, for the cha
 Cherenkov-camera ASIC. You connect a SiPM anode to ``in``. The macro holds the anode at ``vref``,
 copies the anode current at half scale, cancels the sensor's 40 ns decay with a current-mode
 pole-zero canceller, turns the current into a voltage at ``tia_out`` and compares it with ``vth``.
-``tot_out`` is high while ``tia_out`` is above ``vth``: its width, the time over threshold (TOT),
+``tot_out`` is high while ``tia_out`` is above ``vth``. Its width, the time over threshold (TOT),
 grows with the number of photoelectrons.
 
 ::
@@ -15,12 +15,13 @@ grows with the number of photoelectrons.
    sensor    +------------- lf_ota (folded cascode) -> native follower -> Rg --+
    68-220 pF |                 (senses in)                                      |  booster gate DC
    i(t) ---[in]--+-- MCG (common gate) --> copy_mirror --> pz_filter --> tia --+--> discriminator --> tot_out
-             |   |     ^ gate                (copy node n)  (R1||C1, R2)        |         ^
-             |   +-Cc--+-> MB booster ----------+                               +--> tia_out   vth
+             |   |     ^ gate                (copy node n)  (R1||C1, R2)        |    (followers,     ^
+             |   +-Cc--+-> MB booster ----------+                               |     native pair)  vth
+             |                                                                  +--> tia_out
    test_in --[test_inject] (test_en)            pz_en -> canceller bypass
    bias_gen: constant-gm reference with start-up, bias legs and the buffered vcm
 
-The front end (conveyor, copy mirror and low-frequency amplifier, the cell fe_core) is drawn; the
+The front end (conveyor, copy mirror and low-frequency amplifier, the cell fe_core) is drawn. The
 other blocks are schematics on the kit's devices.
 
 Ports
@@ -40,7 +41,7 @@ Ports
      - SiPM anode; the anode current flows into the macro
    * - vref
      - analog input
-     - anode DC reference, 1.0 to 1.2 V (1.1 V on every bench), through up to 1 kohm
+     - anode DC reference, 1.0 to 1.2 V, through up to 1 kohm
    * - vth
      - analog input
      - threshold, set relative to the ``tia_out`` baseline (see below)
@@ -49,7 +50,7 @@ Ports
      - injection step and its switch; ``test_en`` = 1 connects the 10 pF injection capacitor
    * - pz_en
      - 1.8 V logic
-     - 1 = pole-zero cancellation on (every row), 0 = canceller bypassed
+     - 1 = pole-zero cancellation on, 0 = canceller bypassed
    * - tia_out
      - analog output
      - transimpedance output, a monitor: load it with 100 fF or less
@@ -77,235 +78,527 @@ Operating conditions
      - the booster loop takes its dominant pole from the sensor; a detached sensor is out of range
    * - vref
      - 1.0 to 1.2 V
-     - 1.1 V on the benches
+     - 1.1 V on the CI benches; 1.0 and 1.2 V run in the characterisation
    * - anode dark current
      - 0 to 100 uA
-     - it moves the baseline; set the threshold with it present
+     - 0 and 100 uA on the CI benches; 0, 50 and 100 uA in the characterisation
    * - photoelectron
      - 12 uA peak, 1 ns rise, 40 ns decay
      - the bench's sensor model, 100 pF in parallel with a current source
 
-Electrical characteristics
---------------------------
+Where the figures come from
+---------------------------
 
-Minimum, typical (tt) and maximum over the five corners: tt (1.8 V, 27 C, typical passives),
-ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V,
--40 C, low passives) and ff_hot (1.62 V, 85 C, high passives). Every figure comes from the run of
-``signoff run signoff/ingtot.toml`` and ``signoff run signoff/fe_core.toml`` recorded in the
-ingtot overview, section CI. The source column says what was simulated: *extracted* is the channel with the drawn
-front-end core extracted and the other blocks as schematics; *model* is the behavioural model
-with parameters from that corner's block runs.
+Every figure below comes from one of three runs, and every run simulates the same view: the
+front-end core from its drawn layout, extracted with its wiring capacitance, and the other blocks
+from their schematics with estimated wire loads. A figure marked *model* comes from the
+behavioural model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 10 10 26
+
+   * - Run
+     - What it is
+   * - CI
+     - ``signoff run signoff/ingtot.toml`` and ``signoff run signoff/fe_core.toml`` in the
+       clean-clone CI run recorded in the README, section CI
+   * - characterisation
+     - ``make characterise`` on tree 00a9532, outside CI; its record is
+       ``doc/characterisation.rst``, with every figure at every corner
+   * - replay
+     - ``make replay`` on tree 00a9532, outside CI; its record is ``doc/replay.rst``
+
+The corners are tt (1.8 V, 27 C, typical passives), ss_cold (1.62 V, -40 C, low passives), ss_hot
+(1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C,
+high passives).
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical (tt) and maximum over the five corners, with pz_en = 1, vref = 1.1 V and no dark
+current unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 9 9 9 8 29
 
    * - Parameter
      - Min
      - Typ
      - Max
      - Unit
-     - Source (bench)
+     - Run (bench)
    * - input impedance at 10 MHz, sensor excluded
      - 14.7
      - 18.5
      - 24.1
      - ohm
-     - extracted (zin)
+     - CI (zin)
    * - highest input impedance, 10 kHz to 100 MHz
      - 17.2
      - 21.8
      - 28.7
      - ohm
-     - extracted (zin)
-   * - 1 photoelectron amplitude A1 at tia_out
-     - 107
-     - 138
-     - 165
-     - mV
-     - extracted (model, transistor part)
+     - CI (zin)
    * - tia_out baseline
      - 0.640
      - 0.683
      - 0.695
      - V
-     - extracted (model, transistor part)
+     - characterisation (tot)
+   * - 1 photoelectron amplitude A1 at tia_out
+     - 116
+     - 151
+     - 174
+     - mV
+     - CI (pulse)
    * - 1 photoelectron FWHM
-     - 8.27
-     - 11.44
-     - 13.86
+     - 7.63
+     - 9.64
+     - 12.66
      - ns
-     - extracted (pulse)
+     - CI (pulse)
+   * - undershoot after 1 photoelectron
+     - 1.7
+     - 5.8
+     - 10.5
+     - % of A1
+     - characterisation (tot)
    * - output noise, 10 kHz to 1 GHz, over A1
-     - 0.058
-     - 0.073
-     - 0.078
-     - 
-     - extracted (noise)
-   * - TOT at 1 photoelectron, threshold at half A1
-     - 9.74
-     - 12.15
-     - 15.13
-     - ns
-     - extracted (model, transistor part)
-   * - TOT at 10 photoelectrons, same threshold
-     - 17.85
-     - 22.56
-     - 30.28
-     - ns
-     - extracted (model, transistor part)
-   * - TOT at 50 photoelectrons, same threshold
-     - 41.53
-     - 47.09
-     - 59.53
-     - ns
-     - extracted (model, transistor part)
+     - 0.055
+     - 0.067
+     - 0.074
+     -
+     - CI (noise)
+   * - comparator kick-back on tia_out
+     - 0.17
+     - 0.26
+     - 0.46
+     - % of A1
+     - CI (kickback)
    * - injected against sensor TOT at 10 photoelectrons
-     - 1.46
-     - 1.46
-     - 5.53
+     - 1.47
+     - 1.47
+     - 6.37
      - %
-     - extracted (inject)
+     - CI (inject)
    * - baseline shift with dark current
      - 1.83
      - 2.25
      - 2.66
      - mV/uA
-     - extracted (readout_dark)
-   * - anode DC error with 100 uA dark current
+     - CI (readout_dark)
+   * - anode DC error, vref 1.0 to 1.2 V, 0 to 100 uA dark current
      - 0.02
      - 0.06
-     - 0.20
+     - 0.21
      - mV
-     - extracted (readout_dark)
+     - characterisation (readout_range)
    * - anode offset, 30 mismatch samples at tt
      - -1.7
-     - 
+     -
      - 3.3
      - mV
-     - extracted (matching of fe_core.toml)
-   * - phase margin, booster loop (100 pF; 68 pF)
-     - 75.4; 71.0
-     - 75.4; 71.0
-     - 77.6; 73.8
+     - CI (matching of fe_core.toml)
+   * - phase margin, booster loop, 100 pF
+     - 75.4
+     - 75.4
+     - 77.6
      - deg
-     - extracted (booster_loop)
+     - CI (booster_loop)
+   * - phase margin, booster loop, 68 pF
+     - 71.0
+     - 71.0
+     - 73.8
+     - deg
+     - CI (booster_loop)
    * - phase margin, low-frequency loop
      - 78.7
      - 79.7
      - 80.2
      - deg
-     - extracted (lf_loop)
+     - CI (lf_loop)
    * - phase margin, transimpedance loop
-     - 71.5
-     - 77.7
-     - 88.2
+     - 69.7
+     - 75.9
+     - 87.1
      - deg
-     - extracted (tia_loop)
-   * - canceller zero tau1 (k)
-     - 41.7 (0.083)
-     - 58.9 (0.083)
-     - 80.6 (0.084)
+     - CI (tia_loop)
+   * - phase margin, vcm buffer
+     - 68.1
+     - 69.8
+     - 72.6
+     - deg
+     - CI (vcm_loop)
+   * - canceller zero tau1
+     - 41.7
+     - 58.9
+     - 80.6
      - ns
-     - schematic (canceller)
-   * - comparator delay, rising and falling, on the 1 photoelectron pulse
-     - 1.41; 2.41
-     - 1.66; 2.41
-     - 2.02; 2.74
+     - CI (canceller, schematic of the canceller alone)
+   * - comparator delay on the 1 photoelectron pulse, rising
+     - 2.76
+     - 3.14
+     - 3.73
      - ns
-     - schematic (model, discriminator block run)
-   * - model TOT against transistors, 1 to 50 photoelectrons
-     - 5.7
-     - 5.7
-     - 15.6
-     - %
-     - model against extracted (model)
-   * - idle power
-     - 
-     - 3.43
-     - 
+     - CI (model, the comparator's block run)
+   * - comparator delay on the 1 photoelectron pulse, falling
+     - 3.15
+     - 3.60
+     - 4.13
+     - ns
+     - CI (model, the comparator's block run)
+   * - tot_out rise and fall, 10 to 90 %, into its load
+     - 176
+     - 328; 234
+     - 473
+     - ps
+     - characterisation (tot)
+   * - supply current at rest
+     - 1.81
+     - 2.01
+     - 2.08
+     - mA
+     - characterisation (power)
+   * - power at rest
+     - 2.94
+     - 3.63
+     - 4.12
      - mW
-     - extracted (power, tt only)
+     - CI (power) at tt; characterisation (power) over the corners
+   * - model TOT against transistors, 1 to 50 photoelectrons
+     - 3.3
+     - 6.1
+     - 8.8
+     - %
+     - CI (model), model against transistors
 
-Yield: 40 fixed-seed mismatch samples at ss_cold, each with its threshold at half the
-mismatch-free amplitude above the mismatch-free baseline, all fire on 1 photoelectron and stay
-quiet on 0.3 (yield bench). The sample baseline spreads by 5.3 mV (sigma) and the comparator
-offset by 2.7 mV.
+Supply current at each corner (characterisation, power bench, no light):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - supply current (mA)
+     - 2.01
+     - 1.94
+     - 1.84
+     - 2.08
+     - 1.81
+   * - power (mW)
+     - 3.63
+     - 3.14
+     - 2.98
+     - 4.12
+     - 2.94
+
+The 4 mW power row applies at tt only. At ff_cold (1.98 V) the macro takes 4.12 mW.
+
+TOT
+---
+
+The threshold sits at half the mismatch-free A1 above the baseline. TOT (ns) at each corner
+(characterisation, tot bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photoelectrons
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1
+     - 10.12
+     - 8.45
+     - 12.48
+     - 8.05
+     - 13.06
+   * - 2
+     - 14.71
+     - 12.10
+     - 17.37
+     - 11.92
+     - 18.32
+   * - 5
+     - 18.46
+     - 15.05
+     - 21.34
+     - 15.34
+     - 22.43
+   * - 10
+     - 22.13
+     - 17.99
+     - 26.80
+     - 17.58
+     - 28.50
+   * - 20
+     - 29.88
+     - 24.37
+     - 36.43
+     - 23.00
+     - 38.57
+   * - 50
+     - 46.43
+     - 40.56
+     - 55.17
+     - 42.63
+     - 57.30
+
+The rising edge of ``tot_out`` comes 8.44 ns after the sensor pulse starts at 1 photoelectron and
+4.93 ns after it at 50 photoelectrons at tt. This time walk is 2.42 to 3.51 ns over the corners
+(3.51 ns at tt). The jitter estimate, the output noise over the slope of ``tia_out`` where it
+crosses the threshold, is 253 to 303 ps with no dark current (284 ps at tt, characterisation,
+dark bench).
+
+A higher threshold shortens the TOT. At 10 photoelectrons and tt (characterisation,
+tot_threshold bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold above the baseline
+     - 0.25 A1
+     - 0.5 A1
+     - 1 A1
+     - 2 A1
+     - 4 A1
+   * - TOT (ns)
+     - 23.87
+     - 22.13
+     - 19.07
+     - 14.85
+     - 11.26
 
 Setting the threshold
 ---------------------
 
 1. With no light and the sensor's dark current flowing, measure the ``tia_out`` baseline. It sits
-   between 0.64 and 0.69 V and moves by 1.8 to 2.7 mV for each microampere of dark current
-   (about 225 mV at 100 uA at tt), so measure it at the dark current that you will run with.
-2. Measure A1, the height of a single photoelectron above that baseline (107 to 165 mV over the
-   corners).
-3. Set ``vth`` to the baseline plus half of A1. The benches do exactly this, with the mismatch-free
-   channel, and feed ``vth`` through 1 kohm.
+   between 0.64 and 0.695 V with no dark current and moves by 1.8 to 2.7 mV for each microampere
+   of dark current (225 mV at 100 uA at tt), so measure it at the dark current that you will run
+   with.
+2. Measure A1, the height of a single photoelectron above that baseline.
+3. Set ``vth`` to the baseline plus half of A1. The benches do exactly this on the mismatch-free
+   channel with the comparator idle, and feed ``vth`` through 1 kohm.
 
-A threshold of 0.5 A1 leaves about 0.2 A1 of margin against 0.3 photoelectron noise pulses with the
-spreads above. When the dark current changes, set the threshold again.
+When the dark current changes, set the threshold again. The dark current moves the baseline but
+hardly A1 or the pulse width. At tt (characterisation, dark bench, the dark current's shot noise
+2 q I_dark included in the noise):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dark current
+     - 0 uA
+     - 50 uA
+     - 100 uA
+   * - baseline (V)
+     - 0.683
+     - 0.797
+     - 0.908
+   * - A1 (mV)
+     - 150.5
+     - 151.4
+     - 150.0
+   * - FWHM (ns)
+     - 9.66
+     - 9.44
+     - 9.27
+   * - output noise, 10 kHz to 1 GHz (mV rms)
+     - 10.18
+     - 10.69
+     - 10.93
+   * - noise over A1
+     - 0.068
+     - 0.071
+     - 0.073
+   * - jitter estimate (ps)
+     - 284
+     - 289
+     - 293
+
+At 100 uA the noise over A1 reaches 0.079 at ff_cold, the worst corner. With the threshold set at
+half A1 in each case, the channel fires on 1 photoelectron and stays quiet on 0.3 at 0, 50 and
+100 uA and at vref 1.0 and 1.2 V, at every corner (characterisation, readout_range bench).
+
+Mismatch
+--------
+
+In the CI run's yield bench, 40 fixed-seed mismatch samples at ss_cold, each with its threshold
+at half the mismatch-free A1 above the mismatch-free baseline, every sample fired on 1 photoelectron and stayed quiet on 0.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 40 samples at ss_cold
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - A1 of the sample (mV)
+     - 116.0
+     - 1.8
+     - 111.1
+     - 119.4
+   * - sample baseline less the mismatch-free baseline (mV)
+     - -1.7
+     - 5.6
+     - -11.1
+     - 13.5
+   * - comparator offset (mV)
+     - 1.3
+     - 3.2
+     - -5.1
+     - 8.1
+
+Settling
+--------
+
+From the characterisation's settling bench (no light, the comparator below its threshold):
+
+- After a 10 us supply ramp from 0, ``tia_out`` stays within 1 mV of its final level from 20.0 to
+  27.3 us after the ramp starts (22.3 us at tt), and the anode from 18.3 to 22.8 us.
+- ``test_en`` rising or falling moves the ``tia_out`` baseline by less than 0.01 mV, which settles
+  within 35 ns.
+- ``pz_en`` falling (bypass on) steps the baseline down by 66 to 91 mV (66 mV at tt), settled
+  within 25 ns, and ``pz_en`` rising steps it back, within 45 ns. Set the threshold again after
+  you change ``pz_en``.
+
+Input impedance
+---------------
+
+Zin is the impedance that the sensor sees at ``in``, with the sensor's own admittance removed
+(characterisation, zin_phase bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt, magnitude (ohm)
+     - tt, phase (deg)
+     - magnitude over the corners (ohm)
+   * - 10 kHz
+     - 0.055
+     - 89
+     - 0.036 to 0.091
+   * - 100 kHz
+     - 0.69
+     - 97
+     - 0.42 to 1.30
+   * - 1 MHz
+     - 5.7
+     - 60
+     - 4.0 to 8.4
+   * - 10 MHz
+     - 18.5
+     - 24
+     - 14.7 to 24.1
+   * - 100 MHz
+     - 21.8
+     - 21
+     - 17.2 to 28.7
+   * - 1 GHz
+     - 117
+     - -9
+     - 80 to 126
+
+Below 100 kHz the low-frequency loop holds the anode and Zin is inductive. Above 1 MHz it is the
+boosted common gate.
+
+Supply rejection
+----------------
+
+Rejection from ``vdd`` to ``tia_out`` (characterisation, psrr bench). A negative figure is gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - least over the corners
+   * - 1 kHz
+     - 30.9 dB
+     - 16.4 dB (ss_cold)
+   * - 100 kHz
+     - 30.3 dB
+     - 16.2 dB (ss_cold)
+   * - 10 MHz
+     - -9.5 dB
+     - -14.1 dB (ff_hot)
+
+Supply noise near 10 MHz reaches ``tia_out`` amplified. Keep the supply of the array quiet in that
+band, or decouple it close to the macro.
 
 Test injection and bypass
 -------------------------
 
 With ``test_en`` = 1, a step on ``test_in`` charges the 10 pF injection capacitor into ``in``
 through 4 kohm: **50 mV per photoelectron** (0.5 V for 10 photoelectrons). The injected TOT at 10
-photoelectrons is within 5.53 % of the sensor's at every corner (row tot_inject_10pe, limit 15 %).
-Keep ``test_en`` = 0 in use: the switch then isolates the capacitor.
+photoelectrons is within 6.37 % of the sensor's at every corner (CI, row tot_inject_10pe, limit
+15 %). Keep ``test_en`` = 0 in use, since the switch then isolates the capacitor.
 
 ``pz_en`` = 0 shorts R1 and C1 of the canceller, so that the whole copy current reaches the
 transimpedance stage with no cancellation. The channel still fires on 1 photoelectron and stays
-quiet on 0.3 at tt (row function_bypass); the other figures are given with ``pz_en`` = 1 only.
+quiet on 0.3 at every corner (CI, row function_bypass). The other figures are given with
+``pz_en`` = 1 only.
 
 Behavioural model
 -----------------
 
-``model/ingtot.va`` is a continuous-time Verilog-A model (no events) with the macro's ports less
-the test and bypass pins: ``in, vref, vth, tia_out, tot_out, vdd, vss``. ``make model`` compiles
-it with OpenVAF into ``build/model/ingtot.osdi``; load that with ``pre_osdi`` in ngspice and
-instantiate it as an N device with a model card of type ``ingtot``.
+``model/ingtot.va`` is a continuous-time Verilog-A model with no events. It is three modules, the
+front end, the copy and the back end, joined by the subcircuit ``ingtot_model`` in
+``model/ingtot_model.spice`` with the macro's ports less the test and bypass pins: ``in, vref,
+vth, tia_out, tot_out, vdd, vss``. ``make model`` compiles it with OpenVAF into
+``build/model/ingtot.osdi``. Load that with ``pre_osdi`` in ngspice, include the subcircuit and
+give it three model cards, ``ingtot_front_card``, ``ingtot_copy_card`` and ``ingtot_back_card``.
+The model bench prints a corner's fitted parameters, and its model decks in the run folder
+(``model_1.sp`` and the others under ``spec/model/CORNER``) hold the three cards with those
+values.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - What the model holds
-     - Parameters (block run)
+     - Block run that gives its parameters
    * - conveyor
-     - Zin = zin s tau_h / (1 + s tau_h) + s lin against vref, a pole pair on the current
-     - zin, tau_h, lin, tau_cc, q_cc (front end with the sensor, AC)
+     - Zin against vref with the loops' handover, a pole pair on the current
+     - front end with the sensor, AC
    * - copy mirror
-     - k_m times the current, less as the copy node falls, with its output conductance
-     - k_m, i_sub, v_copy, g_copy, p_copy (copy node held and swept)
+     - the copy's current against its node voltage over six anode currents, with channel-length
+       modulation, its rest current and a charge below its knee
+     - copy node held at the corner's vcm, swept in DC and run in AC
    * - canceller
-     - R1 || C1 from the copy node to the amplifier input, R2 to vcm
-     - k, tau1, r_2 (canceller between a current drive and a held input)
+     - R1 || C1 from the copy node to the amplifier input, R2 to vcm, the node's own pole tau2
+     - canceller between a current drive and a held input
    * - vcm
      - its output impedance
-     - r_cm, r_hf, tau_cm (reference, AC)
+     - reference, AC
    * - transimpedance stage
      - Rf || Cf, input capacitance, a transconductor with one pole into its output node, a tanh
-       that stops the push toward the rail at v_sat
-     - r_f, c_f, c_x, g_m, tau_g, g_o, c_o (two AC runs), v_sat (DC), v_base (channel)
+       that stops the push toward the rail
+     - two AC runs and a DC run of the stage loaded by the comparator
    * - discriminator
      - tanh about vth, a lag that gives its rising and falling delays, its kick back into tia_out
-     - t_rise, t_fall, c_kick (comparator on the replayed 1 photoelectron pulse)
+     - comparator on the replayed 1 photoelectron pulse
 
 The model bench (``model`` in ``ingtot.toml``) makes these block runs at each corner, fits the
 parameters, prints them, and runs the model and the transistors at 1, 2, 5, 10, 20 and 50
-photoelectrons at the same threshold. At tt, with the comparator held quiet, it followed the
-transistors' 1 photoelectron pulse within 5 mV (a check run once outside CI). Its worst TOT error is 5.7 % at tt and at most 7.2 % at tt, ss_cold,
-ss_hot and ff_hot, but 15.6 % at ff_cold (50 photoelectrons), over the 10 % row: after a
-saturating pulse the tail is set by a difference of two currents near 100 uA that the model's
-copy does not hold closely enough. Use the model for long records at the other corners, and check
-large pulses at ff_cold on transistors.
+photoelectrons at the same threshold. No TOT data enters a fit. Its worst TOT error in the CI run
+is 6.1 % at tt, 4.2 % at ss_cold, 5.5 % at ss_hot, 8.8 % at ff_cold and 3.3 % at ff_hot (row model_tot, at most 10 %). ``make replay`` runs the model with its copy
+replaced by the transistors' copy current or DC curves, to show where an error comes from.
 
 Planted faults
 --------------
 
-Each fault is a patch that ``signoff run`` applies to a copy of the project; the named row or check
-must then fail.
+Each fault is a patch that ``signoff run`` applies to a copy of the project, and the named row or
+check must then fail.
 
 .. list-table::
    :header-rows: 1
@@ -315,36 +608,49 @@ must then fail.
      - Caught by
    * - pz_r1_half
      - R1 of the canceller at half its length
-     - tot_inject_10pe (49.0 % at ff_cold)
+     - tot_inject_10pe
    * - pz_r1_half_zero
      - the same patch
-     - canceller_zero, the model's tau1 (21.2 to 41.0 ns against 41 to 82 ns)
+     - canceller_zero, the model's tau1
    * - booster_cc_small
      - the booster's coupling capacitor at a tenth of its area, schematic and layout
-     - zin_10meg (45.0 ohm at ff_hot)
+     - zin_10meg
    * - layout_copy_finger
      - a copy finger left out of the interdigitated row
      - LVS of fe_core
 
+Known weak points
+-----------------
+
+- The TIA's diode-side NMOS cascode sits about 112 mV into triode at ss_cold and 115 mV at ss_hot
+  (``make op``, schematic). It only moves the mirror's systematic offset, and every TIA figure is
+  met. The two changes tried are in the design failure notes.
+- The sample baseline spreads by 5.6 mV (sigma, 40 samples at ss_cold), over its 5 mV
+  budget. It comes mostly from the copy ratio, the pb sources and the TIA input pair. Every sample
+  still fires and stays quiet.
+- Supply ripple near 10 MHz is amplified to ``tia_out`` (Supply rejection).
+- The comparator's followers add about 110 uA at rest and its delay is 2.8 to 3.7 ns (rising).
+  The TIA sees the same input capacitance as before (50 fF).
+
 What is not covered
 -------------------
 
-- The model's TOT at ff_cold is outside the 10 % row at 50 photoelectrons (above).
-- The noise ratio meets 0.1 but not the 0.05 stretch row (0.058 to 0.078).
-- Only the front-end core is drawn; the canceller, transimpedance stage, discriminator, bias and
+- The noise ratio meets 0.1 but not the 0.05 stretch row.
+- Only the front-end core is drawn. The canceller, transimpedance stage, discriminator, bias and
   injection are simulated from their schematics with estimated wire loads.
-- Mismatch is run at tt (matching rows of the core) and at ss_cold (yield); the four corner
+- Mismatch is run at tt (matching rows of the core) and at ss_cold (yield). The four corner
   crossings that the five corners leave out are run outside CI (``make crossings``).
 - The sensor is a bench model. A detached sensor, a sensor outside 68 to 220 pF and a power-down
   mode are not covered.
-- ngspice has no periodic noise analysis; noise is from ``.noise`` on the channel at rest.
+- ngspice has no periodic noise analysis. Noise is from ``.noise`` on the channel at rest.
 
 Plots
 -----
 
-``doc/plots.py`` generated the first four plots from the tables that the pulse, model, zin and
-noise benches of the recorded ``signoff run signoff/ingtot.toml`` left in ``build/signoff/ingtot``
-(``make plots``), and ``layout/plot.py`` the last from the drawn core.
+``doc/plots.py`` generated the pulse, TOT, Zin and noise plots from the tables that the pulse,
+model, zin and noise benches of the CI run left in ``build/signoff/ingtot`` (``make plots``), and
+the Zin magnitude and phase plot from the characterisation record. ``layout/plot.py`` generated the
+layout plot from the drawn core.
 
 .. image:: pulse_corners.png
    :alt: 1 photoelectron at tia_out at the five corners
@@ -352,8 +658,8 @@ noise benches of the recorded ``signoff run signoff/ingtot.toml`` left in ``buil
 .. image:: tot_model.png
    :alt: TOT against photoelectrons, transistors and model
 
-.. image:: zin.png
-   :alt: input impedance against frequency
+.. image:: zin_phase.png
+   :alt: input impedance magnitude and phase against frequency
 
 .. image:: noise_density.png
    :alt: output noise density at tia_out

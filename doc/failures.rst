@@ -257,10 +257,12 @@ edge against the idle comparator (pulse, tt, three runs with only vth changed). 
 to 144.0 mV and the FWHM rose from 9.50 to 10.72 ns. The pulse bench's fixed 0.8 V threshold fired
 near the peak at three corners and notched the pulse, and its FWHM at tt read 11.44 ns. The inputs
 now go through matched native followers into a native pair with diode loads, whose drains move by
-about 0.25 V. The kick-back is 0.17 to 0.46 % of A1 over the five corners (kickback, extracted
-core, other blocks schematic). The comparator draws 189 uA at rest at tt against 80 uA before,
-both with its 10 uA reference, and its input capacitance is 50 fF against 52 fF at 1 MHz
-(schematic, a single deck with both comparators at tt).
+about 0.25 V. The kick-back is 0.17 to 0.46 % of A1 over the five corners (kickback bench of the
+CI run recorded in the README, extracted core, other blocks schematic). The comparator draws
+189 uA at rest at tt against 80 uA before, both with its 10 uA reference, and its input capacitance
+is 50 fF against 52 fF at 1 MHz (schematic, a single deck with both comparators at tt). Its rising
+delay on the 1 photoelectron pulse went from 1.66 to 3.14 ns at tt (the model bench's comparator
+block run), and the 1 photoelectron TOT at tt from 12.15 to 10.12 ns.
 
 Comparator input follower in the amplifier fit
 ----------------------------------------------
@@ -269,6 +271,12 @@ admittance gave g_o = -0.044 uS, because a follower driving a capacitive load ha
 conductance at high frequency (-5 uS at 100 MHz at tt, from the same single deck). The fit now
 reports a negative g_o and takes 0. The feedback conductance 1/Rf is near 17 uS, so the loss is
 not seen in the model's output.
+
+make on a fresh clone
+---------------------
+On a fresh clone with an empty HOME, ``make`` stopped with "layout of fe_core: there is no file
+build/layout/fe_core.gds", because the readout target ran the channel without building the
+layout that it simulates. ``make`` and ``make sim`` now build the layout first.
 
 Model against transistors
 -------------------------

@@ -36,8 +36,8 @@ the behavioural model and what is not covered.
 | port | kind | use |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| in | analog input | SiPM anode, DC current into the macro, sensor 68 to 220 pF |
-| vref | analog input | anode DC reference, 1.1 V |
+| in | analog input | SiPM anode, DC current into the macro, sensor 68 to 220 pF, dark current 0 to 100 uA |
+| vref | analog input | anode DC reference, 1.0 to 1.2 V (1.1 V on the CI benches, 1.0 and 1.2 V in the characterisation) |
 | vth | analog input | threshold, set relative to the measured tia_out baseline |
 | test_in, test_en | analog, 1.8 V logic | injection step and its switch enable |
 | pz_en | 1.8 V logic | 1 = pole-zero cancellation on, 0 = bypass |
@@ -46,113 +46,127 @@ the behavioural model and what is not covered.
 
 ## Results
 
-Every figure below comes from one run of `signoff run` on this tree (the CI run below). The
-front-end core (fe_core: conveyor, copy mirror and low-frequency amplifier) is simulated from its
-drawn layout, extracted with its wiring capacitance. The other blocks are simulated from their
-schematics. The sign-off table of `ingtot.toml` says "on the schematic" for every row, because
-that configuration is of kind models, although its fe_core netlist is the extraction. Corners are tt (1.8 V, 27 C, typical
-passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold
-(1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C, high passives).
+Every figure in this section comes from the clean-clone CI run recorded in section CI, unless it
+names another run. In every run the front-end core (fe_core: conveyor, copy mirror and
+low-frequency amplifier) is simulated from its drawn layout, extracted with its wiring capacitance,
+and the other blocks from their schematics. The sign-off table of `ingtot.toml` says "on the
+schematic" for every row, because that configuration is of kind models, although its fe_core
+netlist is the extraction. Corners are tt (1.8 V, 27 C, typical passives), ss_cold (1.62 V,
+-40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low passives)
+and ff_hot (1.62 V, 85 C, high passives).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | zin_10meg (ohm) | at most 40 | 18.5 | 17.2 | 23.1 | 14.7 | 24.1 |
 | pm_booster (deg) | at least 55 | 75.4 | 77.6 | 75.4 | 76.0 | 76.8 |
 | pm_lf (deg) | at least 55 | 79.7 | 79.4 | 78.7 | 80.2 | 79.1 |
-| pm_tia (deg) | at least 55 | 77.7 | 73.6 | 88.2 | 71.5 | 83.2 |
+| pm_tia (deg) | at least 55 | 75.9 | 71.6 | 87.1 | 69.7 | 81.6 |
 | startup, startup_slow_ramp, startup_release | 1 | 1 | 1 | 1 | 1 | 1 |
-| fwhm_1pe (ns) | at most 15 | 11.44 | 8.83 | 13.86 | 8.27 | 13.33 |
-| noise_ratio | at most 0.1 | 0.0728 | 0.0753 | 0.0584 | 0.0777 | 0.0586 |
-| noise_ratio_stretch (not met) | at most 0.05 | 0.0728 | 0.0753 | 0.0584 | 0.0777 | 0.0586 |
+| fwhm_1pe (ns) | at most 15 | 9.64 | 7.89 | 12.09 | 7.63 | 12.66 |
+| noise_ratio | at most 0.1 | 0.0675 | 0.0709 | 0.0546 | 0.0740 | 0.0558 |
+| noise_ratio_stretch (not met) | at most 0.05 | 0.0675 | 0.0709 | 0.0546 | 0.0740 | 0.0558 |
 | function_tt, function_all | 1 | 1 | 1 | 1 | 1 | 1 |
 | yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
-| tot_inject_10pe (%) | at most 15 | 1.46 | 2.83 | 5.53 | 4.11 | 4.91 |
-| power_tt (mW) | at most 4 | 3.43 | | | | |
-| model_tot (%), not met at ff_cold | at most 10 | 5.7 | 6.7 | 6.2 | 15.6 | 7.2 |
+| tot_inject_10pe (%) | at most 15 | 1.47 | 4.29 | 6.37 | 4.55 | 5.43 |
+| power_tt (mW) | at most 4 | 3.63 | | | | |
+| model_tot (%) | at most 10 | 6.1 | 4.2 | 5.5 | 8.8 | 3.3 |
 | zin_peak (ohm) | at most 40 | 21.8 | 20.3 | 27.9 | 17.2 | 28.7 |
-| pm_booster_68p (deg) | at least 55 | 71.0 | 73.8 | 71.1 | 71.6 | 72.8 |
+| pm_booster_68p (deg) | at least 55 | 71.0 | 73.8 | 71.2 | 71.7 | 72.8 |
 | pm_vcm (deg) | at least 55 | 69.8 | 72.6 | 68.1 | 71.1 | 70.9 |
 | function_bypass, function_dark | 1 | 1 | 1 | 1 | 1 | 1 |
 | anode_error_dark (mV) | at most 10 | 0.06 | 0.20 | 0.11 | 0.06 | 0.02 |
 | baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.83 | 2.52 | 1.95 | 2.66 |
+| kickback (%) | at most 5 | 0.26 | 0.17 | 0.26 | 0.46 | 0.19 |
 | canceller_zero (ns) | 41 to 82 | 58.9 | 41.7 | 75.4 | 44.6 | 80.6 |
 
 The rows from zin_peak down are the project's own. model_tot compares the behavioural model with
-the channel on the extracted core (next section); it is met at four corners and stays open at
-ff_cold. canceller_zero comes from the canceller's schematic alone. The same run prints the front
-end's working levels:
+the channel (next section). canceller_zero comes from the canceller's schematic alone. kickback
+is the largest move of tia_out with the comparator firing at half the mismatch-free A1, against
+the same pulse with the comparator idle. The same run prints the front end's working levels:
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
+| A1, 1 photoelectron amplitude (mV, pulse) | 150.9 | 115.7 | 161.1 | 132.8 | 174.0 |
 | alpha at 10 MHz (zin of `fe_core.toml`) | 0.888 | 0.875 | 0.907 | 0.868 | 0.904 |
 | follower output (V, lf_loop) | 0.69 | 0.74 | 0.67 | 0.71 | 0.63 |
 | loop gain from the anode error to the follower at 1 Hz (dB, lf_loop) | 62.8 | 56.2 | 55.1 | 66.2 | 54.1 |
 
-Power is 3.43 mW at tt, within the 4 mW row. Most of it goes to the front end: the common-gate
-branch (I_B = 320 uA), the booster and its load (800 uA) and the copy and subtraction sources
-(160 uA). `make op` prints every front-end and TIA device's current, gm/ID and vds - vdsat.
+Power at tt is 3.63 mW, within the 4 mW row. Most of it goes to the front end: the
+common-gate branch (I_B = 320 uA), the booster and its load (800 uA) and the copy and subtraction
+sources (160 uA). The comparator takes about 190 uA with its reference. `make op` prints every
+front-end, TIA and comparator device's current, gm/ID and vds - vdsat.
 
-The design carries targets that leave room for mismatch. All are met with the drawn core.
+The design carries targets that leave room for mismatch:
 
 | target | worst | verdict |
 |---|---|---|
 | Zin at most 32 ohm at every corner, near 22 ohm at tt | 24.1 ohm (ff_hot), 18.5 ohm at tt | met |
 | zin_peak at most 34 ohm | 28.7 ohm (ff_hot) | met |
-| noise ratio at most 0.085 | 0.0777 (ff_cold) | met |
-| FWHM at most 14 ns | 13.86 ns (ss_hot) | met |
+| noise ratio at most 0.085 | 0.0740 (ff_cold) | met |
+| FWHM at most 14 ns | 12.66 ns (ff_hot) | met |
 | every phase margin at least 60 degrees | 68.1 degrees (pm_vcm, ss_hot) | met |
 
-alpha at 10 MHz at tt was 0.917 on the schematic before the amplifier was resized for its offset,
-0.902 after it, and is 0.888 on the drawn core. Zin at tt went from 17.9 ohm on the schematic to
-18.5 ohm on the drawn core.
+The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the
+threshold must follow it. The datasheet gives the channel's other figures from the
+characterisation run (`make characterise`, `doc/characterisation.rst`).
 
-The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the threshold
-must follow it.
+### Comparator
+
+The comparator's inputs go through matched native followers (nfet_03v3_nvt) into a native pair
+with diode loads, so that tia_out sees a gate whose charge does not follow the pair's switching.
+Against the first comparator, whose pair sat on tia_out, this costs about 110 uA at rest at tt
+and 1.5 ns of delay, and leaves the load on tia_out the same (50 fF against 52 fF at 1 MHz, one
+deck with both comparators at tt, schematic). The kick-back row above went from 23 % of A1 to
+under 1 %.
 
 ### Behavioural model
 
-`model/ingtot.va` is a continuous-time Verilog-A model of the channel, compiled by `make model`
-with OpenVAF. The `model` bench of `ingtot.toml` is one command (`meas/model.py`) that, at each
-corner, makes the block runs (front end with the sensor, the copy with its node held, the
-canceller, vcm, the transimpedance stage, the channel's mismatch-free baseline and amplitude, the
-comparator on the replayed pulse), fits the model's parameters and prints them, and then runs the
-model and the transistors at 1, 2, 5, 10, 20 and 50 photoelectrons at the same threshold. In the
-run above:
+`model/ingtot.va` is a continuous-time Verilog-A model of the channel in three modules, joined by
+`model/ingtot_model.spice` and compiled by `make model` with OpenVAF. The `model` bench of
+`ingtot.toml` is one command (`meas/model.py`) that, at each corner, makes the block runs (front
+end with the sensor, the copy with its node held at the corner's vcm, the canceller, vcm, the
+transimpedance stage, the channel's mismatch-free baseline and amplitude, the comparator on the
+replayed pulse), fits the model's parameters and prints them, and then runs the model and the
+transistors at 1, 2, 5, 10, 20 and 50 photoelectrons at the same threshold. No TOT data enters a
+fit. In the CI run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst TOT error (%) | 5.7 | 6.7 | 6.2 | 15.6 | 7.2 |
-| where (photoelectrons) | 2 | 50 | 1 | 50 | 50 |
-| TOT at 1 / 10 / 50 photoelectrons, transistors (ns) | 12.15 / 22.56 / 47.09 | 9.74 / 18.94 / 41.94 | 14.45 / 29.11 / 57.76 | 10.06 / 17.85 / 41.53 | 15.13 / 30.28 / 59.53 |
+| worst TOT error (%) | 6.1 | 4.2 | 5.5 | 8.8 | 3.3 |
+| where (photoelectrons) | 1 | 50 | 10 | 1 | 1 |
+| TOT at 1 / 10 / 50 photoelectrons, transistors (ns) | 10.12 / 22.13 / 46.43 | 8.45 / 17.99 / 40.56 | 12.48 / 26.80 / 55.17 | 8.05 / 17.58 / 42.63 | 13.06 / 28.50 / 57.30 |
+| TOT at 1 / 10 / 50 photoelectrons, model (ns) | 9.51 / 21.45 / 45.48 | 8.59 / 18.18 / 42.26 | 12.63 / 28.27 / 56.25 | 7.34 / 16.49 / 44.91 | 12.63 / 28.97 / 57.26 |
+| worst residual of the copy's DC fit (uA) | 3.96 | 3.34 | 4.19 | 3.23 | 4.19 |
 
-At ff_cold the model's TOT at 50 photoelectrons is 48.0 ns against 41.5 ns. After the amplifier
-leaves its rail, the tail is the difference between the copy's pull and R2's return, two currents
-near 100 uA, and the model's copy is fitted to 2 to 4 uA. Three attempts are recorded in Design
-failures, section Model against transistors; the row stays in `signoff/pending`. The canceller's zero, as the model takes
-it, is the project row canceller_zero; the fault pz_r1_half_zero (R1 at half its length) moves it
-to 21.2 to 41.0 ns and fails it.
+`make replay` runs the model with its copy replaced by the transistors' own copy current or DC
+curves, and writes `doc/replay.rst`. The canceller's zero, as the model takes it, is the project
+row canceller_zero, and the fault pz_r1_half_zero (R1 at half its length) fails it.
 
 ### Mismatch
 
-The yield run of the same `signoff run` (40 fixed-seed samples at ss_cold, threshold at half the
-mismatch-free amplitude above the mismatch-free baseline) fired on every photoelectron and stayed
-quiet on every 0.3 photoelectron. Over its samples:
+The yield run (40 fixed-seed samples at ss_cold, threshold at half the mismatch-free amplitude
+above the mismatch-free baseline) fired on every photoelectron and stayed quiet on every 0.3
+photoelectron. Over its samples:
 
 | figure | mean | sigma | least | greatest | budget (sigma) |
 |---|---|---|---|---|---|
-| sample baseline less the mismatch-free baseline (mV) | -1.8 | 5.3 | -9.6 | 10.3 | 5 |
-| comparator offset (mV) | -1.4 | 2.7 | -6.7 | 5.5 | 4 |
+| A1 of the sample (mV) | 116.0 | 1.8 | 111.1 | 119.4 | |
+| sample baseline less the mismatch-free baseline (mV) | -1.7 | 5.6 | -11.1 | 13.5 | 5 |
+| comparator offset (mV) | 1.3 | 3.2 | -5.1 | 8.1 | 4 |
 
-The baseline spread is just over its 5 mV budget. It comes mostly from the copy ratio, the pb
-sources and the TIA input pair. A 1 photoelectron amplitude of 107 mV at ss_cold leaves a quiet
-margin of about 21 mV, 3.6 times the sigma of the two spreads together (5.9 mV).
+The baseline spread is over its 5 mV budget. It comes mostly from the copy ratio, the pb sources
+and the TIA input pair. The mismatch-free A1 of 115.7 mV at ss_cold puts the threshold 57.8 mV
+above the baseline, and 0.3 photoelectron about 23 mV under it, 3.6 times the sigma of the two
+spreads together (6.4 mV).
 
 ### Corner crossings
 
 `make crossings` runs the shortest bench of each block once, outside CI, at the four corner
 combinations that the five corners leave out. `doc/crossings.rst` holds its last run, on the
-schematic, after the amplifier was resized. Every row is met there, and the noise ratio stays
-under the 0.085 target (0.080 at worst, ss_hot with low passives).
+schematic with the present comparator, on the same tree as the CI run with kickback added to
+its benches. Every binding row and the kick-back row are met there. The stretch noise row is
+missed at every crossing, as at the five corners, and the noise ratio stays under the 0.085 target
+(0.074 at worst, ss_hot with low passives).
 
 Unmet rows and unbuilt parts are listed, with their reasons, in `signoff/pending`, which CI
 prints.
@@ -193,7 +207,7 @@ capacitors keep their few wide fingers. The ports are labelled on m3 in the top 
 The macro joins drive to gate and fo to fo_rg with a short strap beside the core. The loop
 benches open the loops at those pairs, so the drawn gate net enters the phase margins.
 
-`signoff run signoff/fe_core.toml` checks the core alone. It gave zero DRC errors in Magic and in
+`signoff run signoff/fe_core.toml` checks the core alone. In the CI run it gave zero DRC errors in Magic and in
 KLayout, an LVS match (47 devices, 11 ports), 4.4 pF of extracted wiring capacitance, and these
 figures on the extracted core:
 
@@ -241,14 +255,14 @@ in SIGNOFF OPEN.
 
 ## CI
 
-`.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. On a clean clone
-of this tree with an empty HOME it took 25 min 51 s on an 8-core machine. `fe_core.toml` ended in
-SIGNOFF PASS. `ingtot.toml` ended in SIGNOFF OPEN: 22 of 23 spec items passed, model_tot failed at
-ff_cold only and is on `signoff/pending`, the stretch row was printed unmet, and all three faults
-were caught. The lock comparison read N/A there, because that clone had no locked copy beside it;
-`signoff lock` in the working tree gives LOCK PASS. The channel's benches take most of the time,
-since the extracted core holds every finger as a device. The figures above are those of that
-run, and the datasheet's plots were drawn from its tables.
+`.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. The run recorded
+here was made on a clean clone of tree 3aa1e24 with an empty HOME, on an 8-core machine, and took
+28 min 18 s. The 130 measurement tests passed. `fe_core.toml` ended in SIGNOFF PASS. `ingtot.toml`
+ended in SIGNOFF PASS: 24 of 24 spec items passed, among them model_tot at every corner, the
+stretch row was printed unmet, and all three faults were caught. The lock comparison passed in
+both. The channel's benches take most of the time, since the extracted core holds every finger as
+a device. The datasheet's plots were drawn from this run's tables. Later commits on top of that
+tree changed documents, the wording of a pending row and the bench list of `make crossings` only.
 
 ## Files
 
