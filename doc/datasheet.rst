@@ -622,9 +622,11 @@ check must then fail.
 Known weak points
 -----------------
 
-- The TIA's diode-side NMOS cascode sits about 112 mV into triode at ss_cold and 115 mV at ss_hot
-  (``make op``, schematic). It only moves the mirror's systematic offset, and every TIA figure is
-  met. The two changes tried are in the design failure notes.
+- The TIA's diode-side NMOS cascode (``xota.xmncas_ref``) sits 112 mV into triode at ss_cold and
+  115 mV at ss_hot, and 116 and 122 mV with 100 uA of dark current (``make op``, schematic, run on
+  tree 647d022). It only moves the mirror's systematic offset. The output-side cascode
+  (``xota.xmncas_out``) sits at the edge of saturation at ss_cold without dark current (vds - vdsat
+  = -4 mV). Every TIA figure is met. The two changes tried are in the design failure notes.
 - The sample baseline spreads by 5.6 mV (sigma, 40 samples at ss_cold), over its 5 mV
   budget. It comes mostly from the copy ratio, the pb sources and the TIA input pair. Every sample
   still fires and stays quiet.

@@ -157,7 +157,9 @@ Diode-side cascode of the TIA in triode (open)
 The TIA's top mirror is standard-threshold PMOS, whose 1.35 V source-gate voltage at ss_cold puts
 the mirror node below the folding node, so the diode-side NMOS cascode sits 112 mV into triode at
 ss_cold and 115 mV at ss_hot (make op). It sits on the diode side, so it only moves the mirror's
-systematic offset, and every TIA figure is met. Two changes were tried and not kept:
+systematic offset, and every TIA figure is met. The output-side cascode sits at the edge of
+saturation at ss_cold without dark current (-4 mV, ``make op`` on tree 647d022). Two changes were
+tried and not kept:
 
 - an LVT top mirror cleared ss_cold but put the diode-side PMOS cascode into triode at tt, ss_hot
   and ff_hot (323 mV at ff_hot);
