@@ -14,24 +14,20 @@ rshot shot 0 1k tc1=3.331667e-3
 vshot shot 0 0
 fshot 0 in vshot {shot_gain}
 
-.csparam vdd_level={vdd}
-
 .control
-set high = $&vdd_level
 set wr_singlescale
 set wr_vecnames
 foreach dark 0 50u 100u
-  * Comparator held idle, threshold at the supply
-  * At the fixture's threshold the comparator fires near the peak without dark current and sits
-  * high under it, so its kick-back would differ between the levels; held idle it does not.
+  * Comparator held idle
   alterparam idark=$dark
-  alterparam vth_level=$high
+  alterparam vth_idle=1
   reset
   tran 0.05n 400n
   wrdata dark_idle_{$dark}.txt v(tot_out) v(tia_out)
   meas tran base_idle avg v(tia_out) from=40n to=95n
   meas tran top_idle max v(tia_out) from=100n to=400n
   let threshold = base_idle + (top_idle - base_idle)/2
+  alterparam vth_idle=0
   alterparam vth_level=$&threshold
 
   * Photoelectron at half that amplitude above the baseline

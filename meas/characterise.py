@@ -1,7 +1,6 @@
 """Characterisation figures of the ingtot channel for the datasheet"""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -10,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .crossings import figures, is_number, load_config, simple_table
+from .crossings import check, figures, is_number, load_config, simple_table
 from .post import FIRST_EVENT, SECOND_EVENT, logic_level, show, single_tot, tot_pulses
-from .waveform import MeasureError, baseline, column, crossings, fwhm, guarded, peak, read_table
+from .waveform import MeasureError, baseline, bench_main, column, crossings, fwhm, guarded, peak, read_table, read_text
 
 # Stimulus of the settling bench (s): supply ramp from 0, test_en up and down, pz_en down and up
 SETTLING_EVENTS = (("power", 0.0), ("test_on", 100e-6), ("test_off", 150e-6), ("bypass_on", 200e-6),
@@ -111,12 +110,8 @@ def impedance_at(frequency, impedance, point):
 
 def printed_values(path):
     """{name: value} from an ngspice print of scalars written to a file."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
     found = {}
-    for name, word in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+    for name, word in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", read_text(path)):
         try:
             found[name] = float(word)
         except ValueError:
@@ -280,24 +275,16 @@ EXTRACTED = "* fe_core, extracted by Magic"
 
 
 def check_benches(config, benches):
-    known = [bench["name"] for bench in config["bench"]]
+    check(config, benches)
     for name in benches:
-        if name not in known:
-            raise MeasureError(f"no bench {name} in the configuration")
         if name not in RECORD:
             raise MeasureError(f"the record has no place for bench {name}")
-    if not benches:
-        raise MeasureError("no bench to run")
 
 
 def check_netlists(folder, bench, corners):
     """Every run simulated fe_core from its extraction and every other block from its schematic."""
     for corner in corners:
-        path = Path(folder) / bench / "spec" / bench / corner / "cells.spice"
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as error:
-            raise MeasureError(f"can't read {path}: {error}") from None
+        lines = read_text(Path(folder) / bench / "spec" / bench / corner / "cells.spice").splitlines()
         marks = [line for line in lines if "extracted" in line.lower()]
         if marks != [EXTRACTED]:
             raise MeasureError(f"{bench} at {corner} did not simulate the extracted fe_core alone: {marks or 'no extraction'}")
@@ -305,12 +292,7 @@ def check_netlists(folder, bench, corners):
 
 def bench_table(folder, bench):
     about, corners, expected = RECORD[bench]
-    log_path = Path(folder) / f"{bench}.log"
-    try:
-        log = log_path.read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read {log_path}: {error}") from None
-    printed = figures(log, bench, corners, numeric=False)
+    printed = figures(read_text(Path(folder) / f"{bench}.log"), bench, corners, numeric=False)
     for corner in corners:
         for name in expected:
             if not is_number(printed[corner].get(name, "")):
@@ -338,10 +320,7 @@ def zin_data(folder, step=2):
 
 def read_zin_data(path):
     """{corner: (frequency, magnitude, phase)} from the impedance data of a written record."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
+    lines = read_text(path).splitlines()
     try:
         start = lines.index("Input impedance data")
         header = next(number for number in range(start, len(lines)) if lines[number].startswith("frequency_hz"))
@@ -400,9 +379,10 @@ def document(folder, benches, moment, tree):
 def record(arguments):
     if len(arguments) >= 3 and arguments[0] == "check":
         check_benches(load_config(arguments[1], ".", own_corners=False), arguments[3:])
+        tree = tree_state()
         Path(arguments[2]).mkdir(parents=True, exist_ok=True)
-        (Path(arguments[2]) / "tree.txt").write_text(tree_state() + "\n")
-        print(f"characterise: {len(arguments) - 3} benches on tree {tree_state()}", flush=True)
+        (Path(arguments[2]) / "tree.txt").write_text(tree + "\n")
+        print(f"characterise: {len(arguments) - 3} benches on tree {tree}", flush=True)
     elif len(arguments) >= 4 and arguments[0] == "write":
         config_path, folder, output, benches = arguments[1], arguments[2], arguments[3], arguments[4:]
         check_benches(load_config(config_path, ".", own_corners=False), benches)
@@ -413,10 +393,7 @@ def record(arguments):
             raise MeasureError(f"can't read a run log: {error}") from None
         moment = datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M")
         tree_path = Path(folder) / "tree.txt"
-        try:
-            tree = tree_path.read_text().strip()
-        except OSError as error:
-            raise MeasureError(f"can't read {tree_path}: {error}") from None
+        tree = read_text(tree_path).strip()
         if not tree:
             raise MeasureError(f"{tree_path} is empty")
         Path(output).write_text(document(folder, benches, moment, tree))
@@ -432,10 +409,7 @@ BENCHES = {"settling": settling, "zin_phase": zin_phase, "tot": tot, "tot_thresh
 def main(arguments):
     if arguments and arguments[0] in ("check", "write"):
         return guarded(record, arguments)
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python -m meas.characterise {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    return guarded(BENCHES[arguments[0]], Path(os.environ.get("SIGNOFF_DIR", ".")))
+    return bench_main("meas.characterise", BENCHES, arguments)
 
 
 if __name__ == "__main__":

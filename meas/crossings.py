@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .waveform import MeasureError, guarded, read_rows
+from .waveform import MeasureError, guarded, read_rows, read_text
 
 TITLE = "Corner crossings"
 
@@ -147,11 +147,7 @@ def figure_table(config, folder, benches):
     lines = []
     for bench in benches:
         print(f"reading {bench}", flush=True)
-        log_path = Path(folder) / f"{bench}.log"
-        try:
-            log = log_path.read_text()
-        except OSError as error:
-            raise MeasureError(f"can't read {log_path}: {error}") from None
+        log = read_text(Path(folder) / f"{bench}.log")
         printed = figures(log, bench, corners)
         rows = [row for row in config["spec"] if row.get("figure", "").rpartition(".")[0] == bench]
         values = row_values(Path(folder) / bench / "spec" / "values.csv") if rows else {}

@@ -500,9 +500,9 @@ def copy(corner, k_loaded, r_n, rest):
     canceller, whose resistance r_n takes its share against the copy's output conductance; the model needs the
     ratio into a held node."""
     largest = spice_current(max(COPY_ANODES))
-    levels = [f"{level:.4g}" for level in COPY_LEVELS]
+    held = [*(f"{level:.4g}" for level in COPY_LEVELS), f"{rest:.4g}"]
     preamble = [".control", f"set anodes = ( {' '.join(spice_current(anode) for anode in COPY_ANODES)} )",
-                f"set largest = {largest}", f"set levels = ( {' '.join(levels)} {rest:.4g} )", ".endc"]
+                f"set largest = {largest}", f"set levels = ( {' '.join(held)} )", ".endc"]
     corner.run("copy", "model_copy.sp", preamble=preamble, after=[f".param held={rest:.6g}"])
     voltage, curves = copy_tables(corner)
     fitted, (residual, anode, where) = fit_copy(voltage, curves, k_loaded, r_n, rest)
@@ -512,7 +512,6 @@ def copy(corner, k_loaded, r_n, rest):
 
     runs = {}
     for anode, name in ((0, "0"), (max(COPY_ANODES), largest)):
-        held = [*levels, f"{rest:.4g}"]
         capacitances = []
         for level in held:
             table = corner.table(f"copy_ac_{name}_{level}.txt", complex_values=True)

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .waveform import MeasureError, guarded
+from .waveform import MeasureError, guarded, read_text
 
 # Blocks of the channel: figure key, label, instance name
 BLOCKS = (("front_end", "front end", "xfront"), ("tia", "TIA", "xamplifier"), ("discriminator", "discriminator", "xcomparator"))
@@ -29,13 +29,6 @@ OFF_CURRENT = 1e-9
 SHORTED_VDS = 1e-6
 WEAK_GM_ID = 20
 MODERATE_GM_ID = 10
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
 
 
 def number(word, where):

@@ -4,11 +4,10 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, baseline, guarded, fwhm, middlebrook, peak, phase_margin, pulses, read_table, column, worst
+from .waveform import MeasureError, baseline, bench_main, fwhm, middlebrook, peak, phase_margin, pulses, read_table, read_text, column, worst
 
 # Stimulus times of the decks (s)
 FIRST_EVENT = 100e-9
@@ -150,10 +149,7 @@ def startup(folder):
 
 def noise(folder):
     path = folder / "contributors.txt"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
+    text = read_text(path)
     found = {name: float(value) for name, value in re.findall(r"(?m)^\s*onoise_total[_.](\S+)\s*=\s*(\S+)", text)}
     found = {name: value for name, value in found.items() if not any(name.startswith((f"{device}_", f"{device}.")) for device in found)}
     if not found:
@@ -171,10 +167,7 @@ BENCHES = {"booster_loop": booster_loop, "lf_loop": single_loop, "tia_loop": sin
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python -m meas.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    return guarded(BENCHES[arguments[0]], Path(os.environ.get("SIGNOFF_DIR", ".")))
+    return bench_main("meas.post", BENCHES, arguments)
 
 
 if __name__ == "__main__":

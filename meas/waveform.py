@@ -2,7 +2,9 @@
 
 import csv
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -21,7 +23,22 @@ def guarded(action, *arguments):
     return 0
 
 
+def bench_main(module, benches, arguments):
+    """Exit status of python -m module BENCH, which measures the run folder that SIGNOFF_DIR names."""
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print(f"usage: python -m {module} {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    return guarded(benches[arguments[0]], Path(os.environ.get("SIGNOFF_DIR", ".")))
+
+
 # Read ngspice tables
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+
 
 def read_rows(path):
     """Rows of a CSV file with a header line, as dictionaries."""
