@@ -46,8 +46,8 @@ the behavioural model and what is not covered.
 
 ## Results
 
-Every figure in this section comes from the clean-clone CI run recorded in section CI, unless it
-names another run. In every run the front-end core (fe_core: conveyor, copy mirror and
+Every figure in this section comes from the clean-clone CI run of tree 699a787 recorded in section
+CI, unless it names another run. In every run the front-end core (fe_core: conveyor, copy mirror and
 low-frequency amplifier) is simulated from its drawn layout, extracted with its wiring capacitance,
 and the other blocks from their schematics. The sign-off table of `ingtot.toml` says "on the
 schematic" for every row, because that configuration is of kind models, although its fe_core
@@ -256,13 +256,15 @@ in SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. The run recorded
-here was made on a clean clone of tree 3aa1e24 with an empty HOME, on an 8-core machine, and took
-28 min 18 s. The 130 measurement tests passed. `fe_core.toml` ended in SIGNOFF PASS. `ingtot.toml`
-ended in SIGNOFF PASS: 24 of 24 spec items passed, among them model_tot at every corner, the
-stretch row was printed unmet, and all three faults were caught. The lock comparison passed in
-both. The channel's benches take most of the time, since the extracted core holds every finger as
-a device. The datasheet's plots were drawn from this run's tables. Later commits on top of that
-tree changed documents, the wording of a pending row and the bench list of `make crossings` only.
+here was made on a clean clone of tree 699a787 under a temporary folder with an empty HOME, on an
+8-core machine, and took 27 min 59 s. The 130 measurement tests passed. `fe_core.toml` ended in
+SIGNOFF PASS, its layout fault caught. `ingtot.toml` ended in SIGNOFF PASS: 24 of 24 spec items
+passed, among them model_tot at every corner, the stretch row was printed unmet, and all three
+faults were caught. The lock comparison read N/A there, because that clone had no locked copy
+beside it. `signoff lock` in the working tree gives LOCK PASS. The channel's benches take most of
+the time, since the extracted core holds every finger as a device. An earlier clean-clone run of
+tree 3aa1e24 (28 min 18 s, same verdicts, lock compared and passed) gave the same value for every
+row at every corner, and the datasheet's plots were drawn from that run's tables.
 
 ## Files
 
