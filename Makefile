@@ -31,7 +31,7 @@ venv: $(PYTHON)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/fe_core.gds
 
-build/layout/fe_core.gds: layout/fe_core.tcl
+build/layout/fe_core.gds: layout/fe_core.tcl layout/lib.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/fe_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }

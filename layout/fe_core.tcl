@@ -1,119 +1,11 @@
 # Front-end core layout
 
-# Snap a length in um to the 5 nm grid
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0 + 0.0}]] }
-
-# Set the box and paint, in um
-proc bx {x1 y1 x2 y2} { box [g $x1]um [g $y1]um [g $x2]um [g $y2]um }
-proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
-
-# Place a kit device with its centre at (x, y), turned clockwise by angle
-# gencell puts the new cell at the box corner, and `move by` does not parse here, so the cell is moved by direction.
-proc place {name type x y angle params} {
-  global D
-  box 0 0 0 0
-  magic::gencell sky130::$type $name {*}$params
-  select cell $name
-  if {$angle != 0} { clockwise $angle }
-  lassign [box values] x1 y1 x2 y2
-  select clear
-  set D($name) [dict create x [expr {($x1 + $x2) / 400.0}] y [expr {($y1 + $y2) / 400.0}] \
-    hx [expr {($x2 - $x1) / 400.0}] hy [expr {($y2 - $y1) / 400.0}] {*}$params]
-  shift $name [expr {$x - [p $name x]}] [expr {$y - [p $name y]}]
-
-  # Record the asked centre exactly, so that later coordinates round as the move did
-  dict set D($name) x $x
-  dict set D($name) y $y
-  return $name
-}
-proc dev {name type x y args} { return [place $name $type $x $y 0 $args] }
-
-# Place a kit device by its lower-left corner
-proc dev_at {name type left bottom args} {
-  dev $name $type 0 0 {*}$args
-  shift $name [expr {$left + [p $name hx]}] [expr {$bottom + [p $name hy]}]
-}
-
-# Move a placed device by (dx, dy)
-proc shift {name dx dy} {
-  global D
-  select cell $name
-  if {$dx > 0} { move e [g $dx]um } elseif {$dx < 0} { move w [g [expr {-$dx}]]um }
-  if {$dy > 0} { move n [g $dy]um } elseif {$dy < 0} { move s [g [expr {-$dy}]]um }
-  select clear
-  dict set D($name) x [expr {[p $name x] + $dx}]
-  dict set D($name) y [expr {[p $name y] + $dy}]
-}
-
-# Read a placed device's parameter or centre
-proc p {name key} { global D; return [dict get $D($name) $key] }
-
-# Find source and drain stripe k of a MOS, 0 at the left
-proc sx {name k} {
-  set pitch [expr {[p $name l] + 0.29}]
-  return [expr {[p $name x] + ($k - [p $name nf] / 2.0) * $pitch}]
-}
-
-# Find the middle of finger f, 1 at the left
-proc fx {name f} { return [expr {([sx $name [expr {$f - 1}]] + [sx $name $f]) / 2.0}] }
-
-# Find the guard ring's centre line, bottom (-1) or top (1), or its side, left (-1) or right (1)
-proc ring_y {name side} { return [expr {[p $name y] + $side * ([p $name hy] - 0.265)}] }
-proc ring_x {name side} { return [expr {[p $name x] + $side * ([p $name hx] - 0.265)}] }
-
-# Drop kit vias centred at (x, y)
-proc via1 {x y} { bx [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]; sky130::via1_draw }
-proc via2 {x y} { bx [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]; sky130::via2_draw }
-proc via3 {x y} { bx [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]; sky130::via3_draw }
-
-# Join stripes with one m2 bar at height dy from the device centre
-proc strap {name stripes dy} {
-  set y [expr {[p $name y] + $dy}]
-  set xs {}
-  foreach k $stripes { set x [sx $name $k]; via1 $x $y; lappend xs $x }
-  rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$y - 0.18}] \
-    [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [expr {$y + 0.18}]
-}
-
-# Join the gate pads of fingers f1 to f2 with one m1 bar, top (1) or bottom (-1)
-# The bar overlaps the pads of both the NMOS and the PMOS generators and keeps 0.2 um from the stripes.
-proc gates {name f1 f2 side} {
-  set h [expr {[p $name w] / 2.0}]
-  set x1 [expr {[sx $name [expr {$f1 - 1}]] + 0.1}]
-  set x2 [expr {[sx $name $f2] - 0.1}]
-  set y [p $name y]
-  if {$side > 0} {
-    rect m1 $x1 [expr {$y + $h + 0.205}] $x2 [expr {$y + $h + 0.39}]
-  } else {
-    rect m1 $x1 [expr {$y - $h - 0.39}] $x2 [expr {$y - $h - 0.205}]
-  }
-}
-
-# Tie the gate pad of finger f to the guard ring on the same side
-proc tie_gate {name f side} {
-  set x1 [expr {[sx $name [expr {$f - 1}]] + 0.2}]
-  set x2 [expr {[sx $name $f] - 0.2}]
-  set yp [expr {[p $name y] + $side * ([p $name w] / 2.0 + 0.3)}]
-  set yr [ring_y $name $side]
-  rect m1 $x1 [expr {min($yp, $yr)}] $x2 [expr {max($yp, $yr)}]
-}
-
-# Draw a wire of half width h through Manhattan points x1 y1 x2 y2 ...
-proc path {layer h args} {
-  foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-    if {$x2 eq ""} { break }
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-      [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-  }
-}
-
-# Label a port on metal over the box
-proc pin {name layer x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2; label $name c $layer }
+source [file join [file dirname [info script]] lib.tcl]
 
 # Matched rows
 
 # Split a row's unit pattern into drain stripe lists
-proc rows_drains {pattern} {
+proc row_drains {pattern} {
   set lists [dict create A {} B {}]
   for {set i 0} {$i < [llength $pattern]} {incr i} {
     dict lappend lists [lindex $pattern $i] [expr {2 * $i + 2}]
@@ -122,15 +14,15 @@ proc rows_drains {pattern} {
 }
 
 # List the source stripes of a row, the dummies' outer stripes included
-proc rows_sources {nf} {
+proc row_sources {nf} {
   set stripes {0}
   for {set k 1} {$k < $nf} {incr k 2} { lappend stripes $k }
   return [lappend stripes $nf]
 }
 
 # Run an m2 drop with a via1 on the ring it crosses
-proc rows_drop {name k y1 y2 side} {
-  set x [sx $name $k]
+proc row_drop {name k y1 y2 side} {
+  set x [stripe $name $k]
   via1 $x [ring_y $name $side]
   rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2)}] [expr {$x + 0.18}] [expr {max($y1, $y2)}]
 }
@@ -147,59 +39,59 @@ proc draw_rows {} {
   # PMOS: MPB (A, drain in) and the subtraction source (B, drain n). NMOS: the mirror input (A, drain and
   # gate m) and the copy (B, drain n). Each six-unit group has its centroid at its middle.
   set unit {A B A A B A}
-  dev rows_p sky130_fd_pr__pfet_01v8 $xp $yp w 8 l 2 nf 50 guard 1 viagb 100 viagt 100
-  dev rows_n sky130_fd_pr__nfet_01v8 $xn $yn w 5 l 1.5 nf 38 guard 1 viagb 100 viagt 100
-  set drains_p [rows_drains [concat $unit $unit $unit $unit]]
-  set drains_n [rows_drains [concat $unit $unit $unit]]
+  place rows_p sky130_fd_pr__pfet_01v8 centre $xp centre $yp w 8 l 2 nf 50 guard 1 viagb 100 viagt 100
+  place rows_n sky130_fd_pr__nfet_01v8 centre $xn centre $yn w 5 l 1.5 nf 38 guard 1 viagb 100 viagt 100
+  set drains_p [row_drains [concat $unit $unit $unit $unit]]
+  set drains_n [row_drains [concat $unit $unit $unit]]
 
   # Draw the rails
   pin vss metal2 0 0 $width 1
   pin vdd metal2 0 [expr {$height - 1}] $width $height
 
   # Strap the PMOS row
-  strap rows_p [rows_sources 50] 2.5
+  strap rows_p [row_sources 50] 2.5
   strap rows_p [dict get $drains_p A] -1.0
   strap rows_p [dict get $drains_p B] -2.2
-  gates rows_p 2 49 -1
+  gate_bar rows_p 2 49 -1
   tie_gate rows_p 1 1
   tie_gate rows_p 50 1
-  foreach k {3 13 25 37 47} { rows_drop rows_p $k [expr {$yp + 2.5}] [expr {$height - 0.5}] 1 }
+  foreach k {3 13 25 37 47} { row_drop rows_p $k [expr {$yp + 2.5}] [expr {$height - 0.5}] 1 }
 
   # Strap the NMOS row
-  strap rows_n [rows_sources 38] -1.5
+  strap rows_n [row_sources 38] -1.5
   strap rows_n [dict get $drains_n A] 1.6
   strap rows_n [dict get $drains_n B] 0.8
-  gates rows_n 2 37 1
+  gate_bar rows_n 2 37 1
   tie_gate rows_n 1 -1
   tie_gate rows_n 38 -1
-  foreach k {3 13 25 35} { rows_drop rows_n $k [expr {$yn - 1.5}] 0.5 -1 }
+  foreach k {3 13 25 35} { row_drop rows_n $k [expr {$yn - 1.5}] 0.5 -1 }
 
   # Join the mirror gate line to its drains
-  set xg [expr {[sx rows_n 2] + 0.9}]
+  set xg [expr {[stripe rows_n 2] + 0.9}]
   via1 $xg [expr {$yn + 2.8}]
   rect m2 [expr {$xg - 0.18}] [expr {$yn + 1.5}] [expr {$xg + 0.18}] [expr {$yn + 2.95}]
 
   # Bring in and m out to the left edge
-  set xl [sx rows_p 2]
+  set xl [stripe rows_p 2]
   rect m2 0 [expr {$yp - 1.25}] $xl [expr {$yp - 0.75}]
   via2 1.0 [expr {$yp - 1.0}]
   pin in metal3 0 [expr {$yp - 1.5}] 1.5 [expr {$yp - 0.5}]
-  set xl [sx rows_n 2]
+  set xl [stripe rows_n 2]
   rect m2 0 [expr {$yn + 1.42}] $xl [expr {$yn + 1.78}]
   via2 1.0 [expr {$yn + 1.6}]
   pin m metal3 0 [expr {$yn + 1.1}] 1.5 [expr {$yn + 2.1}]
 
   # Join both copy drains to n at the right edge
   set xv [expr {$width - 0.7}]
-  rect m2 [sx rows_p [lindex [dict get $drains_p B] end]] [expr {$yp - 2.38}] [expr {$xv + 0.18}] [expr {$yp - 2.02}]
-  rect m2 [sx rows_n [lindex [dict get $drains_n B] end]] [expr {$yn + 0.62}] [expr {$xv + 0.18}] [expr {$yn + 0.98}]
+  rect m2 [stripe rows_p [lindex [dict get $drains_p B] end]] [expr {$yp - 2.38}] [expr {$xv + 0.18}] [expr {$yp - 2.02}]
+  rect m2 [stripe rows_n [lindex [dict get $drains_n B] end]] [expr {$yn + 0.62}] [expr {$xv + 0.18}] [expr {$yn + 0.98}]
   via2 $xv [expr {$yp - 2.2}]
   via2 $xv [expr {$yn + 0.8}]
   rect m3 [expr {$xv - 0.25}] [expr {$yn + 0.5}] [expr {$xv + 0.25}] [expr {$yp - 1.9}]
   pin n metal3 [expr {$width - 1.5}] [expr {$yn + 0.3}] $width [expr {$yn + 1.3}]
 
   # Take the source gate line pb down to the bottom edge
-  set xb [expr {[sx rows_p 1] + 0.6}]
+  set xb [expr {[stripe rows_p 1] + 0.6}]
   set yb [expr {$yp - 4.3}]
   via1 $xb $yb
   via2 $xb $yb
@@ -209,39 +101,28 @@ proc draw_rows {} {
 
 # Input stage of the current conveyor
 
-# Paint a via over a box, cut array included
-proc in_via {kind x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; sky130::${kind}_draw }
-
 # Drop a via1 column on each stripe
-proc in_stripe_vias {name stripes y1 y2} {
+proc stripe_vias {name stripes y1 y2} {
   foreach k $stripes {
-    set x [sx $name $k]
-    in_via via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    set x [stripe $name $k]
+    via_box via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
   }
-}
-
-# Join the gate pads on one side with an m1 bar
-# The pads of every generator used here sit 0.51 um inside the guard ring's centre line.
-proc in_gate_bar {name side} {
-  set y [expr {[ring_y $name $side] - $side * 0.51}]
-  rect m1 [expr {[sx $name 0] + 0.1}] [expr {$y - 0.115}] [expr {[sx $name [p $name nf]] - 0.1}] [expr {$y + 0.115}]
-  return $y
 }
 
 # Run stripes into the guard ring on the side without gate pads
 # Without pads the diffusion ends 0.475 um inside the ring's centre line.
-proc in_stripes_to_ring {name stripes side} {
+proc stripes_to_ring {name stripes side} {
   set yr [ring_y $name $side]
   set yd [expr {$yr - $side * 0.6}]
   foreach k $stripes {
-    set x [sx $name $k]
+    set x [stripe $name $k]
     rect m1 [expr {$x - 0.115}] [expr {min($yr, $yd)}] [expr {$x + 0.115}] [expr {max($yr, $yd)}]
     via1 $x $yr
   }
 }
 
 # List the stripes from k1 to k2 in steps of two
-proc in_stripes {k1 k2} {
+proc every_other {k1 k2} {
   set ks {}
   for {set k $k1} {$k <= $k2} {incr k 2} { lappend ks $k }
   return $ks
@@ -254,23 +135,23 @@ proc draw_input_stage {} {
 
   # Place the booster and both resistors on the vss rail
   # A cell's outline lies 0.265 um outside its ring's centre line, so each bottom ring runs along the rail.
-  dev_at in_mb sky130_fd_pr__nfet_01v8 $x0 $y0 w 10 l 0.5 nf 40 guard 1 botc 0 viagb 100
-  set xrl [expr {$x0 + 2 * [p in_mb hx] + 1.5}]
-  dev_at in_rlimit sky130_fd_pr__res_high_po_1p41 $xrl $y0 w 1.41 l 5.6 guard 1 viagb 100
-  set xrg [expr {$xrl + 2 * [p in_rlimit hx] + 1.5}]
+  place in_mb sky130_fd_pr__nfet_01v8 left $x0 bottom $y0 w 10 l 0.5 nf 40 guard 1 botc 0 viagb 100
+  set xrl [expr {$x0 + 2 * [param in_mb hx] + 1.5}]
+  place in_rlimit sky130_fd_pr__res_high_po_1p41 left $xrl bottom $y0 w 1.41 l 5.6 guard 1 viagb 100
+  set xrg [expr {$xrl + 2 * [param in_rlimit hx] + 1.5}]
 
   # The snake's bends extract 3.51 um short of six segments, so each segment is 7.75 um for l = 43 um.
-  dev_at in_rg sky130_fd_pr__res_high_po_0p35 $xrg $y0 w 0.35 l 7.75 nx 6 snake 1 guard 1 viagb 100
+  place in_rg sky130_fd_pr__res_high_po_0p35 left $xrg bottom $y0 w 0.35 l 7.75 nx 6 snake 1 guard 1 viagb 100
 
   # Place the common gate above the booster
-  set y [expr {$y0 + 2 * [p in_mb hy] + 1.5}]
-  dev_at in_cg sky130_fd_pr__pfet_01v8_lvt $x0 $y w 5 l 0.35 nf 32 guard 1 viagt 100
+  set y [expr {$y0 + 2 * [param in_mb hy] + 1.5}]
+  place in_cg sky130_fd_pr__pfet_01v8_lvt left $x0 bottom $y w 5 l 0.35 nf 32 guard 1 viagt 100
 
   # Stack the four load cells
-  set y [expr {$y + 2 * [p in_cg hy] + 1.5}]
+  set y [expr {$y + 2 * [param in_cg hy] + 1.5}]
   foreach i {1 2 3 4} {
-    dev_at in_load$i sky130_fd_pr__pfet_01v8_lvt $x0 $y w 2 l 2 nf 20 guard 1 botc 0 viagb 100
-    set y [expr {$y + 2 * [p in_load$i hy] + 1.5}]
+    place in_load$i sky130_fd_pr__pfet_01v8_lvt left $x0 bottom $y w 2 l 2 nf 20 guard 1 botc 0 viagb 100
+    set y [expr {$y + 2 * [param in_load$i hy] + 1.5}]
   }
 
   # Place the coupling capacitor as four units on a fixed grid
@@ -282,7 +163,7 @@ proc draw_input_stage {} {
   set ch 70.84
   set side 70
   foreach {name column row} {in_cc1 0 0 in_cc2 1 0 in_cc3 0 1 in_cc4 1 1} {
-    dev_at $name sky130_fd_pr__cap_mim_m3_1 [expr {$xc + $column * $cw}] [expr {$yc + $row * $ch}] \
+    place $name sky130_fd_pr__cap_mim_m3_1 left [expr {$xc + $column * $cw}] bottom [expr {$yc + $row * $ch}] \
       w $side l $side wmax 70 lmax 70
   }
   set ytop [expr {$yc + 2 * $ch - 0.44}]
@@ -290,40 +171,37 @@ proc draw_input_stage {} {
   set wb [expr {$xc + 2 * $cw + 2.28}]
 
   # Place the limit capacitor under the vdd rail
-  dev_at in_limit_cap sky130_fd_pr__pfet_01v8_lvt $x0 0 w 100 l 4 nf 6 guard 1 viagt 100
-  shift in_limit_cap 0 [expr {$hb - 0.235 - 2 * [p in_limit_cap hy]}]
+  place in_limit_cap sky130_fd_pr__pfet_01v8_lvt left $x0 bottom 0 w 100 l 4 nf 6 guard 1 viagt 100
+  move_device in_limit_cap 0 [expr {$hb - 0.235 - 2 * [param in_limit_cap hy]}]
 
   # Draw the rails
   pin vss metal2 0 0 $wb 1
   pin vdd metal2 0 [expr {$hb - 1}] $wb $hb
 
   # Tie the resistor rings to vss
-  via1 [p in_rlimit x] [ring_y in_rlimit -1]
-  foreach dx {-1.5 1.5} { via1 [expr {[p in_rg x] + $dx}] [ring_y in_rg -1] }
+  via1 [param in_rlimit x] [ring_y in_rlimit -1]
+  foreach dx {-1.5 1.5} { via1 [expr {[param in_rg x] + $dx}] [ring_y in_rg -1] }
 
   # Strap the booster's sources to the rail and its drains to drive
-  in_stripes_to_ring in_mb [in_stripes 0 40] -1
+  stripes_to_ring in_mb [every_other 0 40] -1
   set yd [expr {[ring_y in_mb -1] + 0.475}]
-  in_stripe_vias in_mb [in_stripes 1 39] [expr {$yd + 5.6}] [expr {$yd + 6.9}]
+  stripe_vias in_mb [every_other 1 39] [expr {$yd + 5.6}] [expr {$yd + 6.9}]
   set xdv [expr {$xrl - 0.1}]
   rect m2 0 [expr {$yd + 5.45}] [expr {$xdv + 0.3}] [expr {$yd + 7.05}]
   pin drive metal3 0 [expr {$yd + 5.45}] 1.6 [expr {[ring_y in_mb 1] + 0.7}]
-  in_via via2 0.3 [expr {$yd + 5.7}] 1.3 [expr {$yd + 6.8}]
+  via_box via2 0.3 [expr {$yd + 5.7}] 1.3 [expr {$yd + 6.8}]
 
   # Run drive down to the limit resistor
-  set xrlc [p in_rlimit x]
-  set yrlc [p in_rlimit y]
+  set xrlc [param in_rlimit x]
+  set yrlc [param in_rlimit y]
   rect m2 [expr {$xdv - 0.3}] 1.35 [expr {$xdv + 0.3}] [expr {$yd + 5.5}]
   rect m2 [expr {$xdv - 0.3}] 1.35 [expr {$xrlc + 0.3}] 1.95
   via1 $xrlc 1.65
 
   # Bring out both ends of the gate resistor
-  # The 0.35 um snake has no metal on its heads, so each head gets its own contact.
-  set ylo [expr {[p in_rg y] - [p in_rg hy] + 0.83}]
+  set ylo [expr {[param in_rg y] - [param in_rg hy] + 0.83}]
   foreach side {-1 1} {
-    set xt [expr {[p in_rg x] + $side * ([p in_rg hx] - 1.005)}]
-    bx [expr {$xt - 0.085}] [expr {$ylo + 0.25}] [expr {$xt + 0.085}] [expr {$ylo + 1.9}]
-    sky130::mcon_draw
+    set xt [lindex [resistor_contact in_rg $side] 0]
     via1 $xt [expr {$ylo + 0.5}]
     rect m2 [expr {$xt - 0.2}] [expr {$ylo + 0.35}] [expr {$xt + 0.2}] [expr {$ylo + 1.75}]
     via2 $xt [expr {$ylo + 1.5}]
@@ -334,8 +212,8 @@ proc draw_input_stage {} {
   pin fo_rg metal3 0 [expr {$yfo - 0.6}] 1.6 [expr {$yfo + 0.6}]
 
   # Join the booster gate, Rg and the bottom plates
-  set ybo [in_gate_bar in_mb 1]
-  set xb [fx in_mb 40]
+  set ybo [gate_bar in_mb 1 [param in_mb nf] 1 0.115]
+  set xb [finger in_mb 40]
   via1 $xb $ybo
   rect m2 [expr {$xb - 0.2}] [expr {$ybo - 0.18}] [expr {$xb + 1.5}] [expr {$ybo + 0.18}]
   via2 [expr {$xb + 1.3}] $ybo
@@ -350,31 +228,31 @@ proc draw_input_stage {} {
   via2 $xlim [expr {$ybo + 1.75}]
 
   # Join the common gate's gate pads to the gate pad
-  in_gate_bar in_cg 1
-  set ygc [in_gate_bar in_cg -1]
-  for {set f 1} {$f <= 32} {incr f 2} { via1 [fx in_cg $f] $ygc }
-  set xcg [expr {[sx in_cg 32] + 0.3}]
+  gate_bar in_cg 1 [param in_cg nf] 1 0.115
+  set ygc [gate_bar in_cg 1 [param in_cg nf] -1 0.115]
+  for {set f 1} {$f <= 32} {incr f 2} { via1 [finger in_cg $f] $ygc }
+  set xcg [expr {[stripe in_cg 32] + 0.3}]
   rect m2 0 [expr {$ygc - 1.2}] $xcg [expr {$ygc + 0.18}]
   pin gate metal3 0 [expr {$ygc - 1.2}] 1.6 [expr {$ygc + 0.15}]
-  in_via via2 0.3 [expr {$ygc - 1.0}] 1.3 [expr {$ygc - 0.1}]
+  via_box via2 0.3 [expr {$ygc - 1.0}] 1.3 [expr {$ygc - 0.1}]
 
   # Strap the common gate's drains to m
-  set ycc [p in_cg y]
-  in_stripe_vias in_cg [in_stripes 1 31] [expr {$ycc - 2.12}] [expr {$ycc - 0.52}]
-  rect m2 [expr {[sx in_cg 1] - 0.2}] [expr {$ycc - 2.17}] 49.5 [expr {$ycc - 0.47}]
+  set ycc [param in_cg y]
+  stripe_vias in_cg [every_other 1 31] [expr {$ycc - 2.12}] [expr {$ycc - 0.52}]
+  rect m2 [expr {[stripe in_cg 1] - 0.2}] [expr {$ycc - 2.17}] 49.5 [expr {$ycc - 0.47}]
 
   # Strap the common gate's sources to in
-  in_stripe_vias in_cg [in_stripes 0 32] [expr {$ycc + 0.48}] [expr {$ycc + 2.23}]
+  stripe_vias in_cg [every_other 0 32] [expr {$ycc + 0.48}] [expr {$ycc + 2.23}]
   rect m2 0 [expr {$ycc + 0.43}] $xcg [expr {$ycc + 2.28}]
   rect m3 0 [expr {$ycc + 0.43}] $xcg [expr {$ycc + 2.28}]
   pin in metal3 0 [expr {$ycc + 0.28}] 1.6 [expr {$ycc + 2.48}]
-  in_via via2 0.3 [expr {$ycc + 0.63}] 10.5 [expr {$ycc + 2.08}]
-  in_via via3 11.5 [expr {$ycc + 0.68}] 22.0 [expr {$ycc + 2.03}]
+  via_box via2 0.3 [expr {$ycc + 0.63}] 10.5 [expr {$ycc + 2.08}]
+  via_box via3 11.5 [expr {$ycc + 0.68}] 22.0 [expr {$ycc + 2.03}]
 
   # Tie the common gate's ring to the first load's ring
   set yr0 [ring_y in_cg 1]
   set yr1 [ring_y in_load1 -1]
-  for {set k 0} {$k <= 32} {incr k 4} { via1 [sx in_cg $k] $yr0 }
+  for {set k 0} {$k <= 32} {incr k 4} { via1 [stripe in_cg $k] $yr0 }
   rect m2 1.5 [expr {$yr0 - 0.2}] 48.0 [expr {$yr1 + 0.4}]
 
   # Strap each load to vdd, drive and pl
@@ -384,54 +262,54 @@ proc draw_input_stage {} {
     set name in_load$i
     set rb [ring_y $name -1]
     set yl [expr {$rb + 0.475}]
-    in_stripes_to_ring $name [in_stripes 0 20] -1
+    stripes_to_ring $name [every_other 0 20] -1
     rect m2 1.5 [expr {$rb - 0.4}] 48.0 [expr {$rb + 0.4}]
-    in_stripe_vias $name [in_stripes 1 19] [expr {$yl + 0.6}] [expr {$yl + 1.2}]
-    rect m2 [expr {[sx $name 0] - 0.2}] [expr {$yl + 0.55}] [expr {[sx $name 20] + 0.2}] [expr {$yl + 1.25}]
-    in_via via2 [expr {$xdr - 0.14}] [expr {$yl + 0.6}] [expr {$xdr + 0.14}] [expr {$yl + 1.2}]
-    set ygl [in_gate_bar $name 1]
-    set xf [fx $name 20]
+    stripe_vias $name [every_other 1 19] [expr {$yl + 0.6}] [expr {$yl + 1.2}]
+    rect m2 [expr {[stripe $name 0] - 0.2}] [expr {$yl + 0.55}] [expr {[stripe $name 20] + 0.2}] [expr {$yl + 1.25}]
+    via_box via2 [expr {$xdr - 0.14}] [expr {$yl + 0.6}] [expr {$xdr + 0.14}] [expr {$yl + 1.2}]
+    set ygl [gate_bar $name 1 [param $name nf] 1 0.115]
+    set xf [finger $name 20]
     via1 $xf $ygl
     rect m2 [expr {$xf - 0.2}] [expr {$ygl - 0.18}] [expr {$xpl + 0.2}] [expr {$ygl + 0.18}]
     foreach xv {3.7 15.7} {
-      in_via via2 [expr {$xv + 0.2}] [expr {$rb - 0.25}] [expr {$xv + 1.8}] [expr {$rb + 0.25}]
+      via_box via2 [expr {$xv + 0.2}] [expr {$rb - 0.25}] [expr {$xv + 1.8}] [expr {$rb + 0.25}]
     }
     set ydtop [expr {$yl + 1.25}]
   }
 
   # Run drive from the booster up through the loads
-  in_via via2 [expr {$xdr - 0.14}] [expr {$yd + 5.8}] [expr {$xdr + 0.14}] [expr {$yd + 6.7}]
+  via_box via2 [expr {$xdr - 0.14}] [expr {$yd + 5.8}] [expr {$xdr + 0.14}] [expr {$yd + 6.7}]
   rect m3 [expr {$xdr - 0.3}] [expr {$yd + 5.5}] [expr {$xdr + 0.3}] $ydtop
 
   # Strap the limit capacitor's stripes to vdd
-  set ylc [p in_limit_cap y]
+  set ylc [param in_limit_cap y]
   for {set j 0} {$j < 5} {incr j} {
     set yj [expr {$ylc - 43.0 + $j * 21.0}]
-    in_stripe_vias in_limit_cap {0 1 2 3 4 5 6} [expr {$yj + 0.2}] [expr {$yj + 1.8}]
-    rect m2 [expr {[sx in_limit_cap 0] - 0.2}] $yj [expr {[sx in_limit_cap 6] + 0.2}] [expr {$yj + 2.0}]
+    stripe_vias in_limit_cap {0 1 2 3 4 5 6} [expr {$yj + 0.2}] [expr {$yj + 1.8}]
+    rect m2 [expr {[stripe in_limit_cap 0] - 0.2}] $yj [expr {[stripe in_limit_cap 6] + 0.2}] [expr {$yj + 2.0}]
     foreach xv {3.7 15.7} {
-      in_via via2 [expr {$xv + 0.2}] [expr {$yj + 0.3}] [expr {$xv + 1.8}] [expr {$yj + 1.7}]
+      via_box via2 [expr {$xv + 0.2}] [expr {$yj + 0.3}] [expr {$xv + 1.8}] [expr {$yj + 1.7}]
     }
   }
-  for {set k 0} {$k <= 6} {incr k} { via1 [sx in_limit_cap $k] [ring_y in_limit_cap 1] }
+  for {set k 0} {$k <= 6} {incr k} { via1 [stripe in_limit_cap $k] [ring_y in_limit_cap 1] }
 
   # Run the vdd straps from the first load up to the rail
   foreach xv {3.7 15.7} {
     rect m3 $xv [expr {$yr0 - 0.2}] [expr {$xv + 2.0}] $hb
-    in_via via2 [expr {$xv + 0.2}] [expr {$yr0 + 0.1}] [expr {$xv + 1.8}] [expr {$yr1 - 0.1}]
-    in_via via2 [expr {$xv + 0.2}] [expr {$hb - 0.8}] [expr {$xv + 1.8}] [expr {$hb - 0.2}]
+    via_box via2 [expr {$xv + 0.2}] [expr {$yr0 + 0.1}] [expr {$xv + 1.8}] [expr {$yr1 - 0.1}]
+    via_box via2 [expr {$xv + 0.2}] [expr {$hb - 0.8}] [expr {$xv + 1.8}] [expr {$hb - 0.2}]
   }
 
   # Join both gate bars of the limit capacitor to limit
   # The top bar leaves sideways and drops below the rail before its via.
-  set xgl [fx in_limit_cap 6]
-  set ycb [in_gate_bar in_limit_cap -1]
+  set xgl [finger in_limit_cap 6]
+  set ycb [gate_bar in_limit_cap 1 [param in_limit_cap nf] -1 0.115]
   via1 $xgl $ycb
   rect m2 [expr {$xgl - 0.2}] [expr {$ycb - 0.18}] [expr {$xlim + 0.3}] [expr {$ycb + 0.18}]
   via2 $xlim $ycb
-  set ygt [in_gate_bar in_limit_cap 1]
-  set xe [expr {[p in_limit_cap x] + [p in_limit_cap hx] + 0.5}]
-  rect m1 [expr {[sx in_limit_cap 6] - 0.1}] [expr {$ygt - 0.115}] [expr {$xe + 0.15}] [expr {$ygt + 0.115}]
+  set ygt [gate_bar in_limit_cap 1 [param in_limit_cap nf] 1 0.115]
+  set xe [expr {[param in_limit_cap x] + [param in_limit_cap hx] + 0.5}]
+  rect m1 [expr {[stripe in_limit_cap 6] - 0.1}] [expr {$ygt - 0.115}] [expr {$xe + 0.15}] [expr {$ygt + 0.115}]
   rect m1 [expr {$xe - 0.15}] [expr {$ygt - 1.5}] [expr {$xe + 0.15}] [expr {$ygt + 0.115}]
   via1 $xe [expr {$ygt - 1.2}]
   rect m2 [expr {$xe - 0.2}] [expr {$ygt - 1.38}] [expr {$xlim + 0.3}] [expr {$ygt - 1.02}]
@@ -440,13 +318,13 @@ proc draw_input_stage {} {
 
   # Join the top plates on m4 and the bottom plates on one m3 sheet
   # A top plate's m4 stops 0.395 um inside its unit, and 1.855 um on the side of the bottom plate's strip.
-  set hx [p in_cc1 hx]
-  set hy [p in_cc1 hy]
+  set hx [param in_cc1 hx]
+  set hy [param in_cc1 hy]
   foreach lower {in_cc1 in_cc2} upper {in_cc3 in_cc4} {
-    set x1 [expr {[p $lower x] - $hx + 0.395}]
-    set x2 [expr {[p $lower x] + $hx - 1.855}]
-    rect m4 $x1 [expr {[p $lower y] + $hy - 0.5}] $x2 [expr {[p $upper y] - $hy + 0.5}]
-    rect m4 $x1 [expr {[p $upper y] + $hy - 0.5}] $x2 [expr {$ytop + 0.5}]
+    set x1 [expr {[param $lower x] - $hx + 0.395}]
+    set x2 [expr {[param $lower x] + $hx - 1.855}]
+    rect m4 $x1 [expr {[param $lower y] + $hy - 0.5}] $x2 [expr {[param $upper y] - $hy + 0.5}]
+    rect m4 $x1 [expr {[param $upper y] + $hy - 0.5}] $x2 [expr {$ytop + 0.5}]
   }
   rect m3 $xc $yc [expr {$xc + 2 * $cw}] $ytop
   set xt1 [expr {$xc + 0.395}]
@@ -454,71 +332,32 @@ proc draw_input_stage {} {
 
   # Bring the in net to both edges
   rect m4 0 [expr {$ycc - 1.9}] [expr {$xt1 + 1.0}] [expr {$ycc + 2.9}]
-  in_via via3 [expr {$wb - 1.1}] [expr {$ytop + 0.5}] [expr {$wb - 0.1}] [expr {$hb - 0.2}]
+  via_box via3 [expr {$wb - 1.1}] [expr {$ytop + 0.5}] [expr {$wb - 0.1}] [expr {$hb - 0.2}]
   pin in metal3 [expr {$wb - 1.2}] [expr {$ytop + 0.3}] $wb $hb
 
   # Run m along the bottom to the right edge
   set xm 49.3
   rect m2 [expr {$xm - 0.2}] 1.5 [expr {$xm + 0.2}] [expr {$ycc - 0.47}]
   rect m2 [expr {$xm - 0.2}] 1.5 $wb 2.0
-  in_via via2 [expr {$wb - 1.0}] 1.61 [expr {$wb - 0.3}] 1.89
+  via_box via2 [expr {$wb - 1.0}] 1.61 [expr {$wb - 0.3}] 1.89
   pin m metal3 [expr {$wb - 1.2}] 1.1 $wb 2.3
 
   # Run pl along the bottom and up the right edge
   rect m2 [expr {$xpl - 0.2}] 3.1 [expr {$xpl + 0.2}] [expr {$ygl + 0.18}]
   rect m2 [expr {$xpl - 0.2}] 3.1 [expr {$wb - 0.6}] 3.6
   rect m2 [expr {$wb - 1.2}] 3.1 [expr {$wb - 0.6}] 6.2
-  in_via via2 [expr {$wb - 1.04}] 5.3 [expr {$wb - 0.76}] 5.9
+  via_box via2 [expr {$wb - 1.04}] 5.3 [expr {$wb - 0.76}] 5.9
   pin pl metal3 [expr {$wb - 1.2}] 5.0 $wb 6.2
 }
 
 # Bias lines of the mirror copy
 
-# Place a kit device by its outline edges, e.g. {left 0} {top 100}
-proc bias_place {name type xedge yedge args} {
-  dev $name $type 0 0 {*}$args
-  lassign $xedge side value
-  set x [expr {$side eq "left" ? $value + [p $name hx] : $value - [p $name hx]}]
-  lassign $yedge side value
-  set y [expr {$side eq "bottom" ? $value + [p $name hy] : $value - [p $name hy]}]
-  shift $name $x $y
-  return $name
-}
-
-# Find a placed device's outline edge: left, right, bottom or top
-proc bias_edge {name side} {
-  switch $side {
-    left { return [expr {[p $name x] - [p $name hx]}] }
-    right { return [expr {[p $name x] + [p $name hx]}] }
-    bottom { return [expr {[p $name y] - [p $name hy]}] }
-    top { return [expr {[p $name y] + [p $name hy]}] }
-  }
-}
-
-# Find the centre of a snake resistor's end contact, bottom (-1) or top (1)
-# The 0.35 um resistor's snake fingers sit at a 0.83 um pitch, and its 2.16 um end contacts
-# lie inside the length l of the end fingers.
-proc bias_res_end {name side} {
-  set n [p $name nx]
-  set x [expr {[p $name x] + $side * ($n - 1) / 2.0 * 0.83}]
-  set y [expr {[p $name y] + $side * ([p $name l] / 2.0 - 1.08)}]
-  return [list $x $y]
-}
-
-# Put metal 1 on a snake resistor's end contact
-proc bias_res_metal {name side} {
-  lassign [bias_res_end $name $side] x y
-  bx [expr {$x - 0.085}] [expr {$y - 0.85}] [expr {$x + 0.085}] [expr {$y + 0.85}]
-  sky130::mcon_draw
-  return [list $x $y]
-}
-
 # Strap every stripe of a MOS capacitor to both ring sides at height dy
-proc bias_strap_ring {name dy} {
-  set y [expr {[p $name y] + $dy}]
+proc strap_to_ring {name dy} {
+  set y [expr {[param $name y] + $dy}]
   set xl [ring_x $name -1]
   set xr [ring_x $name 1]
-  for {set k 0} {$k <= [p $name nf]} {incr k} { via1 [sx $name $k] $y }
+  for {set k 0} {$k <= [param $name nf]} {incr k} { via1 [stripe $name $k] $y }
   via1 $xl $y
   via1 $xr $y
   path m2 0.18 $xl $y $xr $y
@@ -529,107 +368,107 @@ proc draw_bias_lines {} {
   set cap_type sky130_fd_pr__pfet_01v8_lvt
 
   # Place the pb filter capacitor at the left
-  bias_place bias_cap_pb $cap_type {left 0} {bottom 0} \
+  place bias_cap_pb $cap_type left 0 bottom 0 \
     w 100 l 4 nf 5 guard 1 viagl 100 viagr 100
-  set col_left [expr {[bias_edge bias_cap_pb right] + $gap}]
-  set top [bias_edge bias_cap_pb top]
+  set col_left [expr {[edge bias_cap_pb right] + $gap}]
+  set top [edge bias_cap_pb top]
 
   # Place the mirror, same orientation
   # The rings sit on the middle of the vss rail, so every ring drops its vias straight onto it.
   set nmos {w 2 l 1 nf 1 guard 1 viagb 100}
   set left $col_left
   foreach name {bias_turn bias_ref bias_turn_load} {
-    bias_place $name sky130_fd_pr__nfet_01v8 [list left $left] {bottom 0.235} {*}$nmos
-    set left [expr {[bias_edge $name right] + $gap}]
+    place $name sky130_fd_pr__nfet_01v8 left $left bottom 0.235 {*}$nmos
+    set left [expr {[edge $name right] + $gap}]
   }
-  set col_right [bias_edge bias_turn_load right]
+  set col_right [edge bias_turn_load right]
 
   # Place the pl filter capacitor at the right
-  bias_place bias_cap_pl $cap_type [list left [expr {$col_right + $gap}]] {bottom 0} \
+  place bias_cap_pl $cap_type left [expr {$col_right + $gap}] bottom 0 \
     w 100 l 4 nf 2 guard 1 viagl 100 viagr 100
-  set width [bias_edge bias_cap_pl right]
+  set width [edge bias_cap_pl right]
 
   # Place the filter resistors at the top of the column
   # Each of the three segments is 1.3 um longer than l/3, since Magic counts the snake's two
   # bends 3.9 um short and extracts l = 200 um from this drawing.
   set res {w 0.35 l 67.97 nx 3 snake 1 guard 1 viagb 100}
   set res_type sky130_fd_pr__res_high_po_0p35
-  bias_place bias_res_pb $res_type [list left $col_left] [list top $top] {*}$res
-  bias_place bias_res_pl $res_type [list right $col_right] [list top $top] {*}$res
-  set pmos_top [expr {[bias_edge bias_res_pb bottom] - $gap}]
+  place bias_res_pb $res_type left $col_left top $top {*}$res
+  place bias_res_pl $res_type right $col_right top $top {*}$res
+  set pmos_top [expr {[edge bias_res_pb bottom] - $gap}]
 
   # Place the PMOS units under the resistors
-  bias_place bias_pb_diode sky130_fd_pr__pfet_01v8 [list left $col_left] [list top $pmos_top] \
+  place bias_pb_diode sky130_fd_pr__pfet_01v8 left $col_left top $pmos_top \
     w 8 l 2 nf 1 guard 1 viagl 100 viagr 100
-  bias_place bias_pl_diode sky130_fd_pr__pfet_01v8_lvt [list right $col_right] [list top $pmos_top] \
+  place bias_pl_diode sky130_fd_pr__pfet_01v8_lvt right $col_right top $pmos_top \
     w 2 l 2 nf 1 guard 1 viagl 100 viagr 100
 
   # Tie the mirror sources and rings to the vss rail
   foreach name {bias_turn bias_ref bias_turn_load} {
-    set y [p $name y]
-    via1 [sx $name 0] [expr {$y - 0.55}]
-    path m2 0.18 [sx $name 0] [expr {$y - 0.55}] [sx $name 0] 0.5
-    via1 [p $name x] [ring_y $name -1]
+    set y [param $name y]
+    via1 [stripe $name 0] [expr {$y - 0.55}]
+    path m2 0.18 [stripe $name 0] [expr {$y - 0.55}] [stripe $name 0] 0.5
+    via1 [param $name x] [ring_y $name -1]
   }
 
   # Join the mirror gates
-  set y_gate [expr {[p bias_ref y] + 1.3}]
-  rect m1 [expr {[sx bias_turn 0] + 0.1}] [expr {$y_gate - 0.095}] \
-    [expr {[sx bias_turn_load 1] - 0.1}] [expr {$y_gate + 0.085}]
+  set y_gate [expr {[param bias_ref y] + 1.3}]
+  rect m1 [expr {[stripe bias_turn 0] + 0.1}] [expr {$y_gate - 0.095}] \
+    [expr {[stripe bias_turn_load 1] - 0.1}] [expr {$y_gate + 0.085}]
 
   # Run ib_cc from the reference to the right edge
-  set y_drain [expr {[p bias_ref y] + 0.55}]
-  set y_ib [expr {[bias_edge bias_ref top] + 0.75}]
-  via1 [sx bias_ref 1] $y_drain
-  via1 [p bias_ref x] $y_gate
-  path m2 0.18 [sx bias_ref 1] $y_drain [sx bias_ref 1] $y_ib
-  path m2 0.18 [p bias_ref x] $y_gate [p bias_ref x] $y_ib [expr {$width - 0.18}] $y_ib
+  set y_drain [expr {[param bias_ref y] + 0.55}]
+  set y_ib [expr {[edge bias_ref top] + 0.75}]
+  via1 [stripe bias_ref 1] $y_drain
+  via1 [param bias_ref x] $y_gate
+  path m2 0.18 [stripe bias_ref 1] $y_drain [stripe bias_ref 1] $y_ib
+  path m2 0.18 [param bias_ref x] $y_gate [param bias_ref x] $y_ib [expr {$width - 0.18}] $y_ib
   via2 [expr {$width - 0.5}] $y_ib
   pin ib_cc metal3 [expr {$width - 1}] [expr {$y_ib - 0.5}] $width [expr {$y_ib + 0.5}]
 
   # Tie the PMOS sources and rings to the capacitor rings
   set name bias_pb_diode
-  set y [expr {[p $name y] + 2}]
-  via1 [sx $name 0] $y
+  set y [expr {[param $name y] + 2}]
+  via1 [stripe $name 0] $y
   via1 [ring_x $name -1] $y
   via1 [ring_x bias_cap_pb 1] $y
-  path m2 0.18 [ring_x bias_cap_pb 1] $y [sx $name 0] $y
+  path m2 0.18 [ring_x bias_cap_pb 1] $y [stripe $name 0] $y
   set name bias_pl_diode
-  set y [expr {[p $name y] + 0.5}]
-  via1 [sx $name 1] $y
+  set y [expr {[param $name y] + 0.5}]
+  via1 [stripe $name 1] $y
   via1 [ring_x $name 1] $y
   via1 [ring_x bias_cap_pl -1] $y
-  path m2 0.18 [sx $name 1] $y [ring_x bias_cap_pl -1] $y
+  path m2 0.18 [stripe $name 1] $y [ring_x bias_cap_pl -1] $y
 
   # Close the pb_diode line
-  set xa [sx bias_turn 1]
+  set xa [stripe bias_turn 1]
   via1 $xa $y_drain
   via2 $xa $y_drain
   set name bias_pb_diode
-  set yg [expr {[p $name y] - [p $name w] / 2.0 - 0.3}]
-  set yd [expr {[p $name y] - [p $name w] / 2.0 + 1}]
-  via1 [p $name x] $yg
-  via1 [sx $name 1] $yd
+  set yg [expr {[param $name y] - [param $name w] / 2.0 - 0.3}]
+  set yd [expr {[param $name y] - [param $name w] / 2.0 + 1}]
+  via1 [param $name x] $yg
+  via1 [stripe $name 1] $yd
   via2 $xa $yg
-  path m2 0.18 [p $name x] $yg [sx $name 1] $yg [sx $name 1] $yd
-  lassign [bias_res_metal bias_res_pb -1] xr yr
+  path m2 0.18 [param $name x] $yg [stripe $name 1] $yg [stripe $name 1] $yd
+  lassign [resistor_contact bias_res_pb -1] xr yr
   via1 $xr $yr
   via2 $xa $yr
   path m2 0.18 $xr $yr $xa $yr
   path m3 0.2 $xa $y_drain $xa $yr
 
   # Close the pl_diode line
-  set xb [sx bias_turn_load 1]
+  set xb [stripe bias_turn_load 1]
   via1 $xb $y_drain
   via2 $xb $y_drain
   set name bias_pl_diode
-  set yg [expr {[p $name y] - [p $name w] / 2.0 - 0.3}]
-  set yd [expr {[p $name y] - 0.5}]
-  via1 [p $name x] $yg
-  via1 [sx $name 0] $yd
+  set yg [expr {[param $name y] - [param $name w] / 2.0 - 0.3}]
+  set yd [expr {[param $name y] - 0.5}]
+  via1 [param $name x] $yg
+  via1 [stripe $name 0] $yd
   via2 $xb $yg
-  path m2 0.18 [sx $name 0] $yd [sx $name 0] $yg $xb $yg
-  lassign [bias_res_metal bias_res_pl -1] xr yr
+  path m2 0.18 [stripe $name 0] $yd [stripe $name 0] $yg $xb $yg
+  lassign [resistor_contact bias_res_pl -1] xr yr
   via1 $xr $yr
   via2 $xb $yr
   path m2 0.18 $xr $yr $xb $yr
@@ -637,9 +476,9 @@ proc draw_bias_lines {} {
 
   # Tie the resistor rings to the vss rail
   set y [ring_y bias_res_pb -1]
-  set x1 [expr {[p bias_res_pb x] + 0.83}]
-  set x2 [expr {[p bias_res_pl x] - 0.83}]
-  set xv [p bias_ref x]
+  set x1 [expr {[param bias_res_pb x] + 0.83}]
+  set x2 [expr {[param bias_res_pl x] - 0.83}]
+  set xv [param bias_ref x]
   via1 $x1 $y
   via1 $x2 $y
   path m2 0.18 $x1 $y $x2 $y
@@ -648,24 +487,24 @@ proc draw_bias_lines {} {
   path m3 0.2 $xv $y $xv 0.5
 
   # Join the capacitor gates
-  set y_pad [expr {[p bias_cap_pb y] + [p bias_cap_pb w] / 2.0 + 0.3}]
-  gates bias_cap_pb 1 5 1
-  gates bias_cap_pl 1 2 1
+  set y_pad [expr {[param bias_cap_pb y] + [param bias_cap_pb w] / 2.0 + 0.3}]
+  gate_bar bias_cap_pb 1 5 1
+  gate_bar bias_cap_pl 1 2 1
   foreach {name nf} {bias_cap_pb 5 bias_cap_pl 2} {
-    for {set f 1} {$f <= $nf} {incr f} { via1 [fx $name $f] $y_pad }
+    for {set f 1} {$f <= $nf} {incr f} { via1 [finger $name $f] $y_pad }
   }
 
   # Run pb and pl from the resistors to the gates
-  lassign [bias_res_metal bias_res_pb 1] xr yr
+  lassign [resistor_contact bias_res_pb 1] xr yr
   via1 $xr $yr
-  path m2 0.18 [fx bias_cap_pb 1] $y_pad $xr $y_pad $xr $yr
-  lassign [bias_res_metal bias_res_pl 1] xr yr
+  path m2 0.18 [finger bias_cap_pb 1] $y_pad $xr $y_pad $xr $yr
+  lassign [resistor_contact bias_res_pl 1] xr yr
   via1 $xr $yr
-  path m2 0.18 [fx bias_cap_pl 2] $y_pad $xr $y_pad $xr $yr
+  path m2 0.18 [finger bias_cap_pl 2] $y_pad $xr $y_pad $xr $yr
 
   # Strap the capacitor stripes to their rings
   foreach name {bias_cap_pb bias_cap_pl} {
-    foreach dy {-40 -20 0 20 40} { bias_strap_ring $name $dy }
+    foreach dy {-40 -20 0 20 40} { strap_to_ring $name $dy }
   }
 
   # Draw the rails
@@ -682,14 +521,14 @@ proc draw_bias_lines {} {
     set y [ring_y $name 1]
     foreach side {-1 1} {
       set x [ring_x $name $side]
-      rect m1 [expr {$x - 0.115}] [expr {[p $name y] + [p $name w] / 2.0}] [expr {$x + 0.115}] $y
+      rect m1 [expr {$x - 0.115}] [expr {[param $name y] + [param $name w] / 2.0}] [expr {$x + 0.115}] $y
       via1 $x $y
     }
   }
 
   # Bring pb and pl up to the top edge
   foreach {port name f} {pb bias_cap_pb 5 pl bias_cap_pl 1} {
-    set x [fx $name $f]
+    set x [finger $name $f]
     via2 $x $y_pad
     pin $port metal3 [expr {$x - 0.5}] [expr {$y_pad - 0.3}] [expr {$x + 0.5}] $height
   }
@@ -698,40 +537,24 @@ proc draw_bias_lines {} {
 # Low-frequency loop amplifier layout
 
 # Draw an m2 track at height y
-proc ota_track {y x1 x2} { rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}] }
+proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}] }
 
 # Draw an m2 stub between two heights
-proc ota_stub {x y1 y2} { rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}] }
+proc stub {x y1 y2} { rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}] }
 
 # Rise on m3 between two m2 shapes
 # The line is as wide as the via2 pads, so that short rises leave no notch.
-proc ota_rise {x y1 y2} {
+proc rise {x y1 y2} {
   via2 $x $y1
   via2 $x $y2
   rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
 }
 
-# Find the gate bar's centre line, bottom (-1) or top (1)
-proc ota_gate_y {name side} { return [expr {[p $name y] + $side * ([p $name w] / 2.0 + 0.2975)}] }
-
 # Take a terminal to its track
-proc ota_leg {x y ys yt} {
+proc leg {x y ys yt} {
   via1 $x $y
-  ota_stub $x $y $ys
-  ota_rise $x $ys $yt
-}
-
-# Contact a resistor end
-# The kit draws the ends of a snake on li only, so mcon and m1 are added here.
-proc ota_end {name side} {
-  set x [expr {[p $name x] + $side * ([p $name hx] - 1.005)}]
-  set y [expr {[p $name y] - [p $name hy] + 1.91}]
-  foreach dy {-0.7 0 0.7} {
-    bx [expr {$x - 0.085}] [expr {$y + $dy - 0.085}] [expr {$x + 0.085}] [expr {$y + $dy + 0.085}]
-    paint mcon
-  }
-  rect m1 [expr {$x - 0.175}] [expr {$y - 0.9}] [expr {$x + 0.175}] [expr {$y + 0.9}]
-  return $x
+  stub $x $y $ys
+  rise $x $ys $yt
 }
 
 proc draw_lf_ota {} {
@@ -762,9 +585,9 @@ proc draw_lf_ota {} {
 
   # Place the zero capacitor on its side
   # Turned clockwise, stripe 0 is on top and the gate pads of the generator's top edge face right.
-  place ota_zero_cap sky130_fd_pr__nfet_01v8_lvt 51.55 13.94 90 {w 100 l 4 nf 6 guard 1 viagl 100 viagr 100}
-  set cx [p ota_zero_cap x]
-  set cy [p ota_zero_cap y]
+  place ota_zero_cap sky130_fd_pr__nfet_01v8_lvt centre 51.55 centre 13.94 -turn 90 w 100 l 4 nf 6 guard 1 viagl 100 viagr 100
+  set cx [param ota_zero_cap x]
+  set cy [param ota_zero_cap y]
 
   # Tie the capacitor's stripes to vss
   foreach x {5 20 35 50 65 80 95} {
@@ -790,244 +613,244 @@ proc draw_lf_ota {} {
   rect m2 0 29.6 0.8 37.6
   rect m2 97.0 29.6 100.0 37.6
 
-  # Join the capacitor's gates on its right end
-  set xz [g [expr {$cx + 50.2975}]]
+  # Join the capacitor's gate_bar on its right end
+  set xz [on_grid [expr {$cx + 50.2975}]]
   rect m1 [expr {$cx + 50.205}] [expr {$cy - 3 * 4.29 + 0.1}] [expr {$cx + 50.39}] [expr {$cy + 3 * 4.29 - 0.1}]
   via1 $xz 24.665
-  ota_stub $xz 24.665 25.4
-  ota_rise $xz 25.4 $t(zero)
+  stub $xz 24.665 25.4
+  rise $xz 25.4 $t(zero)
 
   # Place the mirror, dummy A A B B B B A A dummy
   # Fingers 2-3 and 8-9 are XMsink_in (A), 4-7 XMsink_out (B).
-  dev ota_mirror sky130_fd_pr__nfet_01v8 43.285 [expr {$mirror_bottom + 4.05}] w 6 l 8 nf 10 guard 1 viagb 100
+  place ota_mirror sky130_fd_pr__nfet_01v8 centre 43.285 centre [expr {$mirror_bottom + 4.05}] w 6 l 8 nf 10 guard 1 viagb 100
   strap ota_mirror {0 1 3 5 7 9 10} -2.3
-  foreach k {0 5 10} { ota_stub [sx ota_mirror $k] 29.5 [expr {[p ota_mirror y] - 2.3}] }
+  foreach k {0 5 10} { stub [stripe ota_mirror $k] 29.5 [expr {[param ota_mirror y] - 2.3}] }
   foreach x {6 40 80} { via1 $x [ring_y ota_mirror -1] }
-  gates ota_mirror 2 9 1
+  gate_bar ota_mirror 2 9 1
   tie_gate ota_mirror 1 -1
   tie_gate ota_mirror 10 -1
 
   # Place the cascode pair
   foreach name {ota_casn_out ota_casn_in} x {88.55 93.01} {
-    dev $name sky130_fd_pr__nfet_01v8 $x [expr {$mirror_bottom + 2.55}] w 3 l 1 nf 1 guard 1 viagb 100
-    gates $name 1 1 1
+    place $name sky130_fd_pr__nfet_01v8 centre $x centre [expr {$mirror_bottom + 2.55}] w 3 l 1 nf 1 guard 1 viagb 100
+    gate_bar $name 1 1 1
     set xgate [expr {$x - 0.1}]
-    via1 $xgate [ota_gate_y $name 1]
-    ota_stub $xgate [ota_gate_y $name 1] $mirror_ends
-    ota_rise $xgate $mirror_ends $t(casn)
+    via1 $xgate [gate_y $name 1]
+    stub $xgate [gate_y $name 1] $mirror_ends
+    rise $xgate $mirror_ends $t(casn)
     via1 $x [ring_y $name -1]
   }
 
   # Join the mirror drains to the cascode sources
-  set ya [expr {[p ota_mirror y] - 1.5}]
-  set yb [expr {[p ota_mirror y] - 0.7}]
-  foreach k {2 8} { via1 [sx ota_mirror $k] $ya }
-  via1 [sx ota_casn_in 0] $ya
-  rect m2 [expr {[sx ota_mirror 2] - 0.18}] [expr {$ya - 0.18}] [expr {[sx ota_casn_in 0] + 0.18}] [expr {$ya + 0.18}]
-  foreach k {4 6} { via1 [sx ota_mirror $k] $yb }
-  via1 [sx ota_casn_out 0] $yb
-  rect m2 [expr {[sx ota_mirror 4] - 0.18}] [expr {$yb - 0.18}] [expr {[sx ota_casn_out 0] + 0.18}] [expr {$yb + 0.18}]
+  set ya [expr {[param ota_mirror y] - 1.5}]
+  set yb [expr {[param ota_mirror y] - 0.7}]
+  foreach k {2 8} { via1 [stripe ota_mirror $k] $ya }
+  via1 [stripe ota_casn_in 0] $ya
+  rect m2 [expr {[stripe ota_mirror 2] - 0.18}] [expr {$ya - 0.18}] [expr {[stripe ota_casn_in 0] + 0.18}] [expr {$ya + 0.18}]
+  foreach k {4 6} { via1 [stripe ota_mirror $k] $yb }
+  via1 [stripe ota_casn_out 0] $yb
+  rect m2 [expr {[stripe ota_mirror 4] - 0.18}] [expr {$yb - 0.18}] [expr {[stripe ota_casn_out 0] + 0.18}] [expr {$yb + 0.18}]
 
   # Take the cascode drains up
-  set xdiode [sx ota_casn_in 1]
-  set yg [ota_gate_y ota_mirror 1]
-  ota_leg [sx ota_casn_out 1] 32.6 $mirror_ends $t(out)
-  ota_leg $xdiode 32.6 $mirror_ends $t(diode)
-  ota_stub $xdiode $mirror_ends $yg
+  set xdiode [stripe ota_casn_in 1]
+  set yg [gate_y ota_mirror 1]
+  leg [stripe ota_casn_out 1] 32.6 $mirror_ends $t(out)
+  leg $xdiode 32.6 $mirror_ends $t(diode)
+  stub $xdiode $mirror_ends $yg
 
   # Join the mirror gates to the diode
-  set x [fx ota_mirror 9]
+  set x [finger ota_mirror 9]
   via1 $x $yg
   rect m2 [expr {$x - 0.18}] [expr {$yg - 0.19}] [expr {$xdiode + 0.14}] [expr {$yg + 0.19}]
 
   # Place the bias column
   foreach {name x w} {ota_sink 2.98 2 ota_ref 7.44 2 ota_turn 11.9 2 ota_casp_leg 16.36 1 ota_casn 20.82 1 ota_tail 25.28 2} {
-    dev $name sky130_fd_pr__nfet_01v8 $x [expr {$middle_bottom + $w / 2.0 + 1.05}] w $w l 1 nf 1 guard 1 viagb 100
-    gates $name 1 1 1
-    set xs [sx $name 0]
+    place $name sky130_fd_pr__nfet_01v8 centre $x centre [expr {$middle_bottom + $w / 2.0 + 1.05}] w $w l 1 nf 1 guard 1 viagb 100
+    gate_bar $name 1 1 1
+    set xs [stripe $name 0]
     via1 $xs [expr {$middle_bottom + 1.305}]
-    ota_stub $xs [expr {$middle_bottom + 0.355}] [expr {$middle_bottom + 1.305}]
+    stub $xs [expr {$middle_bottom + 0.355}] [expr {$middle_bottom + 1.305}]
     via1 $x [ring_y $name -1]
   }
 
   # Wire the bias column
   foreach name {ota_sink ota_ref ota_turn ota_casp_leg ota_casn ota_tail} {
-    set xg($name) [expr {[p $name x] - 0.1}]
-    set xd($name) [sx $name 1]
-    set yd($name) [expr {[p $name y] + [p $name w] / 2.0 - 0.4}]
-    via1 $xg($name) [ota_gate_y $name 1]
-    ota_stub $xg($name) [ota_gate_y $name 1] $middle_ends
+    set xg($name) [expr {[param $name x] - 0.1}]
+    set xd($name) [stripe $name 1]
+    set yd($name) [expr {[param $name y] + [param $name w] / 2.0 - 0.4}]
+    via1 $xg($name) [gate_y $name 1]
+    stub $xg($name) [gate_y $name 1] $middle_ends
   }
-  foreach name {ota_sink ota_turn ota_casp_leg ota_tail} { ota_rise $xg($name) $middle_ends $t(ib_ota) }
-  ota_leg $xd(ota_sink) $yd(ota_sink) $middle_ends $t(fo)
-  ota_leg $xd(ota_turn) $yd(ota_turn) $middle_ends $t(pbias)
-  ota_leg $xd(ota_casp_leg) $yd(ota_casp_leg) $middle_ends $t(casp)
+  foreach name {ota_sink ota_turn ota_casp_leg ota_tail} { rise $xg($name) $middle_ends $t(ib_ota) }
+  leg $xd(ota_sink) $yd(ota_sink) $middle_ends $t(fo)
+  leg $xd(ota_turn) $yd(ota_turn) $middle_ends $t(pbias)
+  leg $xd(ota_casp_leg) $yd(ota_casp_leg) $middle_ends $t(casp)
 
   # Join the diodes' gates and drains
   foreach {name net} {ota_ref ib_ota ota_casn casn_bottom} {
     via1 $xd($name) $yd($name)
-    ota_stub $xd($name) $yd($name) $middle_ends
+    stub $xd($name) $yd($name) $middle_ends
     rect m2 [expr {$xg($name) - 0.14}] [expr {$middle_ends - 0.19}] [expr {$xd($name) + 0.14}] [expr {$middle_ends + 0.19}]
-    ota_rise $xd($name) $middle_ends $t($net)
+    rise $xd($name) $middle_ends $t($net)
   }
 
   # Place the input pair, dummy A A B B B B A A dummy
   # Fingers 2-3 and 8-9 are XMin (A), 4-7 XMin_ref (B). The dummies' gates and stripes all sit on tail,
   # because their inner stripe is a source of the pair.
-  dev ota_pair sky130_fd_pr__nfet_01v8 40.545 [expr {$middle_bottom + 3.55}] w 5 l 2 nf 10 guard 1 viagb 100
-  set ys [expr {[p ota_pair y] - 1.0}]
+  place ota_pair sky130_fd_pr__nfet_01v8 centre 40.545 centre [expr {$middle_bottom + 3.55}] w 5 l 2 nf 10 guard 1 viagb 100
+  set ys [expr {[param ota_pair y] - 1.0}]
   strap ota_pair {0 1 3 5 7 9 10} -1.0
   strap ota_pair {2 8} 0.3
   strap ota_pair {4 6} 1.5
-  via1 [sx ota_tail 1] $ys
-  rect m2 [expr {[sx ota_tail 1] - 0.18}] [expr {$ys - 0.18}] [sx ota_pair 0] [expr {$ys + 0.18}]
+  via1 [stripe ota_tail 1] $ys
+  rect m2 [expr {[stripe ota_tail 1] - 0.18}] [expr {$ys - 0.18}] [stripe ota_pair 0] [expr {$ys + 0.18}]
   via1 29.3 [ring_y ota_pair -1]
   via1 51.8 [ring_y ota_pair -1]
 
   # Tie the pair's dummy gates to tail
   foreach f {1 10} {
-    gates ota_pair $f $f 1
-    set x [fx ota_pair $f]
-    via1 $x [ota_gate_y ota_pair 1]
-    ota_stub $x $ys [ota_gate_y ota_pair 1]
+    gate_bar ota_pair $f $f 1
+    set x [finger ota_pair $f]
+    via1 $x [gate_y ota_pair 1]
+    stub $x $ys [gate_y ota_pair 1]
   }
 
   # Join the A gates below the pair
   set ygate [expr {$middle_bottom - 0.745}]
-  gates ota_pair 2 3 -1
-  gates ota_pair 8 9 -1
-  set xa1 [fx ota_pair 2]
-  set xa2 [fx ota_pair 9]
+  gate_bar ota_pair 2 3 -1
+  gate_bar ota_pair 8 9 -1
+  set xa1 [finger ota_pair 2]
+  set xa2 [finger ota_pair 9]
   foreach x [list $xa1 $xa2] {
-    via1 $x [ota_gate_y ota_pair -1]
-    ota_stub $x $ygate [ota_gate_y ota_pair -1]
+    via1 $x [gate_y ota_pair -1]
+    stub $x $ygate [gate_y ota_pair -1]
   }
-  ota_track $ygate [expr {$xa1 - 0.18}] [expr {$xa2 + 0.18}]
-  ota_rise $xa1 $ygate $t(in)
+  track $ygate [expr {$xa1 - 0.18}] [expr {$xa2 + 0.18}]
+  rise $xa1 $ygate $t(in)
 
   # Take the B gates up
-  gates ota_pair 4 7 1
-  set xb [fx ota_pair 5]
-  via1 $xb [ota_gate_y ota_pair 1]
-  ota_stub $xb [ota_gate_y ota_pair 1] $middle_ends
-  ota_rise $xb $middle_ends $t(vref)
+  gate_bar ota_pair 4 7 1
+  set xb [finger ota_pair 5]
+  via1 $xb [gate_y ota_pair 1]
+  stub $xb [gate_y ota_pair 1] $middle_ends
+  rise $xb $middle_ends $t(vref)
 
   # Place the cascode bias resistors
   # Each segment length gives the schematic's l once the bends are counted: 75.01 and 140.19 um.
   foreach {name x l nx} {ota_rcasn 59.07 7.8 10 ota_rcasp 72.635 8.9 16} {
-    dev $name sky130_fd_pr__res_high_po_0p35 $x [expr {$middle_bottom + ($l + 1.66) / 2.0}] w 0.35 l $l nx $nx snake 1 guard 1 viagb 100
+    place $name sky130_fd_pr__res_high_po_0p35 centre $x centre [expr {$middle_bottom + ($l + 1.66) / 2.0}] w 0.35 l $l nx $nx snake 1 guard 1 viagb 100
     via1 $x [ring_y $name -1]
   }
   set yend [expr {$middle_bottom + 1.31}]
   foreach {name side net} {ota_rcasn -1 casn_bottom ota_rcasn 1 casn ota_rcasp -1 casp_top ota_rcasp 1 casp} {
-    ota_leg [ota_end $name $side] $yend [expr {$yend + 0.7}] $t($net)
+    leg [lindex [resistor_contact $name $side] 0] $yend [expr {$yend + 0.7}] $t($net)
   }
 
   # Place the PMOS bias devices
   set yp [expr {$top - 5.095}]
-  dev ota_pbias sky130_fd_pr__pfet_01v8 6.625 $yp w 8 l 4 nf 2 guard 1 viagt 100
-  dev ota_casn_leg sky130_fd_pr__pfet_01v8 16.23 $yp w 8 l 4 nf 1 guard 1 viagt 100
-  dev ota_casp sky130_fd_pr__pfet_01v8_lvt 22.19 [expr {$top - 2.095}] w 2 l 0.5 nf 1 guard 1 viagt 100
+  place ota_pbias sky130_fd_pr__pfet_01v8 centre 6.625 centre $yp w 8 l 4 nf 2 guard 1 viagt 100
+  place ota_casn_leg sky130_fd_pr__pfet_01v8 centre 16.23 centre $yp w 8 l 4 nf 1 guard 1 viagt 100
+  place ota_casp sky130_fd_pr__pfet_01v8_lvt centre 22.19 centre [expr {$top - 2.095}] w 2 l 0.5 nf 1 guard 1 viagt 100
   foreach {name sources} {ota_pbias {0 2} ota_casn_leg 0 ota_casp 0} {
-    gates $name 1 [p $name nf] -1
+    gate_bar $name 1 [param $name nf] -1
     foreach k $sources {
-      set xs [sx $name $k]
+      set xs [stripe $name $k]
       via1 $xs [expr {$top - 1.585}]
-      ota_stub $xs [expr {$top - 1.585}] $rail
+      stub $xs [expr {$top - 1.585}] $rail
     }
-    via1 [p $name x] $rail
-    set xd($name) [sx $name 1]
-    set yd($name) [expr {[p $name y] - [p $name w] / 2.0 + 0.4}]
+    via1 [param $name x] $rail
+    set xd($name) [stripe $name 1]
+    set yd($name) [expr {[param $name y] - [param $name w] / 2.0 + 0.4}]
     via1 $xd($name) $yd($name)
-    ota_stub $xd($name) $yd($name) $pmos_ends
+    stub $xd($name) $yd($name) $pmos_ends
   }
 
   # Wire the PMOS bias devices
-  set x [fx ota_pbias 1]
-  via1 $x [ota_gate_y ota_pbias -1]
-  ota_stub $x [ota_gate_y ota_pbias -1] $pmos_ends
+  set x [finger ota_pbias 1]
+  via1 $x [gate_y ota_pbias -1]
+  stub $x [gate_y ota_pbias -1] $pmos_ends
   rect m2 [expr {$x - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$xd(ota_pbias) + 0.14}] [expr {$pmos_ends + 0.19}]
-  ota_rise $xd(ota_pbias) $pmos_ends $t(pbias)
-  set x [expr {[p ota_casn_leg x] - 1.2}]
-  via1 $x [ota_gate_y ota_casn_leg -1]
-  ota_stub $x [ota_gate_y ota_casn_leg -1] $pmos_ends
-  ota_rise $x $pmos_ends $t(pbias)
-  ota_rise $xd(ota_casn_leg) $pmos_ends $t(casn)
-  set x [p ota_casp x]
-  via1 $x [ota_gate_y ota_casp -1]
-  rect m2 [expr {$x - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$xd(ota_casp) + 0.14}] [expr {[ota_gate_y ota_casp -1] + 0.18}]
-  ota_stub $xd(ota_casp) [ota_gate_y ota_casp -1] $yd(ota_casp)
-  ota_rise $xd(ota_casp) $pmos_ends $t(casp_top)
+  rise $xd(ota_pbias) $pmos_ends $t(pbias)
+  set x [expr {[param ota_casn_leg x] - 1.2}]
+  via1 $x [gate_y ota_casn_leg -1]
+  stub $x [gate_y ota_casn_leg -1] $pmos_ends
+  rise $x $pmos_ends $t(pbias)
+  rise $xd(ota_casn_leg) $pmos_ends $t(casn)
+  set x [param ota_casp x]
+  via1 $x [gate_y ota_casp -1]
+  rect m2 [expr {$x - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$xd(ota_casp) + 0.14}] [expr {[gate_y ota_casp -1] + 0.18}]
+  stub $xd(ota_casp) [gate_y ota_casp -1] $yd(ota_casp)
+  rise $xd(ota_casp) $pmos_ends $t(casp_top)
 
   # Place the folding sources, dummy A A B B B B A A dummy
   # Fingers 2-3 and 8-9 are XMfold_in (A), 4-7 XMfold_out (B).
-  dev ota_fold sky130_fd_pr__pfet_01v8 47.455 $yp w 8 l 4 nf 10 guard 1 viagt 100
+  place ota_fold sky130_fd_pr__pfet_01v8 centre 47.455 centre $yp w 8 l 4 nf 10 guard 1 viagt 100
   strap ota_fold {0 1 3 5 7 9 10} 2.6
   strap ota_fold {2 8} 0.6
   strap ota_fold {4 6} -1.4
-  foreach k {0 5 10} { ota_stub [sx ota_fold $k] [expr {$yp + 2.6}] $rail }
+  foreach k {0 5 10} { stub [stripe ota_fold $k] [expr {$yp + 2.6}] $rail }
   foreach x {28 67} { via1 $x $rail }
-  gates ota_fold 2 9 -1
+  gate_bar ota_fold 2 9 -1
   tie_gate ota_fold 1 1
   tie_gate ota_fold 10 1
-  set x [fx ota_fold 7]
-  via1 $x [ota_gate_y ota_fold -1]
-  ota_stub $x [ota_gate_y ota_fold -1] $pmos_ends
-  ota_rise $x $pmos_ends $t(pbias)
+  set x [finger ota_fold 7]
+  via1 $x [gate_y ota_fold -1]
+  stub $x [gate_y ota_fold -1] $pmos_ends
+  rise $x $pmos_ends $t(pbias)
 
   # Join the folding nodes from the pair to the sources
   # The pair's B bar reaches over to 44 um, under the folding sources' B bar.
-  ota_rise 36.0 [expr {[p ota_pair y] + 0.3}] [expr {$yp + 0.6}]
+  rise 36.0 [expr {[param ota_pair y] + 0.3}] [expr {$yp + 0.6}]
   via2 36.0 $t(fold_in)
-  ota_track [expr {[p ota_pair y] + 1.5}] [sx ota_pair 6] 44.18
-  ota_rise 44.0 [expr {[p ota_pair y] + 1.5}] [expr {$yp - 1.4}]
+  track [expr {[param ota_pair y] + 1.5}] [stripe ota_pair 6] 44.18
+  rise 44.0 [expr {[param ota_pair y] + 1.5}] [expr {$yp - 1.4}]
   via2 44.0 $t(fold_out)
 
   # Place the PMOS cascodes
   foreach name {ota_casp_in ota_casp_out} x {72.865 77.615} source {fold_in fold_out} drain {diode out} {
-    dev $name sky130_fd_pr__pfet_01v8_lvt $x [expr {$top - 2.595}] w 3 l 0.5 nf 2 guard 1 viagt 100
+    place $name sky130_fd_pr__pfet_01v8_lvt centre $x centre [expr {$top - 2.595}] w 3 l 0.5 nf 2 guard 1 viagt 100
     via1 $x $rail
 
     # Take the sources to the fold node
     set ys [expr {$top - 1.585}]
     strap $name {0 2} 1.01
     set xs [expr {$x - 1.355}]
-    rect m2 [expr {$xs - 0.14}] [expr {$ys - 0.18}] [sx $name 0] [expr {$ys + 0.18}]
-    ota_rise $xs $ys $t($source)
+    rect m2 [expr {$xs - 0.14}] [expr {$ys - 0.18}] [stripe $name 0] [expr {$ys + 0.18}]
+    rise $xs $ys $t($source)
 
     # Take the drain down
-    ota_leg $x [expr {$top - 3.485}] $pmos_ends $t($drain)
+    leg $x [expr {$top - 3.485}] $pmos_ends $t($drain)
 
-    # Take the gates down beside the drain
-    gates $name 1 2 -1
+    # Take the gate_bar down beside the drain
+    gate_bar $name 1 2 -1
     set xc [expr {$x + 0.445}]
-    via1 $xc [ota_gate_y $name -1]
-    ota_stub $xc [ota_gate_y $name -1] $pmos_ends
+    via1 $xc [gate_y $name -1]
+    stub $xc [gate_y $name -1] $pmos_ends
     rect m2 [expr {$xc - 0.14}] [expr {$pmos_ends - 0.19}] [expr {$x + 1.385}] [expr {$pmos_ends + 0.19}]
-    ota_rise [expr {$x + 1.245}] $pmos_ends $t(casp)
+    rise [expr {$x + 1.245}] $pmos_ends $t(casp)
   }
 
   # Place the follower
   set yr [expr {$pmos_ends + 0.5}]
-  dev ota_follow sky130_fd_pr__nfet_03v3_nvt 82.33 [expr {$yr + 5.29}] w 8 l 0.9 nf 1 guard 1 viagb 100
-  via1 [sx ota_follow 0] [expr {$yr + 8.8}]
-  ota_stub [sx ota_follow 0] [expr {$yr + 8.8}] $rail
-  ota_leg [sx ota_follow 1] [expr {$yr + 1.79}] $pmos_ends $t(fo)
-  gates ota_follow 1 1 -1
-  ota_leg [expr {[p ota_follow x] - 0.2}] [ota_gate_y ota_follow -1] $pmos_ends $t(out)
+  place ota_follow sky130_fd_pr__nfet_03v3_nvt centre 82.33 centre [expr {$yr + 5.29}] w 8 l 0.9 nf 1 guard 1 viagb 100
+  via1 [stripe ota_follow 0] [expr {$yr + 8.8}]
+  stub [stripe ota_follow 0] [expr {$yr + 8.8}] $rail
+  leg [stripe ota_follow 1] [expr {$yr + 1.79}] $pmos_ends $t(fo)
+  gate_bar ota_follow 1 1 -1
+  leg [expr {[param ota_follow x] - 0.2}] [gate_y ota_follow -1] $pmos_ends $t(out)
 
   # Place the zero resistor
   # Its segments give the schematic's l of 107.01 um once the bends are counted.
-  dev ota_rzero sky130_fd_pr__res_high_po_0p35 91.82 [expr {$yr + 4.74}] w 0.35 l 7.82 nx 14 snake 1 guard 1 viagb 100
+  place ota_rzero sky130_fd_pr__res_high_po_0p35 centre 91.82 centre [expr {$yr + 4.74}] w 0.35 l 7.82 nx 14 snake 1 guard 1 viagb 100
   foreach {side net} {-1 out 1 zero} {
-    ota_leg [ota_end ota_rzero $side] [expr {$yr + 1.31}] $pmos_ends $t($net)
+    leg [lindex [resistor_contact ota_rzero $side] 0] [expr {$yr + 1.31}] $pmos_ends $t($net)
   }
 
   # Tie the follower and zero resistor rings to the lower vss bar
   foreach name {ota_follow ota_rzero} x {81.26 91.82} {
     via1 $x [ring_y $name -1]
-    ota_stub $x [ring_y $name -1] $pmos_ends
-    ota_rise $x $pmos_ends $bar_y
+    stub $x [ring_y $name -1] $pmos_ends
+    rise $x $pmos_ends $bar_y
   }
 
   # Draw the tracks
@@ -1037,7 +860,7 @@ proc draw_lf_ota {} {
     in 0.3 32.72  fold_out 43.81 76.45  casn 18.185 93.1  vref 0.3 39.59
     casn_bottom 21.275 55.525  casp_top 22.395 66.6
   } {
-    ota_track $t($net) $x1 $x2
+    track $t($net) $x1 $x2
   }
 
   # Label the ports on the left edge
@@ -1051,13 +874,6 @@ proc draw_lf_ota {} {
 
 # Front-end core floorplan
 
-# Draw one block in a cell of its own
-proc block {name} {
-  load $name
-  draw_$name
-  save $name
-}
-
 # Extend a block's pad to a port at the left edge
 proc port_left {name layer x2 y1 y2} { pin $name $layer 0 $y1 $x2 $y2 }
 
@@ -1065,13 +881,6 @@ proc port_left {name layer x2 y1 y2} { pin $name $layer 0 $y1 $x2 $y2 }
 proc tie_rail {x1 x2 y1 y2 xt} {
   rect m2 $x1 $y1 $x2 $y2
   foreach dx {0.5 1.0 1.5} { via2 [expr {$xt + $dx}] [expr {($y1 + $y2) / 2.0}] }
-}
-
-# Hop on m4 between two m3 points in line, over whatever m3 lies between
-proc hop {x1 y1 x2 y2} {
-  via3 $x1 $y1
-  via3 $x2 $y2
-  path m4 0.2 $x1 $y1 $x2 $y2
 }
 
 proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
@@ -1088,7 +897,7 @@ proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
   # Left column: the amplifier under the input stage. Right column: the matched rows level with the input
   # stage's top, the bias lines under them. Between the columns run m, pl and the supply trunks.
   foreach {name x y} [list lf_ota $left 0 input_stage $left $y_in rows $right $y_rows bias_lines $right $y_bias] {
-    bx $x $y $x $y
+    box_um $x $y $x $y
     getcell $name
   }
 
