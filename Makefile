@@ -27,16 +27,21 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-# Drawn front-end core, written under build/layout
+# Drawn blocks, each written under build/layout/BLOCK
+# Every layout/BLOCK.tcl but the shared procedures is a block.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/fe_core.gds
+BLOCKS := $(sort $(basename $(notdir $(filter-out layout/lib.tcl layout/ingtot.tcl,$(wildcard layout/*.tcl)))))
+layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
 
-build/layout/fe_core.gds: layout/fe_core.tcl layout/lib.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/fe_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@grep -i "error" build/layout/magic.log && exit 1 || true
-	@test -s $@ && echo "layout: wrote $@"
+define block_layout
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl
+	rm -rf build/layout/$(1)
+	mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && $$(MAGIC) ../../../layout/$(1).tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@! grep -i "error" build/layout/$(1)/magic.log
+	@test -s $$@ && echo "layout: wrote $$@"
+endef
+$(foreach block,$(BLOCKS),$(eval $(call block_layout,$(block))))
 
 # Behavioural model, compiled for ngspice
 model: build/model/ingtot.osdi
@@ -49,7 +54,7 @@ build/model/ingtot.osdi: model/ingtot.va
 # Plots for the documents, outside CI, after make signoff and make characterise ($(PYTHON_EXE) has the
 # klayout module)
 plots: layout $(PYTHON)
-	$(PYTHON_EXE) layout/plot.py build/layout/fe_core.gds doc/fe_core_layout.png \
+	$(PYTHON_EXE) layout/plot.py build/layout/fe_core/fe_core.gds doc/fe_core_layout.png \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 	$(PYTHON) -m doc.plots build/signoff/ingtot doc
 	$(PYTHON) -m doc.plots characterisation doc/characterisation.rst doc
