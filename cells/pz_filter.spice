@@ -3,7 +3,14 @@
 .subckt pz_filter n x vcm pz_en vdd vss
 * Zero network
 * Centre the zero at 60 ns rather than the 40 ns sensor decay, because under-compensation over corners leaves a positive tail.
-XR1 n x vss sky130_fd_pr__res_high_po w=0.35 l=54.3 $ 55 kohm
+* R1 is six equal strips in series, drawn between two dummy strips. Each strip has its own heads (685 ohm at
+* w = 0.35 um in the kit's model), so six of 8.22 um give the 50.3 kohm of one 54.3 um resistor.
+XR1_1 n r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=8.22 $ 8.4 kohm a strip
+XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=8.22
+XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=0.35 l=8.22
+XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=0.35 l=8.22
+XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=0.35 l=8.22
+XR1_6 r1_5 x vss sky130_fd_pr__res_high_po w=0.35 l=8.22
 XC1 x n sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.09 pF, R1 C1 60 ns
 
 * DC return to vcm
@@ -14,6 +21,6 @@ XMinv_n pz_off pz_en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 
 XMinv_p pz_off pz_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bypass gate
-XMbypass_n n pz_off x vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ carries the bypass, 0.7 kohm on at ss_cold
-XMbypass_p n pz_en x vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ weak near 0.7 V, completes the gate
+XMbypass_n n pz_off x vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the bypass, 0.7 kohm on at ss_cold; one finger, since the kit's generator alternates the gate contacts of short fingers
+XMbypass_p n pz_en x vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak near 0.7 V, completes the gate
 .ends pz_filter
