@@ -173,6 +173,20 @@ proc resistor_contact {name side} {
   return [list $x $y]
 }
 
+# Find the centre of strip k's end contact, bottom (-1) or top (1), in a straight resistor array, 0 at the left
+proc strip_end {name k side} {
+  set x [expr {[param $name x] + ($k - ([param $name nx] - 1) / 2.0) * ([param $name w] + 0.48)}]
+  return [list $x [expr {[param $name y] + $side * ([param $name l] / 2.0 + 1.0)}]]
+}
+
+# Drop a via1 on a strip's end contact, widening its metal for the via
+proc strip_via {name k side} {
+  lassign [strip_end $name $k $side] x y
+  rect m1 [expr {$x - 0.16}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
+  via1 $x $y
+  return [list $x $y]
+}
+
 # Cells
 
 # Draw one block in a cell of its own

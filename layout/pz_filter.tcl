@@ -6,20 +6,6 @@ source [file join [file dirname [info script]] lib.tcl]
 set r1_strip 8.22
 set r2_length 4.06
 
-# Find the centre of end contact side of strip k of a straight resistor array, 0 at the left
-proc strip_end {name k side} {
-  set x [expr {[param $name x] + ($k - ([param $name nx] - 1) / 2.0) * ([param $name w] + 0.48)}]
-  return [list $x [expr {[param $name y] + $side * ([param $name l] / 2.0 + 1.0)}]]
-}
-
-# Drop a via1 on a strip's end contact, widening its metal for the via
-proc strip_via {name k side} {
-  lassign [strip_end $name $k $side] x y
-  rect m1 [expr {$x - 0.16}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
-  via1 $x $y
-  return [list $x $y]
-}
-
 # Join the end contacts of strips k and k + 1 with an m1 bar
 proc strip_join {name k side} {
   lassign [strip_end $name $k $side] x1 y
