@@ -13,8 +13,9 @@ xshaper n x vcm pz_en vdd vss pz_filter
 vhold x vcm dc 0
 
 * Wire loads as in the macro
-cwire_n n vss 20f
-cwire_x x vss 10f
+.include wire_values.inc
+cwire_n n vss {wire_n}
+cwire_x x vss {wire_x}
 
 .control
 set wr_singlescale

@@ -13,7 +13,8 @@ vquiet_tot tot_out 0 0
 xfront in vref core_n ib_cc ib_ota booster_gate booster_gate follower follower vdd vss fe_core
 vhold core_n 0 dc {held} ac 1
 xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
-cwire_in in vss 50f
+.include wire_values.inc
+cwire_in in vss {wire_in}
 
 .control
 set wr_singlescale

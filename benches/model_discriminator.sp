@@ -12,7 +12,8 @@ xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
 * Comparator on the replayed pulse through a source resistance, with the macro's loads
 rdrive drive tia_out 1k
 xcomparator tia_out vth tot_out ib_disc vdd vss discriminator
-cwire_out tia_out vss 20f
+.include wire_values.inc
+cwire_out tia_out vss {wire_out}
 cmonitor tia_out 0 100f
 cwire tot_out 0 50f
 xload tot_out vss vss vdd vdd tot_buffered sky130_fd_sc_hd__buf_2

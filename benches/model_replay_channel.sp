@@ -6,7 +6,6 @@
 
 * What the macro adds to the blocks of neighbours.inc
 xinject test_in test_en in vdd vss test_inject
-cwire_out tia_out vss 20f
 
 .control
 set wr_singlescale

@@ -14,9 +14,10 @@ xamplifier x tia_out tia_out vcm ib_tia vdd vss tia
 xcomparator tia_out vth tot_out ib_disc vdd vss discriminator
 
 * Wire loads as in the macro
-cwire_x x vss 10f
-cwire_vcm vcm vss 30f
-cwire_out tia_out vss 20f
+.include wire_values.inc
+cwire_x x vss {wire_x}
+cwire_vcm vcm vss {wire_vcm}
+cwire_out tia_out vss {wire_out}
 
 .control
 set wr_singlescale

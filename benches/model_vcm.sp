@@ -5,7 +5,8 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
-cwire_vcm vcm vss 30f
+.include wire_values.inc
+cwire_vcm vcm vss {wire_vcm}
 
 * Test current drawn from vcm, as the canceller draws it
 iload vcm 0 dc 0 ac 1

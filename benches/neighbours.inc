@@ -13,8 +13,5 @@ xamplifier x tia_out tia_out vcm ib_tia vdd vss tia
 xcomparator tia_out vth tot_out ib_disc vdd vss discriminator
 xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
 
-* Wire loads between blocks (estimates)
-cwire_n n vss 20f
-cwire_x x vss 10f
-cwire_vcm vcm vss 30f
-cwire_in in vss 50f
+* Wire loads as in the macro
+.include wires.inc

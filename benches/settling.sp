@@ -5,7 +5,7 @@
 .csparam vdd_level={vdd}
 
 * Reference nodes at t = 0: the supply's zero state, as the start-up bench sets it
-.ic v(xdut.xchannel.xbias.vn)=0 v(xdut.xchannel.xbias.vp)=0 v(xdut.xchannel.xbias.start)=0
+.ic v(xdut.xbias.vn)=0 v(xdut.xbias.vp)=0 v(xdut.xbias.start)=0
 
 * No light: the comparator stays below the fixture's threshold, as below half the amplitude.
 

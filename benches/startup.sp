@@ -6,7 +6,7 @@
 * Reference nodes at t = 0
 * With the supply at 0 these are its zero state; with dead_vp = vdd the reference starts dead
 * while the supply is already up.
-.ic v(xdut.xchannel.xbias.vn)=0 v(xdut.xchannel.xbias.vp)={dead_vp} v(xdut.xchannel.xbias.start)=0
+.ic v(xdut.xbias.vn)=0 v(xdut.xbias.vp)={dead_vp} v(xdut.xbias.start)=0
 
 .control
 set wr_singlescale

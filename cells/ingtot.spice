@@ -2,9 +2,11 @@
 
 * Channel with its four loops open
 * Each loop-break pair (drive and gate, fo and fo_rg, amp_out and tia_out, vcm_drive and
-* vcm_gate) is brought out, so that the loop benches probe the channel that the macro uses.
+* vcm_gate) is brought out, so that the loop benches probe the channel that the macro uses. The
+* top-level nets n, x and vcm are brought out too, so that a bench can load them with the
+* capacitance of the drawn wires, which no schematic that LVS reads may hold.
 .subckt ingtot_open in vref vth test_in test_en pz_en tia_out tot_out drive gate fo fo_rg amp_out vcm_drive vcm_gate
-+ vdd vss
++ n x vcm vdd vss
 
 * Front end and copy
 xfront in vref n ib_cc ib_ota drive gate fo fo_rg vdd vss fe_core
@@ -20,17 +22,10 @@ xcomparator tia_out vth tot_out ib_disc vdd vss discriminator
 xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_drive vcm_gate vdd vss bias_gen
 xinject test_in test_en in vdd vss test_inject
 
-* Wire loads between blocks (estimates)
-cwire_n n vss 20f
-cwire_x x vss 10f
-cwire_vcm vcm vss 30f
-cwire_out tia_out vss 20f
-cwire_in in vss 50f
-
 .ends ingtot_open
 
 * Macro, loops closed
 .subckt ingtot in vref vth test_in test_en pz_en tia_out tot_out vdd vss
 xchannel in vref vth test_in test_en pz_en tia_out tot_out booster_gate booster_gate follower follower tia_out
-+ vcm_gate vcm_gate vdd vss ingtot_open
++ vcm_gate vcm_gate n x vcm vdd vss ingtot_open
 .ends ingtot
