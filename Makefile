@@ -31,7 +31,7 @@ venv: $(PYTHON)
 # Every layout/BLOCK.tcl but the shared procedures is a block.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := $(sort $(basename $(notdir $(filter-out layout/lib.tcl layout/ingtot.tcl,$(wildcard layout/*.tcl)))))
-layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
+layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds) $(if $(wildcard layout/ingtot.tcl),build/layout/ingtot/ingtot.gds)
 
 define block_layout
 build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl
@@ -42,6 +42,15 @@ build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl
 	@test -s $$@ && echo "layout: wrote $$@"
 endef
 $(foreach block,$(BLOCKS),$(eval $(call block_layout,$(block))))
+
+# Whole macro from the drawn blocks, with its LEF and a pair of abutted macros
+build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/lib.tcl $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
+	rm -rf build/layout/ingtot
+	mkdir -p build/layout/ingtot
+	cd build/layout/ingtot && $(MAGIC) ../../../layout/ingtot.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@! grep -i "error" build/layout/ingtot/magic.log
+	@test -s $@ && test -s build/layout/ingtot/ingtot.lef && test -s build/layout/ingtot/ingtot_pair.gds
+	@echo "layout: wrote $@, ingtot.lef and ingtot_pair.gds"
 
 # Behavioural model, compiled for ngspice
 model: build/model/ingtot.osdi

@@ -4,9 +4,4 @@
 
 .include channel.inc
 .include threshold.inc
-
-.control
-reset
-tran 0.05n 400n
-wrdata pulse.txt v(tia_out) v(tot_out)
-.endc
+.include pulse_run.inc

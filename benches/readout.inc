@@ -2,13 +2,4 @@
 
 .include channel.inc
 .include threshold.inc
-.param npe_a=1 t_a=100n npe_b=0.3 t_b=600n
-
-.control
-* Same sample at that threshold
-reset
-tran 0.05n 1u
-meas tran base_sample avg v(tia_out) from=40n to=95n
-meas tran vth_applied avg v(vth) from=40n to=95n
-wrdata readout.txt v(tot_out) v(tia_out)
-.endc
+.include readout_run.inc

@@ -210,7 +210,9 @@ proc outline {cell} {
 proc port_box {cell port} {
   load $cell
   select clear
+  box 0 0 0 0
   findlabel $port
   lassign [box values] x1 y1 x2 y2
+  if {$x1 == 0 && $y1 == 0 && $x2 == 0 && $y2 == 0} { error "no port $port in $cell" }
   return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }

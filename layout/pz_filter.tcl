@@ -136,7 +136,7 @@ proc draw_pz_filter {} {
 
   # Run n from R1 under C1 into its bottom plate, and on over the bypass gate to the right edge
   path m2 0.2 $x_n1 $y_n $x_plate $y_n
-  path m3 0.3 [expr {$x_c + 24.0}] $y_n $width $y_n
+  path m3 0.3 [expr {$x_c + 24.0}] $y_n [expr {$width - 0.3}] $y_n
   pin n metal3 [expr {$width - 1.0}] [expr {$y_n - 0.5}] $width [expr {$y_n + 0.5}]
 
   # Run x to the bypass gate and up to the top edge
