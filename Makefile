@@ -38,7 +38,7 @@ build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl
 	rm -rf build/layout/$(1)
 	mkdir -p build/layout/$(1)
 	cd build/layout/$(1) && $$(MAGIC) ../../../layout/$(1).tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@! grep -i "error" build/layout/$(1)/magic.log
+	@! grep -i -e "error" -e "must be at least" build/layout/$(1)/magic.log
 	@test -s $$@ && echo "layout: wrote $$@"
 endef
 $(foreach block,$(BLOCKS),$(eval $(call block_layout,$(block))))
@@ -48,7 +48,7 @@ build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/lib.tcl $(foreach block
 	rm -rf build/layout/ingtot
 	mkdir -p build/layout/ingtot
 	cd build/layout/ingtot && $(MAGIC) ../../../layout/ingtot.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@! grep -i "error" build/layout/ingtot/magic.log
+	@! grep -i -e "error" -e "must be at least" build/layout/ingtot/magic.log
 	@test -s $@ && test -s build/layout/ingtot/ingtot.lef && test -s build/layout/ingtot/ingtot_pair.gds
 	@echo "layout: wrote $@, ingtot.lef and ingtot_pair.gds"
 

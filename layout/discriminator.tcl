@@ -4,43 +4,14 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # Wiring
 
-# Draw an m2 track at height y
-proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}] }
-
-# Draw an m2 stub between two heights
-proc stub {x y1 y2} { rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}] }
-
-# Rise on m3 between two m2 shapes
-proc rise {x y1 y2} {
-  via2 $x $y1
-  via2 $x $y2
-  rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
-}
-
 # Take an m1 terminal up to its track
 proc leg {x y yt} {
   via1 $x $y
   rise $x $y $yt
 }
 
-# Find a gate pad's centre line on the 5 nm grid
-# The native device's pads sit off the grid by 2.5 nm, and a via box that rounds below 0.26 um is refused.
-proc pad_y {name side} { return [on_grid [gate_y $name $side]] }
-
 # Join stripes with one m2 bar at height y
 proc strap_at {name stripes y} { strap $name $stripes [expr {$y - [param $name y]}] }
-
-# Run stripes into the guard ring on the side without gate pads
-# Without pads the diffusion ends 0.475 um inside the ring's centre line.
-proc stripes_to_ring {name stripes side} {
-  set yr [ring_y $name $side]
-  set yd [expr {$yr - $side * 0.6}]
-  foreach k $stripes {
-    set x [stripe $name $k]
-    rect m1 [expr {$x - 0.115}] [expr {min($yr, $yd)}] [expr {$x + 0.115}] [expr {max($yr, $yd)}]
-    via1 $x $yr
-  }
-}
 
 # Find the diffusion's bottom and top of a device drawn without pads on one side
 proc diffusion {name side} {
@@ -99,8 +70,8 @@ proc draw_discriminator {} {
   strap $name {4 6} 6.0
   foreach f {1 10} {
     gate_bar $name $f $f 1
-    via1 [finger $name $f] [pad_y $name 1]
-    stub [finger $name $f] [expr {$y + 9.0}] [pad_y $name 1]
+    via1 [finger $name $f] [gate_y $name 1]
+    stub [finger $name $f] [expr {$y + 9.0}] [gate_y $name 1]
   }
   rise [stripe $name 10] [expr {$y + 9.0}] $rail
   rise [stripe $name 2] [expr {$y + 7.5}] $t(fp)
@@ -108,7 +79,7 @@ proc draw_discriminator {} {
   ring_down $name [list [stripe $name 0] [param $name x] [stripe $name 10]]
 
   # Bring inp in along the bottom gate pads, short and at the far end from the inverters
-  set yg [pad_y $name -1]
+  set yg [gate_y $name -1]
   gate_bar $name 2 3 -1
   gate_bar $name 8 9 -1
   foreach f {2 9} { via1 [finger $name $f] $yg }
@@ -119,8 +90,8 @@ proc draw_discriminator {} {
   # Take inm from the top gate pads to the left edge
   gate_bar $name 4 7 1
   set x [finger $name 5]
-  via1 $x [pad_y $name 1]
-  stub $x [pad_y $name 1] $t(inm)
+  via1 $x [gate_y $name 1]
+  stub $x [gate_y $name 1] $t(inm)
   track $t(inm) 0.3 [expr {$x + 0.14}]
   via2 0.6 $t(inm)
   pin inm metal3 0 [expr {$t(inm) - 0.8}] 1.2 [expr {$t(inm) + 0.2}]
@@ -136,7 +107,7 @@ proc draw_discriminator {} {
   rise [stripe $name 0] [expr {$top - 0.6}] $t(fp)
   leg [stripe $name 2] [expr {$top - 1.8}] $t(fm)
   gate_bar $name 1 4 1
-  leg [finger $name 2] [pad_y $name 1] $t(ib_disc)
+  leg [finger $name 2] [gate_y $name 1] $t(ib_disc)
   set left [expr {[edge $name right] + $gap}]
 
   # Place the reference
@@ -144,7 +115,7 @@ proc draw_discriminator {} {
   place $name sky130_fd_pr__nfet_01v8 left $left bottom $on_rail w 8 l 2 nf 1 guard 1 botc 0 viagb 100
   stripes_to_ring $name {0} -1
   gate_bar $name 1 1 1
-  set yg [pad_y $name 1]
+  set yg [gate_y $name 1]
   set xd [stripe $name 1]
   set yd [expr {[diffusion $name 1] - 0.4}]
   via1 [finger $name 1] $yg
@@ -159,7 +130,7 @@ proc draw_discriminator {} {
   place $name sky130_fd_pr__nfet_01v8 left $left bottom $on_rail w 16 l 2 nf 2 guard 1 botc 0 viagb 100
   stripes_to_ring $name {1} -1
   gate_bar $name 1 2 1
-  leg [finger $name 1] [pad_y $name 1] $t(ib_disc)
+  leg [finger $name 1] [gate_y $name 1] $t(ib_disc)
   set y_tail 5.0
   strap_at $name {0 2} $y_tail
   set x_tail [stripe $name 0]
@@ -182,7 +153,7 @@ proc draw_discriminator {} {
   ring_down $name [list [stripe $name 0] [param $name x] [stripe $name 10]]
 
   # Tie the dummy gates to tail from below
-  set yg [pad_y $name -1]
+  set yg [gate_y $name -1]
   foreach f {1 10} {
     gate_bar $name $f $f -1
     via1 [finger $name $f] $yg
@@ -198,7 +169,7 @@ proc draw_discriminator {} {
 
   # Take the B gates up to fm
   gate_bar $name 4 7 1
-  leg [finger $name 6] [pad_y $name 1] $t(fm)
+  leg [finger $name 6] [gate_y $name 1] $t(fm)
   set left [expr {[edge $name right] + $gap}]
 
   # Draw the fp and fm tracks
@@ -211,7 +182,7 @@ proc draw_discriminator {} {
   set name disc_load
   place $name {*}[lrange $pmos 0 0] left $left bottom $lifted w 6 {*}[lrange $pmos 1 end]
   ring_up $name {1} [stripe $name 1] $rail
-  set yg [pad_y $name -1]
+  set yg [gate_y $name -1]
   set yd [expr {[diffusion $name -1] + 0.4}]
   foreach {f k net} {1 0 a 2 2 b} {
     gate_bar $name $f $f -1
@@ -232,7 +203,7 @@ proc draw_discriminator {} {
   set name disc_copy
   place $name {*}[lrange $pmos 0 0] left $left bottom $lifted w 12 {*}[lrange $pmos 1 end]
   ring_up $name {1} [stripe $name 1] $rail
-  set yg [pad_y $name -1]
+  set yg [gate_y $name -1]
   gate_bar $name 1 1 -1
   gate_bar $name 2 2 -1
   leg [finger $name 1] $yg $t(a)
@@ -252,7 +223,7 @@ proc draw_discriminator {} {
   place $name sky130_fd_pr__nfet_01v8 left $left bottom $on_rail w 4 l 2 nf 2 guard 1 botc 0 viagb 100
   stripes_to_ring $name {1} -1
   gate_bar $name 1 2 1
-  set yg [pad_y $name 1]
+  set yg [gate_y $name 1]
   set yd [expr {[diffusion $name 1] - 0.4}]
   set xs [stripe $name 0]
   via1 [finger $name 1] $yg
@@ -284,9 +255,9 @@ proc draw_discriminator {} {
 
     # Wire the gates and drains
     gate_bar $n 1 1 1
-    leg [finger $n 1] [pad_y $n 1] $t($input)
+    leg [finger $n 1] [gate_y $n 1] $t($input)
     gate_bar $p 1 1 -1
-    leg [finger $p 1] [pad_y $p -1] $t($input)
+    leg [finger $p 1] [gate_y $p -1] $t($input)
     foreach name [list $n $p] {
       set xs [stripe $name 1]
       set ym [expr {([diffusion $name -1] + [diffusion $name 1]) / 2.0}]

@@ -109,18 +109,6 @@ proc stripe_vias {name stripes y1 y2} {
   }
 }
 
-# Run stripes into the guard ring on the side without gate pads
-# Without pads the diffusion ends 0.475 um inside the ring's centre line.
-proc stripes_to_ring {name stripes side} {
-  set yr [ring_y $name $side]
-  set yd [expr {$yr - $side * 0.6}]
-  foreach k $stripes {
-    set x [stripe $name $k]
-    rect m1 [expr {$x - 0.115}] [expr {min($yr, $yd)}] [expr {$x + 0.115}] [expr {max($yr, $yd)}]
-    via1 $x $yr
-  }
-}
-
 # List the stripes from k1 to k2 in steps of two
 proc every_other {k1 k2} {
   set ks {}
@@ -535,20 +523,6 @@ proc draw_bias_lines {} {
 }
 
 # Low-frequency loop amplifier layout
-
-# Draw an m2 track at height y
-proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}] }
-
-# Draw an m2 stub between two heights
-proc stub {x y1 y2} { rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}] }
-
-# Rise on m3 between two m2 shapes
-# The line is as wide as the via2 pads, so that short rises leave no notch.
-proc rise {x y1 y2} {
-  via2 $x $y1
-  via2 $x $y2
-  rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
-}
 
 # Take a terminal to its track
 proc leg {x y ys yt} {

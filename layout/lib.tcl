@@ -126,9 +126,11 @@ proc strap {name stripes dy} {
 
 # Find the centre line of the gate pads, bottom (-1) or top (1)
 # The pads sit 0.51 um inside the guard ring's centre line, 0.7275 um for the 3.3 V native device.
+# The result is snapped, since the native device's pads sit 2.5 nm off the grid and a via box that
+# rounds below its minimum is refused.
 proc gate_y {name side} {
   set inset [expr {[string match *nvt* [param $name type]] ? 0.7275 : 0.51}]
-  return [expr {[ring_y $name $side] - $side * $inset}]
+  return [on_grid [expr {[ring_y $name $side] - $side * $inset}]]
 }
 
 # Join the gate pads of fingers f1 to f2 with one m1 bar, bottom (-1) or top (1)
@@ -171,6 +173,34 @@ proc resistor_contact {name side} {
   box_um [expr {$x - 0.085}] [expr {$y - 0.85}] [expr {$x + 0.085}] [expr {$y + 0.85}]
   sky130::mcon_draw
   return [list $x $y]
+}
+
+# Wiring in tracks
+
+# Draw an m2 track at height y
+proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}] }
+
+# Draw an m2 stub between two heights
+proc stub {x y1 y2} { rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}] }
+
+# Rise on m3 between two m2 shapes
+# The line is as wide as the via2 pads, so that short rises leave no notch.
+proc rise {x y1 y2} {
+  via2 $x $y1
+  via2 $x $y2
+  rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
+}
+
+# Run stripes into the guard ring on the side without gate pads
+# Without pads the diffusion ends 0.475 um inside the ring's centre line.
+proc stripes_to_ring {name stripes side} {
+  set yr [ring_y $name $side]
+  set yd [expr {$yr - $side * 0.6}]
+  foreach k $stripes {
+    set x [stripe $name $k]
+    rect m1 [expr {$x - 0.115}] [expr {min($yr, $yd)}] [expr {$x + 0.115}] [expr {max($yr, $yd)}]
+    via1 $x $yr
+  }
 }
 
 # Find the centre of strip k's end contact, bottom (-1) or top (1), in a straight resistor array, 0 at the left
