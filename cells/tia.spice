@@ -14,19 +14,19 @@ XMvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.8 L=1 nf=1 ad=0.232 as=0.2
 
 * Input pair and tail
 * Tie each input well to the tail to lower the threshold, because the tail has 0.25 V at ss_cold.
-XMtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=184 L=1 nf=23 ad=27.84 as=27.84 pd=199 ps=199 $ 230 uA
-XMin_inv fold_out inm tail tail sky130_fd_pr__pfet_01v8_lvt W=150 L=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ gm 1.5 mS at 115 uA
-XMin_ref fold_ref vcm tail tail sky130_fd_pr__pfet_01v8_lvt W=150 L=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ gm 1.5 mS at 115 uA
+XMtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=184 L=1 nf=5 ad=32.016 as=32.016 pd=222.54 ps=222.54 $ 230 uA
+XMin_inv fold_out inm tail tail sky130_fd_pr__pfet_01v8_lvt W=150 L=0.5 nf=4 ad=21.75 as=32.625 pd=151.16 ps=226.74 $ gm 1.5 mS at 115 uA
+XMin_ref fold_ref vcm tail tail sky130_fd_pr__pfet_01v8_lvt W=150 L=0.5 nf=4 ad=21.75 as=32.625 pd=151.16 ps=226.74 $ gm 1.5 mS at 115 uA
 
 * Folding sinks
-XMsink_out fold_out ib_tia vss vss sky130_fd_pr__nfet_01v8 W=28 L=1 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ 140 uA, 25 uA left for the cascode
-XMsink_ref fold_ref ib_tia vss vss sky130_fd_pr__nfet_01v8 W=28 L=1 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ 140 uA, 25 uA left for the cascode
+XMsink_out fold_out ib_tia vss vss sky130_fd_pr__nfet_01v8 W=28 L=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 140 uA, 25 uA left for the cascode
+XMsink_ref fold_ref ib_tia vss vss sky130_fd_pr__nfet_01v8 W=28 L=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 140 uA, 25 uA left for the cascode
 
 * Cascodes
 XMncas_out out vcn fold_out vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMncas_ref mirror vcn fold_ref vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMpcas_out out vcp top_out vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMpcas_ref mirror vcp top_ref vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMpcas_out out vcp top_out vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMpcas_ref mirror vcp top_ref vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Output mirror
 XMtop_out top_out mirror vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ short channel keeps the mirror pole above 1 GHz
