@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # Wiring
 
 # Take an m1 terminal up to its track
-proc leg {x y yt} {
+proc rise_from {x y yt} {
   via1 $x $y
   rise $x $y $yt
 }
@@ -105,9 +105,9 @@ proc draw_discriminator {} {
   set top [diffusion $name 1]
   strap_at $name {0 4} [expr {$top - 0.6}]
   rise [stripe $name 0] [expr {$top - 0.6}] $t(fp)
-  leg [stripe $name 2] [expr {$top - 1.8}] $t(fm)
+  rise_from [stripe $name 2] [expr {$top - 1.8}] $t(fm)
   gate_bar $name 1 4 1
-  leg [finger $name 2] [gate_y $name 1] $t(ib_disc)
+  rise_from [finger $name 2] [gate_y $name 1] $t(ib_disc)
   set left [expr {[edge $name right] + $gap}]
 
   # Place the reference
@@ -130,7 +130,7 @@ proc draw_discriminator {} {
   place $name sky130_fd_pr__nfet_01v8 left $left bottom $on_rail w 16 l 2 nf 2 guard 1 botc 0 viagb 100
   stripes_to_ring $name {1} -1
   gate_bar $name 1 2 1
-  leg [finger $name 1] [gate_y $name 1] $t(ib_disc)
+  rise_from [finger $name 1] [gate_y $name 1] $t(ib_disc)
   set y_tail 5.0
   strap_at $name {0 2} $y_tail
   set x_tail [stripe $name 0]
@@ -169,7 +169,7 @@ proc draw_discriminator {} {
 
   # Take the B gates up to fm
   gate_bar $name 4 7 1
-  leg [finger $name 6] [gate_y $name 1] $t(fm)
+  rise_from [finger $name 6] [gate_y $name 1] $t(fm)
   set left [expr {[edge $name right] + $gap}]
 
   # Draw the fp and fm tracks
@@ -206,11 +206,11 @@ proc draw_discriminator {} {
   set yg [gate_y $name -1]
   gate_bar $name 1 1 -1
   gate_bar $name 2 2 -1
-  leg [finger $name 1] $yg $t(a)
-  leg [finger $name 2] $yg $t(b)
+  rise_from [finger $name 1] $yg $t(a)
+  rise_from [finger $name 2] $yg $t(b)
   set ym [expr {([diffusion $name -1] + [diffusion $name 1]) / 2.0}]
-  leg [stripe $name 0] $ym $t(second)
-  leg [stripe $name 2] $ym $t(c)
+  rise_from [stripe $name 0] $ym $t(second)
+  rise_from [stripe $name 2] $ym $t(c)
   track $t(a) [expr {$x_a - 0.19}] [expr {[finger $name 1] + 0.19}]
   track $t(b) [expr {$x_b - 0.19}] [expr {[finger $name 2] + 0.19}]
   set x_second [stripe $name 0]
@@ -231,7 +231,7 @@ proc draw_discriminator {} {
   stub $xs $yd $yg
   rect m2 [expr {$xs - 0.14}] [expr {$yg - 0.18}] [expr {[finger $name 1] + 0.14}] [expr {$yg + 0.18}]
   rise $xs $yg $t(c)
-  leg [stripe $name 2] $yd $t(second)
+  rise_from [stripe $name 2] $yd $t(second)
   track $t(c) [expr {$x_c - 0.19}] [expr {$xs + 0.19}]
   set left [expr {[edge $name right] + $gap}]
 
@@ -255,9 +255,9 @@ proc draw_discriminator {} {
 
     # Wire the gates and drains
     gate_bar $n 1 1 1
-    leg [finger $n 1] [gate_y $n 1] $t($input)
+    rise_from [finger $n 1] [gate_y $n 1] $t($input)
     gate_bar $p 1 1 -1
-    leg [finger $p 1] [gate_y $p -1] $t($input)
+    rise_from [finger $p 1] [gate_y $p -1] $t($input)
     foreach name [list $n $p] {
       set xs [stripe $name 1]
       set ym [expr {([diffusion $name -1] + [diffusion $name 1]) / 2.0}]

@@ -13,13 +13,6 @@ proc row_drains {pattern} {
   return $lists
 }
 
-# List the source stripes of a row, the dummies' outer stripes included
-proc row_sources {nf} {
-  set stripes {0}
-  for {set k 1} {$k < $nf} {incr k 2} { lappend stripes $k }
-  return [lappend stripes $nf]
-}
-
 # Run an m2 drop with a via1 on the ring it crosses
 proc row_drop {name k y1 y2 side} {
   set x [stripe $name $k]
@@ -523,13 +516,6 @@ proc draw_bias_lines {} {
 }
 
 # Low-frequency loop amplifier layout
-
-# Take a terminal to its track
-proc leg {x y ys yt} {
-  via1 $x $y
-  stub $x $y $ys
-  rise $x $ys $yt
-}
 
 proc draw_lf_ota {} {
 

@@ -191,6 +191,20 @@ proc rise {x y1 y2} {
   rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
 }
 
+# Take a terminal to its track: a via, an m2 stub to height ys, and a rise to yt
+proc leg {x y ys yt} {
+  via1 $x $y
+  stub $x $y $ys
+  rise $x $ys $yt
+}
+
+# List the source stripes of a matched row, the dummies' outer stripes included
+proc row_sources {nf} {
+  set stripes {0}
+  for {set k 1} {$k < $nf} {incr k 2} { lappend stripes $k }
+  return [lappend stripes $nf]
+}
+
 # Run stripes into the guard ring on the side without gate pads
 # Without pads the diffusion ends 0.475 um inside the ring's centre line.
 proc stripes_to_ring {name stripes side} {

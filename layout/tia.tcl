@@ -4,45 +4,6 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # Wiring
 
-# Draw an m2 track at height y
-proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}] }
-
-# Draw an m2 stub between two heights
-proc stub {x y1 y2} { rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}] }
-
-# Rise on m3 between two m2 shapes
-proc rise {x y1 y2} {
-  via2 $x $y1
-  via2 $x $y2
-  rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
-}
-
-# Take a terminal to its track
-proc leg {x y ys yt} {
-  via1 $x $y
-  stub $x $y $ys
-  rise $x $ys $yt
-}
-
-# Run stripes into the guard ring on the side without gate pads
-# Without pads the diffusion ends 0.475 um inside the ring's centre line.
-proc stripes_to_ring {name stripes side} {
-  set yr [ring_y $name $side]
-  set yd [expr {$yr - $side * 0.6}]
-  foreach k $stripes {
-    set x [stripe $name $k]
-    rect m1 [expr {$x - 0.115}] [expr {min($yr, $yd)}] [expr {$x + 0.115}] [expr {max($yr, $yd)}]
-    via1 $x $yr
-  }
-}
-
-# Find the source stripes of a matched row, the dummies' outer stripes included
-proc row_sources {nf} {
-  set stripes {0}
-  for {set k 1} {$k < $nf} {incr k 2} { lappend stripes $k }
-  return [lappend stripes $nf]
-}
-
 # Draw an m2 track over a list of points
 proc track_over {y xs} { track $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] }
 
