@@ -4,18 +4,11 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # Wiring
 
-# Draw an m2 track at height y
-proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}] }
+# Draw an m2 bar at height y
+proc bar {y x1 x2} { rect m2 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}] }
 
-# Draw an m2 stub between two heights
-proc stub {x y1 y2} { rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2)}] [expr {$x + 0.18}] [expr {max($y1, $y2)}] }
-
-# Rise on m3 between two m2 points
-proc rise {x y1 y2} {
-  via2 $x $y1
-  via2 $x $y2
-  rect m3 [expr {$x - 0.19}] [expr {min($y1, $y2)}] [expr {$x + 0.19}] [expr {max($y1, $y2)}]
-}
+# Draw an m2 drop between two heights
+proc drop {x y1 y2} { rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2)}] [expr {$x + 0.18}] [expr {max($y1, $y2)}] }
 
 # Core array
 
@@ -64,7 +57,7 @@ proc draw_core {} {
     switch $kind {
       D {
         tie_gate $name 1 -1
-        foreach x [list $xs $xd] { via1 $x $y_low; stub $x 0.5 $y_low }
+        foreach x [list $xs $xd] { via1 $x $y_low; drop $x 0.5 $y_low }
       }
       W {
         gate_bar $name 1 1 1
@@ -76,15 +69,15 @@ proc draw_core {} {
         gate_bar $name 1 1 1
         via1 [finger $name 1] $y_vn
         via1 $xs $y_low
-        stub $xs 0.5 $y_low
+        drop $xs 0.5 $y_low
         via1 $xd $y_high
-        stub $xd $y_high $y_vn
+        drop $xd $y_high $y_vn
       }
       F {
         gate_bar $name 1 1 1
         via1 [finger $name 1] $y_vn
         via1 $xs $y_low
-        stub $xs 0.5 $y_low
+        drop $xs 0.5 $y_low
         via1 $xd $y_high
         set core(x_follower_leg) $xd
         set core(y_follower_leg) $y_high
@@ -92,25 +85,9 @@ proc draw_core {} {
     }
   }
   set x_first [finger core_wide1 1]
-  track $y_vn [expr {$x_first - 0.3}] $core(right)
-  track $y_vp [expr {[stripe core_wide1 1] - 0.18}] [expr {[stripe core_wide16 1] + 0.18}]
-  track $y_degen [expr {[stripe core_wide1 0] - 0.18}] $core(right)
-}
-
-# Put metal 1 on an end contact of a 1.41 um snake, first (-1) or last (1)
-# Its end contacts sit 1.08 um inside the cell's outline, at the bottom, or at the top for the last
-# of an odd count.
-proc snake_contact {name side} {
-  set count [param $name nx]
-  set x [expr {[param $name x] + $side * ($count - 1) / 2.0 * ([param $name w] + 0.48)}]
-  if {$side > 0 && $count % 2 == 1} {
-    set y [expr {[edge $name top] - 1.08}]
-  } else {
-    set y [expr {[edge $name bottom] + 1.08}]
-  }
-  box_um [expr {$x - 0.085}] [expr {$y - 0.85}] [expr {$x + 0.085}] [expr {$y + 0.85}]
-  sky130::mcon_draw
-  return [list $x $y]
+  bar $y_vn [expr {$x_first - 0.3}] $core(right)
+  bar $y_vp [expr {[stripe core_wide1 1] - 0.18}] [expr {[stripe core_wide16 1] + 0.18}]
+  bar $y_degen [expr {[stripe core_wide1 0] - 0.18}] $core(right)
 }
 
 # Place the level and degeneration resistors as one row of equal segments, a dummy at each end
@@ -136,24 +113,24 @@ proc draw_resistors {} {
     set yt [expr {$yc + 5.095}]
     rect m1 [expr {$x - 0.115}] $yb [expr {$x + 0.115}] $yt
     via1 $x $yb
-    stub $x 0.5 $yb
+    drop $x 0.5 $yb
   }
 
   # Join degen to the wide units' sources, the far end to the rail
-  lassign [snake_contact res_degen -1] x y
+  lassign [resistor_contact res_degen -1] x y
   via1 $x $y
-  stub $x $y $core(y_degen)
-  track $core(y_degen) [expr {$x - 5.0}] [expr {$x + 0.18}]
-  lassign [snake_contact res_degen 1] x y
+  drop $x $y $core(y_degen)
+  bar $core(y_degen) [expr {$x - 5.0}] [expr {$x + 0.18}]
+  lassign [resistor_contact res_degen 1] x y
   via1 $x $y
-  stub $x 0.5 $y
+  drop $x 0.5 $y
 
   # Join the level resistor to vn and take vr up
-  lassign [snake_contact res_level 1] x y
+  lassign [resistor_contact res_level 1] x y
   via1 $x $y
-  stub $x $y $core(y_vn)
-  track $core(y_vn) [expr {$x - 50.0}] [expr {$x + 0.18}]
-  lassign [snake_contact res_level -1] x y
+  drop $x $y $core(y_vn)
+  bar $core(y_vn) [expr {$x - 50.0}] [expr {$x + 0.18}]
+  lassign [resistor_contact res_level -1] x y
   via1 $x $y
   set core(x_vr) $x
   set core(y_vr) $y
@@ -183,7 +160,7 @@ proc draw_decoupler {} {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
       }
     }
-    stub $x $y_low $y_high
+    drop $x $y_low $y_high
     rise $x 0.5 $y_low
   }
 
@@ -193,18 +170,6 @@ proc draw_decoupler {} {
 }
 
 # Common-mode buffer and start-up
-
-# Run stripes into the guard ring on the side without gate pads
-# Without pads the diffusion ends 0.475 um inside the ring's centre line.
-proc stripes_to_ring {name stripes side} {
-  set yr [ring_y $name $side]
-  set yd [expr {$yr - $side * 0.6}]
-  foreach k $stripes {
-    set x [stripe $name $k]
-    rect m1 [expr {$x - 0.115}] [expr {min($yr, $yd)}] [expr {$x + 0.115}] [expr {max($yr, $yd)}]
-    via1 $x $yr
-  }
-}
 
 # Tie a dummy finger's gate pad to the ring over its outer stripe
 # The kit's tie between the stripes leaves a notch against the ring's corner metal.
@@ -221,11 +186,11 @@ proc tie_dummy {name f side} {
   rect m1 $x1 [expr {min($yp, $yr)}] $x2 [expr {max($yp, $yr)}]
 }
 
-# Drop a vss stub from (x, y) to the vss track
+# Drop a vss drop from (x, y) to the vss track
 proc to_vss {x y} {
   global upper
   via1 $x $y
-  stub $x $upper(vss) $y
+  drop $x $upper(vss) $y
 }
 
 proc draw_buffer {} {
@@ -233,7 +198,7 @@ proc draw_buffer {} {
   set bottom 16.5
   set nmos sky130_fd_pr__nfet_01v8_lvt
 
-  # Set the vss track and the channel tracks under the PMOS rows
+  # Set the vss bar and the channel tracks under the PMOS rows
   set upper(vss) 15.6
   foreach {net y} {vcm 35.3 vg 36.1 start 36.9 vp_follower 37.7 vp 38.5 vcm_drive 39.3} { set upper($net) $y }
 
@@ -244,7 +209,7 @@ proc draw_buffer {} {
   rise $x 26.5 $upper(vcm)
   via1 $x 23.5
   via1 $upper(x_damp) 23.5
-  track 23.5 $upper(x_damp) $x
+  bar 23.5 $upper(x_damp) $x
 
   # Place the follower gate capacitor
   place gate_decouple $nmos left 110.0 bottom $bottom w 10 l 4 nf 2 guard 1 botc 0 viagb 100
@@ -272,7 +237,7 @@ proc draw_buffer {} {
   set yg [gate_bar start_kick 1 1 1]
   set x [finger start_kick 1]
   via1 $x $yg
-  track $yg 130.72 [expr {$x + 0.18}]
+  bar $yg 130.72 [expr {$x + 0.18}]
   rise 130.9 $yg $upper(start)
 
   # Place the vcm sink
@@ -300,7 +265,7 @@ proc draw_buffer {} {
   via1 $x $yg
   rise $x $yg $upper(vg)
   strap replica {0 2} -3.0
-  track $y_low [stripe replica 2] $core(x_vr)
+  bar $y_low [stripe replica 2] $core(x_vr)
   rise $core(x_vr) $core(y_vr) $y_low
   via1 [stripe replica 1] $y_high
   rise [stripe replica 1] $y_high $upper(vg)
@@ -309,11 +274,11 @@ proc draw_buffer {} {
   via1 $x $yg
   rise $x $yg $upper(vg)
 
-  # Tie the rings to the vss track, and the track to the rail
+  # Tie the rings to the vss track, and the bar to the rail
   foreach name {gate_decouple start_sense start_kick sink follower replica} {
     to_vss [param $name x] [ring_y $name -1]
   }
-  track $upper(vss) 104.0 321.0
+  bar $upper(vss) 104.0 321.0
   foreach x {112.0 180.0 265.0} { rise $x 0.5 $upper(vss) }
 
   # Take vr and vp_follower up from the core row
@@ -339,7 +304,7 @@ proc draw_mirror {height} {
   strap diode_row {4 6} -1.5
   foreach k {0 5 10} {
     set x [stripe diode_row $k]
-    stub $x [expr {[param diode_row y] + 3.5}] [ring_y diode_row 1]
+    drop $x [expr {[param diode_row y] + 3.5}] [ring_y diode_row 1]
     via1 $x [ring_y diode_row 1]
   }
   set yg_diode [gate_bar diode_row 2 9 -1]
@@ -350,7 +315,7 @@ proc draw_mirror {height} {
   strap output_row [list 0 1 3 5 7 9 11 13 15 17 18] 4.0
   foreach k {0 9 18} {
     set x [stripe output_row $k]
-    stub $x [expr {[param output_row y] + 4.0}] [ring_y output_row 1]
+    drop $x [expr {[param output_row y] + 4.0}] [ring_y output_row 1]
     via1 $x [ring_y output_row 1]
   }
   set yg_output [gate_bar output_row 2 17 -1]
@@ -361,7 +326,7 @@ proc draw_mirror {height} {
   foreach x {125.0 195.0 250.0} {
     via1 $x [ring_y output_row 1]
     via1 $x [ring_y diode_row -1]
-    stub $x [ring_y output_row 1] [ring_y diode_row -1]
+    drop $x [ring_y output_row 1] [ring_y diode_row -1]
   }
 
   # Take each output up to its pad on the top edge
@@ -382,13 +347,13 @@ proc draw_mirror {height} {
   via2 $x $yg_diode
   rise $x $core(y_vp) [expr {[param diode_row y] - 3.5}]
   via2 $x $upper(vp)
-  track $upper(vp) [stripe start_kick 1] [expr {$x + 0.18}]
+  bar $upper(vp) [stripe start_kick 1] [expr {$x + 0.18}]
   set upper(x_vp) $x
 
   # Run vg from the copy's drains down to its track
   set x [stripe diode_row 6]
   rise $x $upper(vg) [expr {[param diode_row y] - 1.5}]
-  track $upper(vg) [finger gate_decouple 1] [expr {[stripe replica 1] + 0.18}]
+  bar $upper(vg) [finger gate_decouple 1] [expr {[stripe replica 1] + 0.18}]
 }
 
 # Follower bias mirror, shunt and start-up pull-up
@@ -401,7 +366,7 @@ proc draw_follower_bias {height width} {
   strap follower_mirror {0 2 4 6} 5.0
   foreach k {0 6} {
     set x [stripe follower_mirror $k]
-    stub $x [expr {$y + 5.0}] [ring_y follower_mirror 1]
+    drop $x [expr {$y + 5.0}] [ring_y follower_mirror 1]
     via1 $x [ring_y follower_mirror 1]
   }
   set yg [gate_bar follower_mirror 1 6 -1]
@@ -410,19 +375,19 @@ proc draw_follower_bias {height width} {
   set x [stripe follower_mirror 3]
   via1 $x [expr {$y - 5.0}]
   via1 $x $yg
-  stub $x $yg [expr {$y - 5.0}]
+  drop $x $yg [expr {$y - 5.0}]
 
   # Bring vp_follower up to the gates
   set x [finger follower_mirror 1]
   via1 $x $yg
   rise $x $upper(vp_follower) $yg
-  track $upper(vp_follower) $core(x_follower_leg) [expr {$x + 0.18}]
+  bar $upper(vp_follower) $core(x_follower_leg) [expr {$x + 0.18}]
 
-  # Take vcm_drive down to its track and out to the right edge
+  # Take vcm_drive down to its bar and out to the right edge
   strap follower_mirror {1 5} -2.0
   set x [stripe follower_mirror 5]
   rise $x $upper(vcm_drive) [expr {$y - 2.0}]
-  track $upper(vcm_drive) [stripe follower 1] $width
+  bar $upper(vcm_drive) [stripe follower 1] $width
   via2 [expr {$width - 0.5}] $upper(vcm_drive)
   pin vcm_drive metal3 [expr {$width - 1.0}] [expr {$upper(vcm_drive) - 0.5}] $width [expr {$upper(vcm_drive) + 0.5}]
 
@@ -431,18 +396,18 @@ proc draw_follower_bias {height width} {
   set y [param shunt y]
   set x [stripe shunt 0]
   via1 $x [expr {$y + 5.0}]
-  stub $x [expr {$y + 5.0}] [ring_y shunt 1]
+  drop $x [expr {$y + 5.0}] [ring_y shunt 1]
   via1 $x [ring_y shunt 1]
   set x [stripe shunt 1]
   via1 $x [expr {$y - 5.0}]
   rise $x $upper(vcm) [expr {$y - 5.0}]
-  track $upper(vcm) [param damp x] $width
+  bar $upper(vcm) [param damp x] $width
   via2 [expr {$width - 0.5}] $upper(vcm)
   pin vcm metal3 [expr {$width - 1.0}] [expr {$upper(vcm) - 0.5}] $width [expr {$upper(vcm) + 0.5}]
   gate_bar shunt 1 1 1
   set yg [gate_bar shunt 1 1 -1]
   via1 [param shunt x] $yg
-  track $yg [param shunt x] $width
+  bar $yg [param shunt x] $width
   via2 [expr {$width - 0.5}] $yg
   pin vcm_gate metal3 [expr {$width - 1.0}] [expr {$yg - 0.5}] $width [expr {$yg + 0.5}]
 
@@ -453,11 +418,11 @@ proc draw_follower_bias {height width} {
   via1 $x $y
   via1 $x [ring_y start_up 1]
   via1 $x [ring_y follower_mirror -1]
-  stub $x $y [ring_y follower_mirror -1]
+  drop $x $y [ring_y follower_mirror -1]
   set x [stripe start_up 1]
   via1 $x $y
   rise $x $upper(start) $y
-  track $upper(start) [stripe start_sense 1] [expr {$x + 0.18}]
+  bar $upper(start) [stripe start_sense 1] [expr {$x + 0.18}]
   set yg [gate_bar start_up 1 1 -1]
   set x [finger start_up 1]
   via1 $x $yg

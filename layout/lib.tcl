@@ -152,16 +152,18 @@ proc tie_gate {name f side} {
 }
 
 # Find the centre of a snake resistor's end contact, first (-1) or last (1)
-# The snake's fingers sit at the width plus 0.48 um, and its 2.16 um end contacts lie inside the
-# length l of the end fingers. An odd count ends at the top, an even one at the bottom.
+# The snake's fingers sit at the width plus 0.48 um. An odd count ends at the top, an even one at the
+# bottom. The 0.35 um generator puts its 2.16 um end contacts inside the length l of the end fingers,
+# and the wider ones put them 1.08 um inside the outline.
 proc resistor_end {name side} {
   set count [param $name nx]
   set x [expr {[param $name x] + $side * ($count - 1) / 2.0 * ([param $name w] + 0.48)}]
-  set reach [expr {[param $name l] / 2.0 - 1.08}]
-  if {$side > 0 && $count % 2 == 1} {
-    set y [expr {[param $name y] + $reach}]
+  set top [expr {$side > 0 && $count % 2 == 1}]
+  if {[param $name w] < 0.5} {
+    set reach [expr {[param $name l] / 2.0 - 1.08}]
+    set y [expr {[param $name y] + ($top ? $reach : -$reach)}]
   } else {
-    set y [expr {[param $name y] - $reach}]
+    set y [expr {$top ? [edge $name top] - 1.08 : [edge $name bottom] + 1.08}]
   }
   return [list $x $y]
 }
