@@ -30,7 +30,7 @@ venv: $(PYTHON)
 # Drawn blocks, each written under build/layout/BLOCK
 # Every layout/BLOCK.tcl but the shared procedures is a block.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := $(sort $(basename $(notdir $(filter-out layout/lib.tcl layout/ingtot.tcl,$(wildcard layout/*.tcl)))))
+BLOCKS := $(sort $(basename $(notdir $(filter-out layout/lib.tcl layout/ingtot.tcl layout/ingtot_pair.tcl,$(wildcard layout/*.tcl)))))
 layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds) $(if $(wildcard layout/ingtot.tcl),build/layout/ingtot/ingtot.gds)
 
 define block_layout
@@ -44,11 +44,12 @@ endef
 $(foreach block,$(BLOCKS),$(eval $(call block_layout,$(block))))
 
 # Whole macro from the drawn blocks, with its LEF and a pair of abutted macros
-build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/lib.tcl $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
+build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/ingtot_pair.tcl layout/lib.tcl $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
 	rm -rf build/layout/ingtot
 	mkdir -p build/layout/ingtot
 	cd build/layout/ingtot && $(MAGIC) ../../../layout/ingtot.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@! grep -i -e "error" -e "must be at least" build/layout/ingtot/magic.log
+	cd build/layout/ingtot && $(MAGIC) ../../../layout/ingtot_pair.tcl < /dev/null > pair.log 2>&1 || { tail -20 pair.log; exit 1; }
+	@! grep -i -e "error" -e "must be at least" build/layout/ingtot/magic.log build/layout/ingtot/pair.log
 	@test -s $@ && test -s build/layout/ingtot/ingtot.lef && test -s build/layout/ingtot/ingtot_pair.gds
 	@echo "layout: wrote $@, ingtot.lef and ingtot_pair.gds"
 

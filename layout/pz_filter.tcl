@@ -139,12 +139,10 @@ proc draw_pz_filter {} {
   path m3 0.3 [expr {$x_c + 24.0}] $y_n [expr {$width - 0.3}] $y_n
   pin n metal3 [expr {$width - 1.0}] [expr {$y_n - 0.5}] $width [expr {$y_n + 0.5}]
 
-  # Run x to the bypass gate and up to the top edge
-  path m2 0.2 $x_x1 $y_x $x_left $y_x
-  set x_port [expr {$x_left - 1.5}]
-  via2 $x_port $y_x
-  path m3 0.2 $x_port $y_x $x_port [expr {$height - 0.5}]
-  pin x metal3 [expr {$x_port - 0.5}] [expr {$height - 1.0}] [expr {$x_port + 0.5}] $height
+  # Run x from the left edge to the bypass gate
+  path m2 0.2 0.7 $y_x $x_left $y_x
+  via2 0.9 $y_x
+  pin x metal3 0 [expr {$y_x - 0.5}] 1.5 [expr {$y_x + 0.5}]
 
   # Join the inverter drains into pz_off
   set x_drain [stripe pz_inv_n 1]

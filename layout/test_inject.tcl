@@ -42,7 +42,7 @@ proc draw_test_inject {} {
 
   # Place the injection capacitor as five abutted units
   # Abutted units share their bottom plates (in); each top plate (plate) rises on m4 to one bar above the row.
-  set x_c 3.0
+  set x_c 4.5
   set pitch 33.46
   foreach i {1 2 3 4 5} {
     place ti_cap$i sky130_fd_pr__cap_mim_m3_1 left [expr {$x_c + ($i - 1) * $pitch}] bottom 1.6 \
@@ -110,7 +110,7 @@ proc draw_test_inject {} {
   via1 [param ti_inv_p x] [ring_y ti_inv_p 1]
   stripe_to_ring ti_inv_n 0 -1
   stripe_to_ring ti_inv_p 0 1
-  set width [expr {[edge ti_inv_n right] + 3.0}]
+  set width [expr {[edge ti_inv_n right] + 5.0}]
 
   # Join the inverter drains into enable_b
   set x_drain [stripe ti_inv_n 1]
@@ -129,7 +129,7 @@ proc draw_test_inject {} {
   set x_gn [expr {$x_out + 0.7}]
   set y_gn [gate_out_to ti_pass_n 1 $x_gn]
   path m2 0.14 $x_gn $y_gn $x_gn $y_en $x_en $y_en
-  set x_port [expr {$width - 1.5}]
+  set x_port [expr {$width - 4.0}]
   via1 $x_port $y_en
   path m1 0.14 $x_en $y_en $x_port $y_en
   via2 $x_port $y_en
