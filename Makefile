@@ -15,7 +15,7 @@ CHARACTERISE_BENCHES ?= readout_range tot dark settling power zin_phase psrr tot
 CHARACTERISE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CHARACTERISE_TT_ONLY := tot_threshold
 
-.PHONY: all readout venv layout model plots test check signoff sim op crossings replay characterise clean
+.PHONY: all readout venv layout wires model plots test check signoff sim op crossings replay characterise clean
 
 all: readout
 
@@ -52,6 +52,13 @@ build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/ingtot_pair.tcl layout/
 	@! grep -i -e "error" -e "must be at least" build/layout/ingtot/magic.log build/layout/ingtot/pair.log
 	@test -s $@ && test -s build/layout/ingtot/ingtot.lef && test -s build/layout/ingtot/ingtot_pair.gds
 	@echo "layout: wrote $@, ingtot.lef and ingtot_pair.gds"
+
+# Top-level wire loads for the channel benches, from the drawn macro less its leaves
+# (benches/wire_values.inc is committed)
+wires: layout $(PYTHON)
+	signoff extract signoff/macro.toml ingtot
+	signoff extract signoff/ingtot.toml fe_core pz_filter tia discriminator bias_gen test_inject
+	$(PYTHON) -m meas.wires build/extracted benches/wire_values.inc
 
 # Behavioural model, compiled for ngspice
 model: build/model/ingtot.osdi
