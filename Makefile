@@ -71,8 +71,9 @@ build/model/ingtot.osdi: model/ingtot.va
 # Plots for the documents, outside CI, after make signoff and make characterise ($(PYTHON_EXE) has the
 # klayout module)
 plots: layout $(PYTHON)
-	$(PYTHON_EXE) layout/plot.py build/layout/fe_core/fe_core.gds doc/fe_core_layout.png \
-	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	@set -e; for cell in fe_core ingtot; do \
+	  $(PYTHON_EXE) layout/plot.py build/layout/$$cell/$$cell.gds doc/$${cell}_layout.png \
+	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp; done
 	$(PYTHON) -m doc.plots build/signoff/ingtot doc
 	$(PYTHON) -m doc.plots characterisation doc/characterisation.rst doc
 
