@@ -55,10 +55,7 @@ def main(gds, png, lyp):
     box = top.dbbox()
     sides = {}
     for name, place in pins(layout, top).items():
-        if name in SUPPLIES:
-            side, place = "left", db.DPoint(box.left, place.y)
-        else:
-            side = nearest_edge(box, place)
+        side = "left" if name in SUPPLIES else nearest_edge(box, place)
         sides.setdefault(side, []).append((place, name))
     for side, marks in sides.items():
         along = "x" if side in ("top", "bottom") else "y"
