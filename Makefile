@@ -15,7 +15,7 @@ CHARACTERISE_BENCHES ?= readout_range tot dark settling power zin_phase psrr tot
 CHARACTERISE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CHARACTERISE_TT_ONLY := tot_threshold
 
-.PHONY: all readout venv layout wires model plots test check signoff sim op crossings replay characterise clean
+.PHONY: all readout venv layout wires wires-check model plots test check signoff sim op crossings replay characterise clean
 
 all: readout
 
@@ -55,10 +55,10 @@ build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/ingtot_pair.tcl layout/
 
 # Top-level wire loads for the channel benches, from the drawn macro less its leaves
 # (benches/wire_values.inc is committed)
-wires: layout $(PYTHON)
+wires wires-check: layout $(PYTHON)
 	signoff extract signoff/macro.toml ingtot
 	signoff extract signoff/ingtot.toml fe_core pz_filter tia discriminator bias_gen test_inject
-	$(PYTHON) -m meas.wires build/extracted benches/wire_values.inc
+	$(PYTHON) -m meas.wires $(if $(filter wires,$@),write,check) build/extracted benches/wire_values.inc
 
 # Behavioural model, compiled for ngspice
 model: build/model/ingtot.osdi
@@ -139,7 +139,7 @@ signoff: $(PYTHON) layout model
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config -j $(JOBS); done
 
-check: test signoff
+check: test wires-check signoff
 
 clean:
 	rm -rf build spec

@@ -46,3 +46,13 @@ def test_a_net_missing_from_the_macro_fails():
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError):
         wires.write(tmp_path, tmp_path / "wire_values.inc")
+
+
+def test_a_stale_include_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(wires, "parameters", lambda folder: ".param wire_in=1.00f")
+    include = tmp_path / "wire_values.inc"
+    include.write_text("* Top-level wire loads\n.param wire_in=2.00f\n")
+    with pytest.raises(MeasureError):
+        wires.check(tmp_path, include)
+    include.write_text("* Top-level wire loads\n.param wire_in=1.00f\n")
+    wires.check(tmp_path, include)
