@@ -345,3 +345,55 @@ a transient operating point at each step. Both outputs are now held by 0 V sourc
 
 A hand-run ngspice does not find the kit's OSDI settings unless SPICE_USERINIT_DIR points at the
 folder of the run's ``.spiceinit`` (``spice/`` of a signoff run folder).
+
+Drawing the blocks
+------------------
+These were met while each block was drawn and were mended before it passed DRC and LVS
+(``signoff run`` of its own configuration, ``--only drawn``).
+
+- A shared procedure named ``snap`` replaced Magic's command of that name, which the kit's device
+  generator calls, so every generated device came out empty. The procedure is now ``on_grid``.
+- The native device's gate pads sit 2.5 nm off the 5 nm grid. A via box there rounded to 0.255 um,
+  and the kit's via routine skipped it with no more than a printed line, so the comparator's inm
+  was open in LVS. Gate heights are snapped now, and ``make layout`` fails on that line.
+- The kit's generator alternates the gate contacts of 0.15 um fingers between the two sides, which
+  left m1 spacing and area faults under the gate bars of the canceller's bypass gate and the
+  injector's transmission gate. Both are one-finger devices now.
+- R1 was drawn as six straight strips in series between two dummy strips, and LVS compared their
+  merged 49.3 um with the schematic's single 54.3 um resistor. Each strip has its own heads, about
+  685 ohm at 0.35 um in the kit's model, so the schematic now holds the same six strips of 8.22 um,
+  which give the single resistor's 50.3 kohm.
+- Dummy MIM units and the contact of C1's top plate sat closer than 1.2 um to C1's bottom plate
+  (capm.2b), and a port's m3 closer than 1.34 um to the capacitor (capm.11). They were moved out.
+- In the transimpedance stage, dummy gates floated where a device had gate pads on one side only,
+  the pair's ring vias collided at its corners, a drain via sat too close to the vcn diode's gate
+  bar, the output's m3 landing was 0.35 um from the feedback capacitor's bottom plate, and Rf's
+  snake extracted 58.35 um for 60 um, because Magic counts its three bends 3.77 um short. Each was
+  mended in the script, and the snake's segments are 15.94 um.
+- In the reference, the contacts of its 1.41 um snakes landed inside the resistor body, because the
+  shared contact procedure knew only the 0.35 um generator, which puts its end contacts inside the
+  end fingers. The procedure now takes the wider generators' contacts 1.08 um inside the outline.
+  The dummy units' gates floated on rings drawn in li only, one 12-finger decoupling capacitor put
+  n-diffusion 26 um from its ring (LU.2), and the unused top gate pad of the shunt was under the m1
+  area rule. The rings carry m1 and vias now, the capacitor is two halves of six 100 um fingers in
+  one shared ring, and the pad has a gate bar.
+
+Drawing the macro
+-----------------
+- Each block's supply rail had its own m5 strap across the macro, but the straps of one supply met
+  only inside the blocks that they serve, so LVS found vdd in five pieces. An m4 trunk at each edge
+  of the macro, vdd at the left and vss at the right, now joins every strap of its supply.
+- The first pair of abutted macros lost the resistor and implant layers of every subcell in its
+  GDS (rpm.1a in DRC, every resistor extracted as res_generic_po), because Magic drops such layers
+  on a second GDS write in one session. ``layout/ingtot_pair.tcl`` now writes the pair in a run of
+  its own.
+- The pair's pins landed at twice their place, because Magic's ``box`` without a unit reads lambda
+  while ``box values`` reports internal units. The pair script now works in um.
+- The LEF's size came out twice the macro's, since the FIXED_BBOX property is read in lambda. The
+  script halves the box values that it writes there.
+- The top-level script kept each block's origin and its port boxes in one array, and the port x of
+  the canceller and of the amplifier overwrote the block's x. Ports have keys of their own now.
+- Magic's hierarchical extraction of the macro gave negative capacitance on n, x and vcm in the top
+  cell, since it corrects there for what the top-level wires shield in the blocks. The wire loads
+  of the channel benches are therefore each net's capacitance in the flat extraction of the macro
+  less what the extracted leaves hold on the same ports (``make wires``).
