@@ -15,7 +15,7 @@ CHARACTERISE_BENCHES ?= readout_range tot dark settling power zin_phase psrr tot
 CHARACTERISE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CHARACTERISE_TT_ONLY := tot_threshold
 
-.PHONY: all readout venv layout model plots test check signoff sim op crossings replay characterise clean
+.PHONY: all readout venv layout extracted model plots test check signoff sim op crossings replay characterise clean
 
 all: readout
 
@@ -28,9 +28,9 @@ $(PYTHON): requirements.txt
 venv: $(PYTHON)
 
 # Drawn blocks, each written under build/layout/BLOCK
-# Every layout/BLOCK.tcl but the shared procedures is a block.
+# Every layout/BLOCK.tcl but the shared procedures and the merged extraction is a block.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := $(sort $(basename $(notdir $(filter-out layout/lib.tcl layout/ingtot.tcl,$(wildcard layout/*.tcl)))))
+BLOCKS := $(sort $(basename $(notdir $(filter-out layout/lib.tcl layout/extract.tcl layout/ingtot.tcl,$(wildcard layout/*.tcl)))))
 layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds) $(if $(wildcard layout/ingtot.tcl),build/layout/ingtot/ingtot.gds)
 
 define block_layout
@@ -42,6 +42,21 @@ build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl
 	@test -s $$@ && echo "layout: wrote $$@"
 endef
 $(foreach block,$(BLOCKS),$(eval $(call block_layout,$(block))))
+
+# Merged extractions of the drawn blocks whose parallel fingers merge, for their extracted key in
+# signoff/ingtot.toml
+MERGED := fe_core bias_gen tia discriminator
+extracted: $(foreach block,$(MERGED),build/extracted/$(block).spice)
+
+define block_extracted
+build/extracted/$(1).spice: build/layout/$(1)/$(1).gds layout/extract.tcl
+	rm -rf build/extracted/work/$(1)
+	mkdir -p build/extracted/work/$(1)
+	cd build/extracted/work/$(1) && BLOCK=$(1) $$(MAGIC) ../../../../layout/extract.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@! grep -i "error" build/extracted/work/$(1)/magic.log
+	@grep -q "^\.ends $(1)" $$@ && echo "extracted: wrote $$@"
+endef
+$(foreach block,$(MERGED),$(eval $(call block_extracted,$(block))))
 
 # Whole macro from the drawn blocks, with its LEF and a pair of abutted macros
 build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/lib.tcl $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
@@ -69,11 +84,11 @@ plots: layout $(PYTHON)
 	$(PYTHON) -m doc.plots characterisation doc/characterisation.rst doc
 
 # Main function at one corner
-readout: $(PYTHON) layout model
+readout: $(PYTHON) layout extracted model
 	signoff sim signoff/ingtot.toml readout --corner $(CORNER) -j 1
 
 # One bench while designing: make sim BENCH=pulse CORNER=ss_cold
-sim: $(PYTHON) layout model
+sim: $(PYTHON) layout extracted model
 	signoff sim signoff/ingtot.toml $(BENCH) --corner $(CORNER) -j 1
 
 # Operating point of the front end and the TIA at each corner
@@ -99,7 +114,7 @@ crossing-%: $(PYTHON)
 	  > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; test $$status -le 1
 
 # Model replay at each corner, outside CI: the transistors' copy in place of the model's
-replay: $(PYTHON) model
+replay: $(PYTHON) layout extracted model
 	rm -rf build/replay
 	@set -e; for corner in $(REPLAY_CORNERS); do \
 	  signoff sim sweeps/replay.toml replay --corner $$corner -j 1 --out build/replay/$$corner; done
@@ -108,7 +123,7 @@ replay: $(PYTHON) model
 # Channel characterisation for the datasheet, outside CI, on the extracted core
 # A run that fails prints no figures at its corner, and the record refuses a figure missing at any
 # corner. The power bench's row is judged at every corner here, so a missed row alone passes.
-characterise: $(PYTHON) layout model
+characterise: $(PYTHON) layout extracted model
 	rm -rf build/characterise
 	$(PYTHON) -m meas.characterise check sweeps/characterise.toml build/characterise $(CHARACTERISE_BENCHES)
 	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(addprefix characterise-,$(CHARACTERISE_BENCHES))
@@ -126,7 +141,7 @@ characterise-%: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) layout model
+signoff: $(PYTHON) layout extracted model
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config -j $(JOBS); done
 

@@ -1,5 +1,14 @@
 * ingtot mismatch yield of the readout
 
+* Keep only the windows that decide firing and quiet
+* The photoelectron peaks about 10 ns after it arrives, and the channel is within 1 mV of its baseline
+* 100 ns after the 0.3 photoelectron at 600 ns, so the threshold pass ends at 200 ns and the sample at
+* 700 ns. The other readout benches keep their 400 ns and 1 us.
+.control
+set threshold_end = 200n
+set readout_end = 700n
+.endc
+
 .include readout.inc
 
 * Photoelectron amplitude of the sample at its threshold
