@@ -271,7 +271,7 @@ RECORD = {
                       + [f"baseline_shift_{current}ua_mv_per_ua" for _, _, current in READOUT_CASES[3:]]),
 }
 
-EXTRACTED = "* fe_core, extracted by Magic"
+LEAVES = ("fe_core", "pz_filter", "tia", "discriminator", "bias_gen", "test_inject")
 
 
 def check_benches(config, benches):
@@ -282,12 +282,14 @@ def check_benches(config, benches):
 
 
 def check_netlists(folder, bench, corners):
-    """Every run simulated fe_core from its extraction and every other block from its schematic."""
+    """Every run simulated each leaf of the channel from its drawing."""
     for corner in corners:
         lines = read_text(Path(folder) / bench / "spec" / bench / corner / "cells.spice").splitlines()
-        marks = [line for line in lines if "extracted" in line.lower()]
-        if marks != [EXTRACTED]:
-            raise MeasureError(f"{bench} at {corner} did not simulate the extracted fe_core alone: {marks or 'no extraction'}")
+        drawn = {line[2:].split(",")[0] for line in lines
+                 if line.startswith("* ") and "," in line and "extract" in line.lower()}
+        if drawn != set(LEAVES):
+            missing = sorted(set(LEAVES) - drawn)
+            raise MeasureError(f"{bench} at {corner} simulated {', '.join(missing)} from the schematic")
 
 
 def bench_table(folder, bench):

@@ -146,7 +146,11 @@ def test_tot_threshold_with_a_garbled_table_fails(tmp_path):
 
 # Record
 
-def write_run(folder, bench, corners, values, netlist="* fe_core, extracted by Magic\n"):
+DRAWN = "".join(f"* {leaf}, extracted by Magic\n" for leaf in ("fe_core", "pz_filter", "tia", "discriminator",
+                                                                  "bias_gen", "test_inject"))
+
+
+def write_run(folder, bench, corners, values, netlist=DRAWN):
     lines = [f"{bench} {corner}: " + ", ".join(f"{name}={value}" for name, value in values.items()) for corner in corners]
     (folder / f"{bench}.log").write_text("\n".join(lines) + "\n")
     for corner in corners:
@@ -172,9 +176,9 @@ def test_record_refuses_a_missing_figure_or_corner(tmp_path):
         characterise.bench_table(other, "psrr")
 
 
-def test_record_refuses_a_schematic_core(tmp_path):
+def test_record_refuses_a_schematic_leaf(tmp_path):
     write_run(tmp_path, "psrr", characterise.CORNERS, {"psrr_1k_db": 30, "psrr_100k_db": 29, "psrr_10meg_db": -9},
-              netlist="* fe_core\n")
+              netlist=DRAWN.replace("* tia, extracted by Magic", "* tia"))
     with pytest.raises(MeasureError):
         characterise.bench_table(tmp_path, "psrr")
 
