@@ -291,8 +291,9 @@ After the core was drawn and the model ran
 ------------------------------------------
 
 The landed tree was rerun on a clean clone, and the drawn core, the model and the documents were
-read against that run. Cases 35 to 39 concern the modes and the whole drawn macro, which are not
-built yet. Each is listed in ``signoff/pending`` until its part is built.
+read against that run. Cases 35 to 39 concern the modes and the whole drawn macro. Cases 38 and 39
+are built with the drawn macro. Cases 35 to 37 concern the modes, which are not built yet, and stay
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -351,13 +352,67 @@ built yet. Each is listed in ``signoff/pending`` until its part is built.
    * - 38
      - Extracting every leaf would take CI near 43 minutes.
      - serious
-     - Not built yet. MOS capacitors with few wide fingers or MIM, merged parallel devices, and a
-       yield deck with only its deciding window. CI time is recorded after each step.
-     - the CI log; pending list (pz_filter, tia, discriminator, bias_gen, test_inject)
+     - The MOS capacitors have few wide fingers (the reference's decoupling capacitor has 12 of
+       100 um instead of 120), and the channel's benches simulate Magic's extraction with parallel
+       fingers merged (``make merged``, 154 devices against 527), each merged device carrying
+       ``mult`` so that its mismatch is that of its separate fingers. LVS and the capacitance check
+       hold the merged netlists to the drawing. The yield deck keeps only the window that decides
+       firing and quiet. The time of the clean-clone run is recorded in the README.
+     - the CI log; ``extracted`` keys of ``signoff/ingtot.toml``; ``yield``
    * - 39
      - Configurations for the drawn leaves, the wire loads of the top level, the macro's function
        and the abutment of two macros had blind spots in the sign-off plan.
      - serious
-     - Not built yet. One locked limits file a configuration, top-level nets as ports with their
-       extracted loads in a bench include, and a cell of two abutted macros.
-     - lock check (``signoff lock``); pending list (macro)
+     - One configuration a drawn block, each including its own locked limits file (pm_tia on the
+       drawn tia, startup on the drawn bias_gen, one project row on each other block). ingtot_open
+       brings n, x and vcm out, and ``benches/wires.inc`` loads the channel's nets with the
+       capacitance that the macro's extraction adds to its leaves (``make wires``, checked by
+       ``make check``). ``signoff/macro.toml`` holds the whole extracted macro and a pair of
+       abutted macros.
+     - lock check (``signoff lock``); ``macro.toml`` DRC, LVS, lef, fwhm_1pe and function_all;
+       ``make wires-check``
+
+After the whole macro was drawn
+-------------------------------
+
+Every block was drawn and the macro assembled from the drawn cells. The drawing and its first
+runs (one bench at one corner each, then the clean-clone CI run) were read against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 40
+     - Magic's merged netlist writes each group of parallel fingers as M=N on the kit's subcircuit.
+       The kit's models scale mismatch by sqrt(l w mult), so M alone gives the group one finger's
+       spread, about sqrt(N) too much, and the yield and matching rows would judge a wrong sample.
+     - serious
+     - The merge script gives every merged device mult = N as well. 600 draws of a four-finger
+       group spread by 1.33 % against 1.36 % for four separate fingers, and fe_core's copy-ratio
+       spread over 70 samples agrees within sampling error.
+     - ``yield``, fe_core's matching rows (finger by finger), ``layout/merge.tcl``
+   * - 41
+     - A committed wire-load include goes stale as soon as the top level moves.
+     - moderate
+     - ``make check`` extracts the macro and its leaves again and fails when the include no longer
+       holds what they give.
+     - ``make wires-check``
+   * - 42
+     - ``in`` runs 390 um up the left edge beside the vdd trunk and picks up 73 fF, and tot_out
+       runs up the same channel 6 um from vref.
+     - minor
+     - 73 fF is under 0.1 % of the smallest sensor. The coupling of tot_out into vref and in is in
+       the macro's extraction, on which the macro's rows run.
+     - ``macro.toml`` (function_all, fwhm_1pe)
+   * - 43
+     - The canceller's R1 fault patched the schematic alone, which the drawn canceller no longer
+       follows.
+     - serious
+     - The patch halves R1's strips in the drawing and in the schematic, and the fault rebuilds
+       the layout.
+     - faults ``pz_r1_half`` and ``pz_r1_half_zero``
