@@ -21,8 +21,8 @@ grows with the number of photoelectrons.
    test_in --[test_inject] (test_en)            pz_en -> canceller bypass
    bias_gen: constant-gm reference with start-up, bias legs and the buffered vcm
 
-The front end (conveyor, copy mirror and low-frequency amplifier, the cell fe_core) is drawn. The
-other blocks are schematics on the kit's devices.
+Every block is drawn, and the macro is one cell of 356.0 um by 396.4 um with its LEF (section
+Layout and abstract).
 
 Ports
 -----
@@ -32,30 +32,39 @@ Ports
 
    * - Port
      - Kind
+     - Edge, x (um)
      - Use
    * - vdd, vss
      - supply
+     - m5 straps across the width
      - one domain, 1.62 to 1.98 V
    * - in
      - analog input
+     - bottom, 2.0 to 3.0
      - SiPM anode; the anode current flows into the macro
    * - vref
      - analog input
+     - top, 5.0 to 6.0
      - anode DC reference, 1.0 to 1.2 V, through up to 1 kohm
    * - vth
      - analog input
+     - top, 218.1 to 219.1
      - threshold, set relative to the ``tia_out`` baseline (see below)
    * - test_in, test_en
      - analog, 1.8 V logic
+     - top, 188.1 to 189.1 and 206.7 to 207.7
      - injection step and its switch; ``test_en`` = 1 connects the 10 pF injection capacitor
    * - pz_en
      - 1.8 V logic
+     - top, 342.5 to 343.5
      - 1 = pole-zero cancellation on, 0 = canceller bypassed
    * - tia_out
      - analog output
+     - top, 220.1 to 221.1
      - transimpedance output, a monitor: load it with 100 fF or less
    * - tot_out
      - 1.8 V logic output
+     - top, 11.0 to 12.0
      - TOT pulse; drives one sky130_fd_sc_hd__buf_2 input and 50 fF of wire
 
 Operating conditions
@@ -89,24 +98,25 @@ Operating conditions
 Where the figures come from
 ---------------------------
 
-Every figure below comes from one of three runs, and every run simulates the same view: the
-front-end core from its drawn layout, extracted with its wiring capacitance, and the other blocks
-from their schematics with estimated wire loads. A figure marked *model* comes from the
-behavioural model.
+Every figure below names its run. A figure marked *model* comes from the behavioural model.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - What it is
+     - What it is, and the view it simulates
    * - CI
-     - ``signoff run signoff/ingtot.toml`` and ``signoff run signoff/fe_core.toml`` in the
-       clean-clone CI run recorded in the README, section CI
+     - ``signoff run`` of every configuration in ``signoff/`` in the clean-clone CI run recorded in
+       the README, section CI. The channel's rows (``ingtot.toml``) simulate every block from its
+       extracted layout, with the macro's top-level wires as the loads of ``benches/wires.inc``.
+       ``macro.toml`` simulates the whole extracted macro. Each block's own configuration
+       simulates that block extracted among the other blocks' schematics and the extracted core.
    * - characterisation
-     - ``make characterise`` on tree 00a9532, outside CI; its record is
+     - ``make characterise``, outside CI, named with its tree where it is quoted; its record is
        ``doc/characterisation.rst``, with every figure at every corner
    * - replay
-     - ``make replay`` on tree 00a9532, outside CI; its record is ``doc/replay.rst``
+     - ``make replay`` on tree 00a9532, outside CI, with the core drawn and the other blocks on
+       their schematics; its record is ``doc/replay.rst``
 
 The corners are tt (1.8 V, 27 C, typical passives), ss_cold (1.62 V, -40 C, low passives), ss_hot
 (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C,
@@ -594,6 +604,36 @@ photoelectrons at the same threshold. No TOT data enters a fit. Its worst TOT er
 is 6.1 % at tt, 4.2 % at ss_cold, 5.5 % at ss_hot, 8.8 % at ff_cold and 3.3 % at ff_hot (row model_tot, at most 10 %). ``make replay`` runs the model with its copy
 replaced by the transistors' copy current or DC curves, to show where an error comes from.
 
+Layout and abstract
+-------------------
+
+The macro is 356.0 um wide and 396.4 um tall (0.141 mm2). Channels placed side by side stand at a
+pitch of 356 um: the supply straps and the pins line up, and two abutted macros pass DRC and LVS
+together (``ingtot_pair`` in ``signoff/macro.toml``). ``make layout`` writes the GDS and the LEF
+(``build/layout/ingtot/ingtot.lef``), which holds the pins above and an obstruction over the rest
+of the cell on every layer up to m4. On m5 the macro holds only its supply straps.
+
+vdd and vss are m5 straps 1.8 um tall across the whole width, one over each block's rail. Their
+lower edges sit at these heights (um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Straps
+   * - vdd
+     - 217.4, 250.5, 255.7, 277.9, 282.9, 393.0
+   * - vss
+     - 3.9, 222.7, 352.0, 357.0
+
+Route the array's buses for vref, vth, test_in, test_en and pz_en over the top edge, where every
+channel has them at the same x. Each signal pin is a 1 um by 2 um m4 shape at its edge. Wiring of
+the array may cross the macro on m5 between the straps. The macro's wells and rings stay at least
+2 um inside its edges.
+
+.. image:: ingtot_layout.png
+   :alt: layout of the macro with its pins
+
 Planted faults
 --------------
 
@@ -638,8 +678,6 @@ What is not covered
 -------------------
 
 - The noise ratio meets 0.1 but not the 0.05 stretch row.
-- Only the front-end core is drawn. The canceller, transimpedance stage, discriminator, bias and
-  injection are simulated from their schematics with estimated wire loads.
 - Mismatch is run at tt (matching rows of the core) and at ss_cold (yield). The four corner
   crossings that the five corners leave out are run outside CI (``make crossings``).
 - The sensor is a bench model. A detached sensor, a sensor outside 68 to 220 pF and a power-down
@@ -652,7 +690,8 @@ Plots
 ``doc/plots.py`` generated the pulse, TOT, Zin and noise plots from the tables that the pulse,
 model, zin and noise benches of the CI run left in ``build/signoff/ingtot`` (``make plots``), and
 the Zin magnitude and phase plot from the characterisation record. ``layout/plot.py`` generated the
-layout plot from the drawn core.
+layout plots of the macro (section Layout and abstract) and of the front-end core from the drawn
+cells.
 
 .. image:: pulse_corners.png
    :alt: 1 photoelectron at tia_out at the five corners

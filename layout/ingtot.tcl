@@ -105,11 +105,10 @@ proc draw_ingtot {} {
   global block
 
   # Set the channels
-  # Left channel, m4 lines: in, vref, ib_ota, tot_out. Right channel: n, ib_cc.
+  # Left channel, m4 lines: in, vref, ib_ota. Right channel: n, ib_cc.
   set x_in 2.5
   set x_vref 5.5
   set x_ib_ota 8.5
-  set x_tot 11.5
   set left 14.0
   set x_n 351.5
   set x_ib_cc 353.5
@@ -275,14 +274,16 @@ proc draw_ingtot {} {
   rect m3 $x_strap [expr {min($y1, $y3)}] [block_edge tia left] [expr {max($y2, $y4)}]
   wire3 $x_strap [expr {($y1 + $y2) / 2.0}] $x_strap $y_inp [block_edge discriminator right] $y_inp
 
-  # Run tia_out, vth and ib_disc in the gap between the comparator and the amplifier
+  # Run tia_out up the gap between the comparator and the amplifier
   set x_out [expr {[block_edge discriminator right] + 3.3}]
-  set x_vth [expr {[block_edge discriminator right] + 1.3}]
-  set x_disc [expr {[block_edge discriminator right] + 2.3}]
   set y [pin_y tia out]
   m3_to_m4 $x_strap $y
   wire4 $x_strap $y $x_out $y $x_out $top
   macro_pin tia_out $x_out [expr {$height - 2.0}] $height output
+
+  # Run vth and ib_disc up the same gap
+  set x_vth [expr {[block_edge discriminator right] + 1.3}]
+  set x_disc [expr {[block_edge discriminator right] + 2.3}]
   set y [pin_y discriminator inm]
   wire3 [block_edge discriminator right] $y $x_vth $y
   m3_to_m4 $x_vth $y
@@ -300,11 +301,17 @@ proc draw_ingtot {} {
   wire4 $x $y_disc $x [expr {$y_bias + 0.5}]
   m3_to_m4 $x [expr {$y_bias + 0.5}]
 
-  # Run tot_out from the comparator to the left channel and the top edge
+  # Run tot_out over the empty row beside the comparator and up over the reference
+  # Up the left channel, its edges reached vref, ib_ota, the injection plate and in (4.2 % of A1 on
+  # tia_out at tt, extracted macro). Along the gap under the injector they reached in through the
+  # injection capacitor's bottom plates (5.8 %). This way passes over no node of the front end.
   set y [pin_y discriminator out]
-  wire3 [block_edge discriminator left] $y $x_tot $y
-  m3_to_m4 $x_tot $y
-  wire4 $x_tot $y $x_tot $top
+  set x_rise [expr {[block_edge discriminator left] - 3.8}]
+  set y_over [expr {$y_row + 38.0}]
+  set x_tot [expr {[block_edge test_inject right] - 6.0}]
+  wire3 [block_edge discriminator left] $y $x_rise $y
+  m3_to_m4 $x_rise $y
+  wire4 $x_rise $y $x_rise $y_over $x_tot $y_over $x_tot $top
   macro_pin tot_out $x_tot [expr {$height - 2.0}] $height output
 
   # Run pz_en from the canceller to the top edge

@@ -33,16 +33,18 @@ the behavioural model and what is not covered.
 
 ## Ports
 
-| port | kind | use |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| in | analog input | SiPM anode, DC current into the macro, sensor 68 to 220 pF, dark current 0 to 100 uA |
-| vref | analog input | anode DC reference, 1.0 to 1.2 V (1.1 V on the CI benches, 1.0 and 1.2 V in the characterisation) |
-| vth | analog input | threshold, set relative to the measured tia_out baseline |
-| test_in, test_en | analog, 1.8 V logic | injection step and its switch enable |
-| pz_en | 1.8 V logic | 1 = pole-zero cancellation on, 0 = bypass |
-| tia_out | analog output | transimpedance output, baseline near 0.68 V |
-| tot_out | 1.8 V logic output | TOT pulse, drives one sky130_fd_sc_hd__buf_2 and 50 fF |
+| port | kind | edge | use |
+|---|---|---|---|
+| vdd, vss | supply | m5 straps across the width | 1.62 to 1.98 V |
+| in | analog input | bottom | SiPM anode, DC current into the macro, sensor 68 to 220 pF, dark current 0 to 100 uA |
+| vref | analog input | top | anode DC reference, 1.0 to 1.2 V (1.1 V on the CI benches, 1.0 and 1.2 V in the characterisation) |
+| vth | analog input | top | threshold, set relative to the measured tia_out baseline |
+| test_in, test_en | analog, 1.8 V logic | top | injection step and its switch enable |
+| pz_en | 1.8 V logic | top | 1 = pole-zero cancellation on, 0 = bypass |
+| tia_out | analog output | top | transimpedance output, baseline near 0.68 V |
+| tot_out | 1.8 V logic output | top | TOT pulse, drives one sky130_fd_sc_hd__buf_2 and 50 fF |
+
+Section Layout gives each pin's position.
 
 ## Results
 
@@ -173,47 +175,79 @@ prints.
 
 ## Layout
 
-The front-end core is drawn. `layout/fe_core.tcl` is one Magic script that places the kit's
-device generators (sky130_fd_pr through `magic::gencell`) and paints the wiring between them.
-`make layout` runs it in batch and writes `build/layout/fe_core.gds`, with each block as a cell
-of its own. Nothing under `build/` is committed. `make plots` draws `doc/fe_core_layout.png` from
-that GDS with `layout/plot.py`, which generated the committed plot.
+Every block is drawn, and the macro is assembled from the drawn cells. Each block has one short
+Magic script (`layout/BLOCK.tcl`) that places the kit's device generators (sky130_fd_pr through
+`magic::gencell`) and paints the wiring between them, with the procedures that several scripts use
+in `layout/lib.tcl`. `layout/ingtot.tcl` reads each block's outline and port boxes from the drawn
+cell, places the blocks, wires them and writes the LEF. `layout/ingtot_pair.tcl` abuts two macros.
+`make layout` runs them all in batch and writes `build/layout/CELL/CELL.gds`. Nothing under
+`build/` is committed. `make plots` draws `doc/ingtot_layout.png` and `doc/fe_core_layout.png`
+with `layout/plot.py`, which generated the committed plots.
 
-![fe_core layout](doc/fe_core_layout.png)
+![ingtot layout](doc/ingtot_layout.png)
 
-The core is 335.5 um by 215.1 um (fe_core.area_um2 = 72151 um2). The input stage sits at the
-left, with the anode pin beside the common gate and the booster, and the coupling capacitor Cc as
-four 70 um MIM units. The low-frequency amplifier sits under it. The matched rows sit at the top
-right, with the bias lines under them. Between the two columns run m, pl and the supply trunks on
-m3, and the wires that cross the trunks hop over them on m4.
+The macro is 356.0 um wide and 396.4 um tall (0.141 mm2, ingtot.area_um2 = 141130), so an array of
+channels stands at a pitch of 356 um. The front-end core sits at the bottom, with `in` on the bottom
+edge. Above it sit, from the right, the canceller, the transimpedance stage and the comparator
+(both mirrored, so that each one's input faces the block that drives it), then the reference
+(upside down, its bias outputs facing the signal row), then the injector. The wires between the
+blocks run on m3 across the gaps and on m4 in a channel at each edge and over the reference, which
+holds no m4.
+
+| block | width x height (um) | devices extracted (merged) |
+|---|---|---|
+| fe_core | 335.5 x 215.1 | 322 (52) |
+| bias_gen | 322.7 x 70.1 | 85 (28) |
+| test_inject | 197.2 x 37.0 | 13 |
+| discriminator | 95.5 x 28.8 | 37 (20) |
+| tia | 68.2 x 56.3 | 54 (25) |
+| pz_filter | 54.0 x 34.0 | 16 |
+
+vdd and vss are m5 straps across the whole width, one over each block rail, so that abutted macros
+join their supplies. An m4 trunk at the left edge joins the vdd straps and one at the right edge the
+vss straps. Every block keeps its wells and rings inside its outline, at least 2 um from the macro's
+edges. Each pin is a 1 um by 2 um m4 shape at its edge:
+
+| pin | edge | x (um) |
+|---|---|---|
+| in | bottom | 2.0 to 3.0 |
+| vref | top | 5.0 to 6.0 |
+| tot_out | top | 11.0 to 12.0 |
+| test_in | top | 188.1 to 189.1 |
+| test_en | top | 206.7 to 207.7 |
+| vth | top | 218.1 to 219.1 |
+| tia_out | top | 220.1 to 221.1 |
+| pz_en | top | 342.5 to 343.5 |
+| vdd | m5 straps across the width | y 217.4, 250.5, 255.7, 277.9, 282.9, 393.0 (lower edges, 1.8 um tall) |
+| vss | m5 straps across the width | y 3.9, 222.7, 352.0, 357.0 (lower edges, 1.8 um tall) |
+
+`build/layout/ingtot/ingtot.lef`, which Magic writes from the drawn macro, carries the same pins
+and an obstruction over the rest. It passes signoff's lef check.
 
 | matching | how it is drawn |
 |---|---|
 | mirror input and copy, 2:1 | one diffusion of 38 fingers (5/1.5 um), units of two fingers in the pattern A B A A B A three times, a dummy at each end with its gate on the ring, one gate line |
 | MPB and the subtraction source, 2:1 | one diffusion of 50 fingers (8/2 um), the same pattern four times, dummies at both ends |
-| amplifier input pair | one diffusion, dummy A A B B B B A A dummy (common centroid), dummies on tail |
-| amplifier mirror sinks and folding sources | one diffusion each, the same pattern, dummies at both ends |
-| common gate (MCG) and booster (MB) | next to the `in` pin, with wide m2, m3 and m4 (2.2 um and more) on `in` and a 1.4 um m2 strip on the common-gate gate |
+| low-frequency amplifier's input pair, mirror sinks and folding sources | one diffusion each, dummy A A B B B B A A dummy (common centroid) |
+| TIA input pair | one diffusion, dummy A A B B B B A A dummy, its well and ring on tail |
+| TIA folding sinks and output mirror | interleaved rows with dummies |
+| comparator followers and native pair | one row each, dummy A A B B B B A A dummy |
+| comparator sinks, loads, copies, turn and pull devices | A B B A, or two-finger pairs sharing their source |
+| reference core | one row of 20 unit devices: a dummy, 8 wide units, XMref, 8 wide units, XMfollower_leg, a dummy |
+| reference PMOS mirror | diode row D A B B A D (XMdiode, XMcopy); output row D A B C D D C B A D (the four bias outputs) |
+| reference resistors | one row of equal segments: a dummy, XRdegen, XRlevel, a dummy |
+| canceller R1 and C1 | R1 as six strips in series between two dummy strips; C1 between a dummy MIM unit above and below |
+| TIA feedback resistor | a snake between two shorted dummy resistors |
+| injection resistor | the middle strip of three, between two dummy strips |
+| MOS capacitors | few wide fingers: the reference's decoupling capacitor is 12 fingers of 100 um in two halves |
 
-Every MOS has its own guard ring, tied to vss (NMOS) or vdd (PMOS) inside the cell, and the MOS
-capacitors keep their few wide fingers. The ports are labelled on m3 in the top cell:
+Every MOS has its own guard ring, tied to vss (NMOS) or vdd (PMOS) inside its block. The core's
+ports are labelled on m3 in its top cell, the other blocks' on m3 pads at their edges, with vss and
+vdd as m2 rails along each block's bottom and top.
 
-| edge | ports |
-|---|---|
-| left | in, drive and gate side by side, fo_rg and fo side by side, vref, ib_ota |
-| right | n, ib_cc |
-| supply trunks (m3, between the columns) | vdd, vss |
-
-The macro joins drive to gate and fo to fo_rg with a short strap beside the core. The loop
-benches open the loops at those pairs, so the drawn gate net enters the phase margins.
-
-`signoff run signoff/fe_core.toml` checks the core alone. In the CI run it gave zero DRC errors in Magic and in
-KLayout, an LVS match (47 devices, 11 ports), 4.4 pF of extracted wiring capacitance, and these
-figures on the extracted core:
-
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| zin_10meg (ohm) | at most 40 | 18.5 | 17.2 | 23.1 | 14.7 | 24.1 |
+`signoff run signoff/BLOCK.toml` checks each block alone, and `signoff run signoff/macro.toml` the
+whole macro and the pair. In the CI run every block, the macro and the pair gave zero DRC errors in
+Magic and in KLayout and an LVS match, and the LEF passed.
 
 ### Matching on the drawn core
 
@@ -242,14 +276,16 @@ in SIGNOFF OPEN.
 |---|---|
 | `make` | runs the readout bench at tt and prints its figures |
 | `make sim BENCH=pulse CORNER=ss_cold` | runs one bench at one corner |
-| `make layout` | draws the front-end core in Magic and writes `build/layout/fe_core.gds` |
+| `make layout` | draws every block and the macro in Magic, with the LEF and the abutted pair, under `build/layout/` |
+| `make merged` | writes Magic's extraction of fe_core, tia, discriminator and bias_gen with parallel fingers merged (`build/merged/`), which the channel benches simulate |
+| `make wires` | writes `benches/wire_values.inc`, the capacitance of the macro's top-level wires on each bench net, from the extraction of the macro less that of its leaves |
 | `make model` | compiles `model/ingtot.va` with OpenVAF into `build/model/ingtot.osdi` |
-| `make plots` | after `make signoff`, draws `doc/fe_core_layout.png` from the layout (klayout module of `$PYTHON_EXE`) and the datasheet's plots from `build/signoff/ingtot` with `doc/plots.py` |
+| `make plots` | after `make signoff`, draws the layout plots (klayout module of `$PYTHON_EXE`) and the datasheet's plots from `build/signoff/ingtot` with `doc/plots.py` |
 | `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end, the TIA and the discriminator, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
 | `make crossings` | runs the shortest bench of each block, as listed in `CROSSING_BENCHES`, at the four corner crossings outside CI and writes `doc/crossings.rst` |
 | `make characterise` | runs the datasheet's characterisation benches (`sweeps/characterise.toml`) at the five corners outside CI and writes `doc/characterisation.rst` |
 | `make replay` | runs the model with parts replaced by the transistors' own at the five corners outside CI and writes `doc/replay.rst` |
-| `make check` | builds the Python environment, runs the measurement tests and `signoff run` on each configuration in `signoff/` |
+| `make check` | builds the Python environment, runs the measurement tests, checks that `benches/wire_values.inc` matches the drawn macro, and runs `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command that CI runs.
 
@@ -270,12 +306,12 @@ row at every corner, and the datasheet's plots were drawn from that run's tables
 
 | folder | contents |
 |---|---|
-| layout/ | the Magic script of the front-end core and the script that plots it |
-| cells/ | one block a file; `ingtot.spice` holds the macro (`ingtot`) and the same channel with its four loops open (`ingtot_open`) |
-| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it, `core.inc` puts fe_core among its neighbours (wired in `neighbours.inc`), and `middlebrook.inc`, `readout.inc`, `threshold.inc` (the mismatch-free threshold with the comparator idle) and `zin.inc` are shared measurement steps; the `model_*.sp` decks are the model bench's block runs and TOT runs, which its command completes with the corner's header and cells |
+| layout/ | one Magic script a drawn block, the macro's (`ingtot.tcl`) and the pair's (`ingtot_pair.tcl`), the shared procedures (`lib.tcl`), the merged extraction (`merge.tcl`) and the script that plots a layout |
+| cells/ | one block a file; `ingtot.spice` holds the macro (`ingtot`) and the same channel with its four loops open and its top-level nets brought out (`ingtot_open`); `ingtot_pair.spice` holds two abutted macros |
+| benches/ | ngspice decks, one a bench; `fixture.inc` is the bench around the channel, `channel.inc` and `loops.inc` put the closed and the open channel on it with the top-level wire loads of `wires.inc` (values in the generated `wire_values.inc`), `macro.inc` puts the drawn macro on it, `core.inc` puts fe_core among its neighbours (wired in `neighbours.inc`), and `middlebrook.inc`, `readout.inc`, `readout_run.inc`, `pulse_run.inc`, `threshold.inc` (the mismatch-free threshold with the comparator idle) and `zin.inc` are shared measurement steps; the `model_*.sp` decks are the model bench's block runs and TOT runs, which its command completes with the corner's header and cells |
 | model/ | the behavioural model, `ingtot.va` |
-| meas/ | measurements run after the decks (FWHM, TOT, kick-back, phase margin from a Middlebrook double injection, noise contributors), the model bench (`model.py`: block runs, fits, model against transistors), the operating-point table, the corner-crossing table, the characterisation record and the model replay |
+| meas/ | measurements run after the decks (FWHM, TOT, kick-back, phase margin from a Middlebrook double injection, noise contributors), the model bench (`model.py`: block runs, fits, model against transistors), the top-level wire loads (`wires.py`), the operating-point table, the corner-crossing table, the characterisation record and the model replay |
 | tests/ | pytest tests of the measurements and of the cells' naming and junction geometry; `faults/` holds the planted faults and `cases/` the inputs that the tests write |
-| signoff/ | the configurations (`ingtot.toml` for the channel, `fe_core.toml` for the front-end core), the locked limits and the pending list |
+| signoff/ | the configurations (`ingtot.toml` for the channel, `macro.toml` for the drawn macro and the pair, and one a drawn block: `fe_core`, `pz_filter`, `tia`, `discriminator`, `bias_gen`, `test_inject`), the locked limits and the pending list |
 | sweeps/ | configurations run outside CI: the operating-point print, the corner crossings, the characterisation and the model replay |
 | doc/ | the datasheet, the design review, the design failures, the generated records (corner crossings, characterisation, model replay), and the plots with `plots.py`, which generated them |
