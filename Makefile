@@ -70,7 +70,7 @@ build/layout/ingtot/ingtot.gds: layout/ingtot.tcl layout/ingtot_pair.tcl layout/
 
 # Top-level wire loads for the channel benches, from the drawn macro less its leaves
 # (benches/wire_values.inc is committed)
-wires wires-check: layout $(PYTHON)
+wires wires-check: layout merged $(PYTHON)
 	@set -e; for cell in macro:ingtot fe_core pz_filter tia discriminator bias_gen test_inject; do \
 	  signoff extract signoff/$${cell%%:*}.toml $${cell##*:}; done
 	$(PYTHON) -m meas.wires $(if $(filter wires,$@),write,check) build/extracted benches/wire_values.inc

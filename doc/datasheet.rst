@@ -64,7 +64,7 @@ Ports
      - transimpedance output, a monitor: load it with 100 fF or less
    * - tot_out
      - 1.8 V logic output
-     - top, 11.0 to 12.0
+     - top, 204.7 to 205.7
      - TOT pulse; drives one sky130_fd_sc_hd__buf_2 input and 50 fF of wire
 
 Operating conditions

@@ -403,12 +403,10 @@ runs (one bench at one corner each, then the clean-clone CI run) were read again
        holds what they give.
      - ``make wires-check``
    * - 42
-     - ``in`` runs 390 um up the left edge beside the vdd trunk and picks up 73 fF, and tot_out
-       runs up the same channel 6 um from vref.
+     - ``in`` runs 390 um up the left edge beside the vdd trunk and picks up 73 fF.
      - minor
-     - 73 fF is under 0.1 % of the smallest sensor. The coupling of tot_out into vref and in is in
-       the macro's extraction, on which the macro's rows run.
-     - ``macro.toml`` (function_all, fwhm_1pe)
+     - 73 fF is under 0.1 % of the smallest sensor, and the channel benches carry it.
+     - ``benches/wire_values.inc``; ``macro.toml``
    * - 43
      - The canceller's R1 fault patched the schematic alone, which the drawn canceller no longer
        follows.
@@ -416,3 +414,11 @@ runs (one bench at one corner each, then the clean-clone CI run) were read again
      - The patch halves R1's strips in the drawing and in the schematic, and the fault rebuilds
        the layout.
      - faults ``pz_r1_half`` and ``pz_r1_half_zero``
+   * - 44
+     - The channel's kick-back row ran on the extracted leaves with lumped wire loads, which hold no
+       coupling between top-level wires. On the first drawn macro tot_out coupled into vref, ib_ota
+       and the anode, and the kick-back reached 4.45 % of A1 at tt against the 5 % limit.
+     - serious
+     - tot_out is routed away from every front-end node, and ``macro.toml`` holds the kick-back row
+       on the whole extracted macro at five corners.
+     - ``macro.toml`` (kickback)

@@ -397,3 +397,17 @@ Drawing the macro
   cell, since it corrects there for what the top-level wires shield in the blocks. The wire loads
   of the channel benches are therefore each net's capacitance in the flat extraction of the macro
   less what the extracted leaves hold on the same ports (``make wires``).
+
+Comparator kick-back on the drawn macro
+---------------------------------------
+The first drawn macro met function_all and fwhm_1pe, but its 1 photoelectron pulse undershot by
+8.4 % of A1 at tt against 6.8 % with the comparator idle. The kick-back bench run on the whole
+extracted macro gave 4.45 % of A1 at tt, against 0.27 % for the extracted leaves with lumped wire
+loads. tot_out rose to the top edge in the left channel, beside vref, ib_ota, the injection
+capacitor's plate and in. Removing its couplings from the extracted netlist one by one showed the
+share of each: 1.9 fF to vref gave 1.4 % of A1 and 0.74 fF to ib_ota 0.7 %, and the rest came from
+the plate, in and the reference's decoupling node. A second route along the gap under the injector
+was worse (5.8 %), because it passed the injection capacitor's bottom plates, which are in: 1.3 fF
+there alone gave 5.2 %. tot_out now leaves the comparator over the empty part of the signal row and
+rises over the reference, whose nodes under it hold picofarads: 0.68 % at tt and 0.77 % at
+ff_cold. The macro's configuration holds a kick-back row of its own since.

@@ -191,8 +191,9 @@ channels stands at a pitch of 356 um. The front-end core sits at the bottom, wit
 edge. Above it sit, from the right, the canceller, the transimpedance stage and the comparator
 (both mirrored, so that each one's input faces the block that drives it), then the reference
 (upside down, its bias outputs facing the signal row), then the injector. The wires between the
-blocks run on m3 across the gaps and on m4 in a channel at each edge and over the reference, which
-holds no m4.
+blocks run on m3 across the gaps and on m4 in a channel at each edge and over the comparator and the
+reference, which hold no m4. tot_out leaves the comparator over the empty part of the signal row
+and rises over the reference, clear of every node of the front end (section Comparator).
 
 | block | width x height (um) | devices extracted (merged) |
 |---|---|---|
@@ -212,8 +213,8 @@ edges. Each pin is a 1 um by 2 um m4 shape at its edge:
 |---|---|---|
 | in | bottom | 2.0 to 3.0 |
 | vref | top | 5.0 to 6.0 |
-| tot_out | top | 11.0 to 12.0 |
 | test_in | top | 188.1 to 189.1 |
+| tot_out | top | 204.7 to 205.7 |
 | test_en | top | 206.7 to 207.7 |
 | vth | top | 218.1 to 219.1 |
 | tia_out | top | 220.1 to 221.1 |
