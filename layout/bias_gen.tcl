@@ -288,6 +288,21 @@ proc draw_buffer {} {
 
 # PMOS mirror
 
+# Strap a PMOS row's sources to its ring and tie its end dummies, returning the gate bar's height
+# The sources are stripe 0, every odd stripe and the last; they drop to the ring at the stripes given.
+proc strap_sources {name dy drops} {
+  set last [param $name nf]
+  strap $name [row_sources $last] $dy
+  foreach k $drops {
+    set x [stripe $name $k]
+    drop $x [expr {[param $name y] + $dy}] [ring_y $name 1]
+    via1 $x [ring_y $name 1]
+  }
+  tie_dummy $name 1 1
+  tie_dummy $name $last 1
+  return [gate_bar $name 2 [expr {$last - 1}] -1]
+}
+
 # Place the diode row under the rail and the output row below it, on one centre line
 # Diode row: dummy, XMdiode (A) and XMcopy (B) as A B B A in units of two fingers, dummy. Output row:
 # dummy, XMout_cc (A), XMout_ota (B), XMout_tia (C) and XMout_disc (D) as A B C D D C B A, dummy.
@@ -299,28 +314,12 @@ proc draw_mirror {height} {
   place output_row $pmos centre $xm bottom 40.0 w 12 l 8 nf 18 guard 1 viagt 100 viagb 100
 
   # Strap the diode row
-  strap diode_row {0 1 3 5 7 9 10} 3.5
+  set yg_diode [strap_sources diode_row 3.5 {0 5 10}]
   strap diode_row {2 8} -3.5
   strap diode_row {4 6} -1.5
-  foreach k {0 5 10} {
-    set x [stripe diode_row $k]
-    drop $x [expr {[param diode_row y] + 3.5}] [ring_y diode_row 1]
-    via1 $x [ring_y diode_row 1]
-  }
-  set yg_diode [gate_bar diode_row 2 9 -1]
-  tie_dummy diode_row 1 1
-  tie_dummy diode_row 10 1
 
   # Strap the output row
-  strap output_row [list 0 1 3 5 7 9 11 13 15 17 18] 4.0
-  foreach k {0 9 18} {
-    set x [stripe output_row $k]
-    drop $x [expr {[param output_row y] + 4.0}] [ring_y output_row 1]
-    via1 $x [ring_y output_row 1]
-  }
-  set yg_output [gate_bar output_row 2 17 -1]
-  tie_dummy output_row 1 1
-  tie_dummy output_row 18 1
+  set yg_output [strap_sources output_row 4.0 {0 9 18}]
 
   # Bridge the output row's ring to the diode row's ring
   foreach x {125.0 195.0 250.0} {
@@ -455,7 +454,5 @@ name_net vp metal2 [expr {$upper(x_vp) - 2.0}] $upper(vp)
 name_net start metal2 200.0 $upper(start)
 
 # Write the views
-save bias_gen
-writeall force
-gds write bias_gen.gds
+write_cell bias_gen
 quit -noprompt

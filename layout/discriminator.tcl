@@ -40,6 +40,20 @@ proc ring_up {name stripes x rail} {
   rise $x [ring_y $name 1] $rail
 }
 
+# Join a diode's drain stripe k to its gate bar, and rise from there to its track
+proc tie_diode {name k yt} {
+  set yg [gate_y $name 1]
+  set x [stripe $name $k]
+  set xg [finger $name 1]
+  set yd [expr {[diffusion $name 1] - 0.4}]
+  via1 $xg $yg
+  via1 $x $yd
+  stub $x $yd $yg
+  rect m2 [expr {min($x, $xg) - 0.14}] [expr {$yg - 0.18}] [expr {max($x, $xg) + 0.14}] [expr {$yg + 0.18}]
+  rise $x $yg $yt
+  return $yd
+}
+
 proc draw_discriminator {} {
 
   # Set the rows, the tracks and the rails
@@ -116,13 +130,7 @@ proc draw_discriminator {} {
   stripes_to_ring $name {0} -1
   gate_bar $name 1 1 1
   set yg [gate_y $name 1]
-  set xd [stripe $name 1]
-  set yd [expr {[diffusion $name 1] - 0.4}]
-  via1 [finger $name 1] $yg
-  via1 $xd $yd
-  stub $xd $yd $yg
-  rect m2 [expr {[finger $name 1] - 0.14}] [expr {$yg - 0.18}] [expr {$xd + 0.14}] [expr {$yg + 0.18}]
-  rise $xd $yg $t(ib_disc)
+  tie_diode $name 1 $t(ib_disc)
   set left [expr {[edge $name right] + $gap}]
 
   # Place the tail
@@ -223,14 +231,8 @@ proc draw_discriminator {} {
   place $name sky130_fd_pr__nfet_01v8 left $left bottom $on_rail w 4 l 2 nf 2 guard 1 botc 0 viagb 100
   stripes_to_ring $name {1} -1
   gate_bar $name 1 2 1
-  set yg [gate_y $name 1]
-  set yd [expr {[diffusion $name 1] - 0.4}]
   set xs [stripe $name 0]
-  via1 [finger $name 1] $yg
-  via1 $xs $yd
-  stub $xs $yd $yg
-  rect m2 [expr {$xs - 0.14}] [expr {$yg - 0.18}] [expr {[finger $name 1] + 0.14}] [expr {$yg + 0.18}]
-  rise $xs $yg $t(c)
+  set yd [tie_diode $name 0 $t(c)]
   rise_from [stripe $name 2] $yd $t(second)
   track $t(c) [expr {$x_c - 0.19}] [expr {$xs + 0.19}]
   set left [expr {[edge $name right] + $gap}]
@@ -287,12 +289,5 @@ proc draw_discriminator {} {
 }
 
 # Draw the block
-cellname rename (UNNAMED) discriminator
-load discriminator
-draw_discriminator
-
-# Write the views
-save discriminator
-writeall force
-gds write discriminator.gds
+draw_cell discriminator
 quit -noprompt

@@ -930,7 +930,5 @@ load fe_core
 draw_fe_core 64.015 46.65 47.95 49.25 50.55
 
 # Write the views
-save fe_core
-writeall force
-gds write fe_core.gds
+write_cell fe_core
 quit -noprompt

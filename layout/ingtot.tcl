@@ -56,6 +56,16 @@ proc block_edge {name side} {
 proc wire3 {args} { path m3 0.2 {*}$args }
 proc wire4 {args} { path m4 0.2 {*}$args }
 
+# Run a wire through Manhattan points, vertical runs on m4 and horizontal ones on m3, with a via at
+# each corner
+proc route {args} {
+  foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+    if {$x2 eq ""} { break }
+    if {$x1 == $x2} { wire4 $x1 $y1 $x2 $y2 } else { wire3 $x1 $y1 $x2 $y2 }
+  }
+  foreach {x y} [lrange $args 2 end-2] { m3_to_m4 $x $y }
+}
+
 # Join m3 to m4 at a point
 proc m3_to_m4 {x y} {
   via3 $x $y
@@ -187,45 +197,26 @@ proc draw_ingtot {} {
 
   # Run vref from the top edge to the core
   macro_pin vref $x_vref [expr {$height - 2.0}] $height input
-  set y [pin_y fe_core vref]
-  wire4 $x_vref $top $x_vref $y
-  m3_to_m4 $x_vref $y
-  wire3 $x_vref $y $left $y
+  route $x_vref $top $x_vref [pin_y fe_core vref] $left [pin_y fe_core vref]
 
   # Run ib_ota from the reference down the left channel to the core
   set x [pin_x bias_gen ib_ota]
   set y_turn [expr {$y_bias - 13.0}]
-  m3_to_m4 $x [expr {$y_bias + 0.5}]
-  wire4 $x [expr {$y_bias + 0.5}] $x $y_turn
-  m3_to_m4 $x $y_turn
-  wire3 $x $y_turn $x_ib_ota $y_turn
-  m3_to_m4 $x_ib_ota $y_turn
   set y [pin_y fe_core ib_ota]
-  wire4 $x_ib_ota $y_turn $x_ib_ota $y
-  m3_to_m4 $x_ib_ota $y
-  wire3 $x_ib_ota $y $left $y
+  m3_to_m4 $x [expr {$y_bias + 0.5}]
+  route $x [expr {$y_bias + 0.5}] $x $y_turn $x_ib_ota $y_turn $x_ib_ota $y $left $y
 
   # Run ib_cc from the reference down the right channel to the core
   set x [pin_x bias_gen ib_cc]
   set y_cc [expr {$y_bias - 1.0}]
-  m3_to_m4 $x [expr {$y_bias + 0.5}]
-  wire4 $x [expr {$y_bias + 0.5}] $x $y_cc
-  m3_to_m4 $x $y_cc
-  wire3 $x $y_cc $x_ib_cc $y_cc
-  m3_to_m4 $x_ib_cc $y_cc
   set y [pin_y fe_core ib_cc]
-  wire4 $x_ib_cc $y_cc $x_ib_cc $y
-  m3_to_m4 $x_ib_cc $y
-  wire3 [block_edge fe_core right] $y $x_ib_cc $y
+  m3_to_m4 $x [expr {$y_bias + 0.5}]
+  route $x [expr {$y_bias + 0.5}] $x $y_cc $x_ib_cc $y_cc $x_ib_cc $y [block_edge fe_core right] $y
 
   # Run n from the core up the right channel to the canceller
   set y1 [pin_y fe_core n]
   set y2 [pin_y pz_filter n]
-  wire3 [block_edge fe_core right] $y1 $x_n $y1
-  m3_to_m4 $x_n $y1
-  wire4 $x_n $y1 $x_n $y2
-  m3_to_m4 $x_n $y2
-  wire3 $x_n $y2 [block_edge pz_filter right] $y2
+  route [block_edge fe_core right] $y1 $x_n $y1 $x_n $y2 [block_edge pz_filter right] $y2
 
   # Join x from the canceller to the amplifier's input
   set x_gap [expr {[block_edge tia right] + 2.5}]
@@ -237,15 +228,9 @@ proc draw_ingtot {} {
   set x [pin_x bias_gen ib_tia]
   set x_down [expr {[block_edge tia right] + 1.2}]
   set y_tia [expr {$y_bias - 3.0}]
-  m3_to_m4 $x [expr {$y_bias + 0.5}]
-  wire4 $x [expr {$y_bias + 0.5}] $x $y_tia
-  m3_to_m4 $x $y_tia
-  wire3 $x $y_tia $x_down $y_tia
-  m3_to_m4 $x_down $y_tia
   set y [pin_y tia ib_tia]
-  wire4 $x_down $y_tia $x_down $y
-  m3_to_m4 $x_down $y
-  wire3 [block_edge tia right] $y $x_down $y
+  m3_to_m4 $x [expr {$y_bias + 0.5}]
+  route $x [expr {$y_bias + 0.5}] $x $y_tia $x_down $y_tia $x_down $y [block_edge tia right] $y
 
   # Run vcm from the reference's right edge to the canceller and the amplifier
   set x_vcm [expr {[block_edge bias_gen right] + 2.5}]
@@ -291,14 +276,8 @@ proc draw_ingtot {} {
   macro_pin vth $x_vth [expr {$height - 2.0}] $height input
   set y [pin_y discriminator ib_disc]
   set y_disc [expr {$y_bias - 2.0}]
-  wire3 [block_edge discriminator right] $y $x_disc $y
-  m3_to_m4 $x_disc $y
-  wire4 $x_disc $y $x_disc $y_disc
-  m3_to_m4 $x_disc $y_disc
   set x [pin_x bias_gen ib_disc]
-  wire3 $x_disc $y_disc $x $y_disc
-  m3_to_m4 $x $y_disc
-  wire4 $x $y_disc $x [expr {$y_bias + 0.5}]
+  route [block_edge discriminator right] $y $x_disc $y $x_disc $y_disc $x $y_disc $x [expr {$y_bias + 0.5}]
   m3_to_m4 $x [expr {$y_bias + 0.5}]
 
   # Run tot_out over the empty row beside the comparator and up over the reference

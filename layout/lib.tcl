@@ -219,6 +219,27 @@ proc stripes_to_ring {name stripes side} {
   }
 }
 
+# Join an inverter of one-finger devices: sources to their rings, drains, and gates on m1
+# The NMOS has its gate pads on top and the PMOS below; the gates join on a line left of the NMOS source
+# stripe, and the drain via sits 0.1 um low, clear of the NMOS gate pad. Returns the drain and gate lines' x.
+proc join_inverter {nmos pmos} {
+  foreach {name side} [list $nmos -1 $pmos 1] {
+    set x [stripe $name 0]
+    rect m1 [expr {$x - 0.115}] [expr {min([param $name y], [ring_y $name $side])}] \
+      [expr {$x + 0.115}] [expr {max([param $name y], [ring_y $name $side])}]
+  }
+  set x_drain [stripe $nmos 1]
+  set y_drain [expr {[param $nmos y] - 0.1}]
+  via1 $x_drain $y_drain
+  via1 $x_drain [param $pmos y]
+  path m2 0.14 $x_drain $y_drain $x_drain [param $pmos y]
+  set y_n [gate_bar $nmos 1 1 1]
+  set y_p [gate_bar $pmos 1 1 -1]
+  set x_gate [expr {[stripe $nmos 0] - 0.45}]
+  path m1 0.0925 [finger $nmos 1] $y_n $x_gate $y_n $x_gate $y_p [finger $pmos 1] $y_p
+  return [list $x_drain $x_gate]
+}
+
 # Find the centre of strip k's end contact, bottom (-1) or top (1), in a straight resistor array, 0 at the left
 proc strip_end {name k side} {
   set x [expr {[param $name x] + ($k - ([param $name nx] - 1) / 2.0) * ([param $name w] + 0.48)}]
@@ -240,6 +261,21 @@ proc block {name} {
   load $name
   draw_$name
   save $name
+}
+
+# Write a drawn cell and its subcells, and its GDS
+proc write_cell {name} {
+  save $name
+  writeall force
+  gds write $name.gds
+}
+
+# Draw a block as the top cell of the run and write it
+proc draw_cell {name} {
+  cellname rename (UNNAMED) $name
+  load $name
+  draw_$name
+  write_cell $name
 }
 
 # Read a drawn cell's outline as x1 y1 x2 y2

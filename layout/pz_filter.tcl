@@ -108,11 +108,6 @@ proc draw_pz_filter {} {
   foreach {name side} {pz_bypass_n -1 pz_inv_n -1 pz_bypass_p 1 pz_inv_p 1} {
     via1 [param $name x] [ring_y $name $side]
   }
-  foreach {name side} {pz_inv_n -1 pz_inv_p 1} {
-    set x [stripe $name 0]
-    rect m1 [expr {$x - 0.115}] [expr {min([param $name y], [ring_y $name $side])}] \
-      [expr {$x + 0.115}] [expr {max([param $name y], [ring_y $name $side])}]
-  }
 
   # Strap the bypass drains to n and the sources to x
   # The stripes are 0.44 um apart, so their vias alternate in height.
@@ -144,22 +139,13 @@ proc draw_pz_filter {} {
   via2 0.9 $y_x
   pin x metal3 0 [expr {$y_x - 0.5}] 1.5 [expr {$y_x + 0.5}]
 
-  # Join the inverter drains into pz_off
-  set x_drain [stripe pz_inv_n 1]
-  set y_drain [expr {[param pz_inv_n y] - 0.1}]
-  via1 $x_drain $y_drain
-  via1 $x_drain [param pz_inv_p y]
-  path m2 0.14 $x_drain $y_drain $x_drain [param pz_inv_p y]
+  # Join the inverter, its output pz_off
+  lassign [join_inverter pz_inv_n pz_inv_p] x_drain x_en
 
   # Join the gates
   # pz_en drives the inverter and the PMOS gate; the inverter's output pz_off drives the NMOS gate.
   set y_gn [gate_bar pz_bypass_n 1 1 1]
   set y_gp [gate_bar pz_bypass_p 1 1 -1]
-  set y_in [gate_bar pz_inv_n 1 1 1]
-  set y_ip [gate_bar pz_inv_p 1 1 -1]
-  set x_gate [finger pz_inv_n 1]
-  set x_en [expr {[stripe pz_inv_n 0] - 0.45}]
-  path m1 0.0925 $x_gate $y_in $x_en $y_in $x_en $y_ip $x_gate $y_ip
   set x_off [expr {[stripe pz_bypass_n 1] + 0.7}]
   rect m1 [finger pz_bypass_n 1] [expr {$y_gn - 0.0925}] $x_off [expr {$y_gn + 0.0925}]
   via1 $x_off $y_gn
@@ -175,10 +161,5 @@ proc draw_pz_filter {} {
 }
 
 # Draw the block
-cellname rename (UNNAMED) pz_filter
-load pz_filter
-draw_pz_filter
-save pz_filter
-writeall force
-gds write pz_filter.gds
+draw_cell pz_filter
 quit -noprompt

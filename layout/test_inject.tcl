@@ -108,22 +108,12 @@ proc draw_test_inject {} {
   place ti_inv_p sky130_fd_pr__pfet_01v8 left $x_i top $top w 0.84 l 0.15 nf 1 guard 1 topc 0 viagt 100
   via1 [param ti_inv_n x] [ring_y ti_inv_n -1]
   via1 [param ti_inv_p x] [ring_y ti_inv_p 1]
-  stripe_to_ring ti_inv_n 0 -1
-  stripe_to_ring ti_inv_p 0 1
   set width [expr {[edge ti_inv_n right] + 5.0}]
 
-  # Join the inverter drains into enable_b
-  set x_drain [stripe ti_inv_n 1]
-  set y_drain [expr {[param ti_inv_n y] - 0.1}]
-  via1 $x_drain $y_drain
-  via1 $x_drain [param ti_inv_p y]
-  path m2 0.14 $x_drain $y_drain $x_drain [param ti_inv_p y]
+  # Join the inverter, its output enable_b
+  lassign [join_inverter ti_inv_n ti_inv_p] x_drain x_en
 
   # Join test_en to the inverter and the NMOS pass gate
-  set y_in [gate_bar ti_inv_n 1 1 1]
-  set y_ip [gate_bar ti_inv_p 1 1 -1]
-  set x_en [expr {[stripe ti_inv_n 0] - 0.45}]
-  path m1 0.0925 [finger ti_inv_n 1] $y_in $x_en $y_in $x_en $y_ip [finger ti_inv_p 1] $y_ip
   set y_en 20.0
   via1 $x_en $y_en
   set x_gn [expr {$x_out + 0.7}]
@@ -154,10 +144,5 @@ proc draw_test_inject {} {
 }
 
 # Draw the block
-cellname rename (UNNAMED) test_inject
-load test_inject
-draw_test_inject
-save test_inject
-writeall force
-gds write test_inject.gds
+draw_cell test_inject
 quit -noprompt

@@ -333,7 +333,5 @@ cellname rename (UNNAMED) tia
 draw_tia
 
 # Write the views
-save tia
-writeall force
-gds write tia.gds
+write_cell tia
 quit -noprompt

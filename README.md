@@ -121,6 +121,12 @@ and 1.5 ns of delay, and leaves the load on tia_out the same (50 fF against 52 f
 deck with both comparators at tt, schematic). The kick-back row above went from 23 % of A1 to
 under 1 %.
 
+On the drawn macro the comparator's output wire matters as much as its input. With tot_out up the
+left channel beside vref and the anode, the kick-back on the whole extracted macro was 4.45 % of A1
+at tt, and its couplings to vref, ib_ota and the anode accounted for all but 0.27 % of it (design
+failure notes). tot_out now rises over the reference instead, and `macro.toml` holds the
+kick-back row on the whole extracted macro as well.
+
 ### Behavioural model
 
 `model/ingtot.va` is a continuous-time Verilog-A model of the channel in three modules, joined by
