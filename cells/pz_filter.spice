@@ -11,7 +11,7 @@ XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=0.35 l=8.22
 XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=0.35 l=8.22
 XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=0.35 l=8.22
 XR1_6 r1_5 x vss sky130_fd_pr__res_high_po w=0.35 l=8.22
-XC1 x n sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.09 pF, R1 C1 60 ns
+XC1 x n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.04 pF; drawn, its plates add about 60 fF more between n and x, for R1 C1 near 59 ns
 
 * DC return to vcm
 XR2 n vcm vss sky130_fd_pr__res_high_po w=0.35 l=4.06 $ 5 kohm, k 0.08 with the amplifier input

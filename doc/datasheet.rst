@@ -683,6 +683,12 @@ What is not covered
 - The sensor is a bench model. A detached sensor, a sensor outside 68 to 220 pF and a power-down
   mode are not covered.
 - ngspice has no periodic noise analysis. Noise is from ``.noise`` on the channel at rest.
+- The extractions hold wiring capacitance only, with no wire resistance, so the IR drop of the
+  supply straps and trunks is not simulated. Antenna rules are not run.
+- The channel's rows run on the extracted blocks with the macro's top-level wires as lumped loads
+  to vss. Couplings between top-level wires are in the runs of ``macro.toml`` only (fwhm_1pe,
+  function_all, kickback).
+- The dual-gain sum outputs are not built yet.
 
 Plots
 -----

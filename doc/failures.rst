@@ -283,8 +283,7 @@ layout that it simulates. ``make`` and ``make sim`` now build the layout first.
 Model against transistors
 -------------------------
 The model's TOT is held to the transistors' at 1 to 50 photoelectrons (model_tot, at most 10 %).
-Four attempts are recorded here. The fourth meets the row at every corner with the present
-comparator.
+Five attempts are recorded here. The fifth meets the row with every block drawn.
 
 1. A linear chain: Zin with the sensor, the conveyor's pole, the canceller's transfer, the
    transimpedance with two poles and a tanh on its output, and an ideal comparator. 50.9 % at tt:
@@ -338,6 +337,16 @@ The same model, fitted in the same way, meets the row at every corner once the c
 behind its followers (Comparator kick-back on tia_out): tt 6.1 %, ss_cold 4.2 %, ss_hot 5.5 %, ff_cold
 8.8 % and ff_hot 3.3 % (``make replay``, tree 00a9532). At ff_cold the worst point moved to
 1 photoelectron, and the 50 photoelectron error fell from 11.1 to 5.3 % (44.91 against 42.63 ns).
+
+5. With every block drawn, the comparator's delays from its block run grew to 4.64 ns (rising) and
+   5.67 ns (falling) at tt, from 3.14 and 3.60 ns, and model_tot missed: 16.2 % at tt and 21.9 % at
+   ff_cold, both worst at 1 photoelectron (CI run of tree 8bb1d08). The model's comparator was one
+   lag that reached half the supply after the delay. A lag that long smears a pulse only a few
+   delays wide, so the model's output turned before it reached the rail and the TOT came short. The
+   comparator is now two equal lags in a row with the same median delay, whose step is far sharper.
+   Four lags made the solver stall at 50 photoelectrons. With two, on the same tree's cards, the
+   worst error is 6.1 % at tt and 8.7 % at ff_cold, both at 10 photoelectrons (the model bench's
+   decks rerun by hand at those two corners).
 
 The copy's block run first
 left tia_out and tot_out floating, which made every operating point singular, so ngspice fell back to
@@ -411,3 +420,11 @@ was worse (5.8 %), because it passed the injection capacitor's bottom plates, wh
 there alone gave 5.2 %. tot_out now leaves the comparator over the empty part of the signal row and
 rises over the reference, whose nodes under it hold picofarads: 0.68 % at tt and 0.77 % at
 ff_cold. The macro's configuration holds a kick-back row of its own since.
+
+Canceller zero on the drawn canceller
+-------------------------------------
+With every leaf drawn, canceller_zero read 83.97 ns at ff_hot against its 82 ns limit (61.96 ns at
+tt, against 58.9 ns for the schematic). The extraction adds about 59 fF between n and x to C1's
+1.09 pF, 5.4 % more, around the plates and over the top plate's contact. C1 is now 22.4 um square
+in the drawing and the schematic: 58.8 ns at tt, 79.7 ns at ff_hot and 42.1 ns at ss_cold
+(canceller bench of ``pz_filter.toml``, one corner at a time).

@@ -78,7 +78,7 @@ proc draw_pz_filter {} {
   # The dummies hold both plates on the rail under them.
   set x_c 16.5
   place pz_c1_below sky130_fd_pr__cap_mim_m3_1 left $x_c bottom 0.6 w 23 l 3
-  place pz_c1 sky130_fd_pr__cap_mim_m3_1 left $x_c bottom 5.2 w 23 l 23
+  place pz_c1 sky130_fd_pr__cap_mim_m3_1 left $x_c bottom 5.2 w 22.4 l 22.4
   place pz_c1_above sky130_fd_pr__cap_mim_m3_1 left $x_c bottom 29.8 w 23 l 3
   mim_short pz_c1_below
   mim_short pz_c1_above

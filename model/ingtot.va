@@ -61,6 +61,8 @@ module ingtot_copy(cc, n, vss);
     parameter real pull = 1 from [0:1];              // share of the DC pull, 0 where a replay tabulates it
 
     localparam real unit = 1e-3;
+    // Median of the step response of two equal lags, in lags
+    localparam real stages = 1.678;
 
     real copy, knee, shape, balance, wide;
 
@@ -84,7 +86,7 @@ endmodule
 module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
     inout n, vth, tia_out, tot_out, vdd, vss;
     electrical n, vth, tia_out, tot_out, vdd, vss;
-    electrical x, a, cm, cm_hf, i_cm;
+    electrical x, a, cm, cm_hf, i_cm, lag_1;
 
     // Pole-zero canceller: R1 || C1 from n to x, R2 from n to vcm, c_n from n to vss
     parameter real k = 0.08 from (0:1);              // DC share, R2 / (R1 + R2)
@@ -111,9 +113,12 @@ module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
     parameter real v_rail = 10e-3 from (0:inf);      // V, width of the tanh at the rail
     // Discriminator
     // The comparator's timing is t_rise and t_fall, measured from the crossing of vth on the replayed
-    // 1 photoelectron pulse. The three widths below are given, not fitted, and kept small against that
-    // timing: v_soft against the tens of mV that the pulse moves in one delay, v_switch against the
-    // output swing, r_d times the output load (about 60 fF, 6 ps) against the delays.
+    // 1 photoelectron pulse. Two equal lags in a row give that delay: one lag as long as the delay
+    // smears a pulse of a few delays' width so much that the output never reaches the rail before it
+    // turns, and four lags made the solver stall at 50 photoelectrons. The three widths below are
+    // given, not fitted, and kept small against that timing: v_soft against the tens of mV that the
+    // pulse moves in one delay, v_switch against the output swing, r_d times the output load (about
+    // 60 fF, 6 ps) against the delays.
     parameter real v_soft = 2e-3 from (0:inf);       // V, width of the tanh about vth
     parameter real t_rise = 1e-9 from (0:inf);       // s, delay of the rising output
     parameter real t_fall = 2e-9 from (0:inf);       // s, delay of the falling output
@@ -122,6 +127,8 @@ module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
     parameter real c_kick = 0 from [0:inf);          // F, charge that its switching draws from tia_out per volt
 
     localparam real unit = 1e-3;
+    // Median of the step response of two equal lags, in lags
+    localparam real stages = 1.678;
 
     real r_1, c_1, toward, room, target, rising, lag;
 
@@ -152,12 +159,13 @@ module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
         I(tia_out, vss) <+ -unit * V(a) * (toward * room + 1 - toward);
         I(tia_out, vss) <+ (V(tia_out, vss) - v_base) * g_o + c_o * ddt(V(tia_out, vss));
 
-        // Discriminator: tanh about vth, then a lag that reaches half the supply after t_rise or
-        // t_fall, whichever way the output moves
+        // Discriminator: tanh about vth, then two lags that reach half the supply after t_rise or
+        // t_fall, whichever way the output is bound
         target = V(vdd, vss) / 2 * (1 + tanh(V(tia_out, vth) / v_soft));
         rising = (1 + tanh((target - V(tot_out, vss)) / v_switch)) / 2;
-        lag = (t_fall + (t_rise - t_fall) * rising) / ln(2);
-        I(tot_out, vss) <+ (V(tot_out, vss) - target + lag * ddt(V(tot_out, vss))) / r_d;
+        lag = (t_fall + (t_rise - t_fall) * rising) / stages;
+        I(lag_1, vss) <+ unit * (V(lag_1, vss) - target + lag * ddt(V(lag_1, vss)));
+        I(tot_out, vss) <+ (V(tot_out, vss) - V(lag_1, vss) + lag * ddt(V(tot_out, vss))) / r_d;
 
         // Its kick back into tia_out as the output switches
         I(tia_out, vss) <+ c_kick * ddt(V(tot_out, vss));
