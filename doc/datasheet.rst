@@ -595,7 +595,7 @@ values.
        that stops the push toward the rail
      - two AC runs and a DC run of the stage loaded by the comparator
    * - discriminator
-     - tanh about vth, a lag that gives its rising and falling delays, its kick back into tia_out
+     - tanh about vth, two equal lags that give its rising and falling delays, its kick back into tia_out
      - comparator on the replayed 1 photoelectron pulse
 
 The model bench (``model`` in ``ingtot.toml``) makes these block runs at each corner, fits the

@@ -344,9 +344,14 @@ behind its followers (Comparator kick-back on tia_out): tt 6.1 %, ss_cold 4.2 %,
    lag that reached half the supply after the delay. A lag that long smears a pulse only a few
    delays wide, so the model's output turned before it reached the rail and the TOT came short. The
    comparator is now two equal lags in a row with the same median delay, whose step is far sharper.
-   Four lags made the solver stall at 50 photoelectrons. With two, on the same tree's cards, the
-   worst error is 6.1 % at tt and 8.7 % at ff_cold, both at 10 photoelectrons (the model bench's
-   decks rerun by hand at those two corners).
+   Four lags made the solver stall at 50 photoelectrons. In the CI run of tree 6caa9fc the row reads
+   6.5 % at tt, 14.3 % at ss_cold, 7.8 % at ss_hot, 9.0 % at ff_cold and 1.4 % at ff_hot, and it
+   stays in the pending list. At ss_cold the transistors' tia_out is above the threshold for 8.35 ns
+   at 1 photoelectron and the model's for 10.09 ns, with a peak of 122.9 against 110.3 mV, while
+   the comparator's share (TOT less that width) is 1.27 ns on transistors and 0.91 ns in the model.
+   ``make replay`` at ss_cold gives 11.01 ns with the transistors' copy current in the model's back
+   end, against 9.62 ns on transistors, so the error sits in the model's canceller and
+   transimpedance stage. The one-lag comparator had hidden part of it at ss_cold (4.7 % there).
 
 The copy's block run first
 left tia_out and tot_out floating, which made every operating point singular, so ngspice fell back to

@@ -5,7 +5,8 @@ Cherenkov-camera ASIC. The anode current enters a low-impedance current conveyor
 feedback loop, is copied at half scale, shaped by a current-mode pole-zero canceller, turned into a
 voltage by a resistive-feedback transimpedance amplifier (TIA) and compared with a threshold pin.
 The comparator output is a time-over-threshold (TOT) pulse. Every block is hand-written SPICE on
-the kit's devices (sky130_fd_pr) and runs in ngspice.
+the kit's devices (sky130_fd_pr), drawn with Magic's device generators, and runs in ngspice from
+its extracted layout.
 
 ```
  vref ---------------------------+
@@ -48,14 +49,15 @@ Section Layout gives each pin's position.
 
 ## Results
 
-Every figure in this section comes from the clean-clone CI run of tree 699a787 recorded in section
-CI, unless it names another run. In every run the front-end core (fe_core: conveyor, copy mirror and
-low-frequency amplifier) is simulated from its drawn layout, extracted with its wiring capacitance,
-and the other blocks from their schematics. The sign-off table of `ingtot.toml` says "on the
-schematic" for every row, because that configuration is of kind models, although its fe_core
-netlist is the extraction. Corners are tt (1.8 V, 27 C, typical passives), ss_cold (1.62 V,
--40 C, low passives), ss_hot (1.62 V, 85 C, high passives), ff_cold (1.98 V, -40 C, low passives)
-and ff_hot (1.62 V, 85 C, high passives).
+Every figure in this section comes from the clean-clone CI run of tree TREE recorded in section
+CI, unless it names another run. The channel's rows (`ingtot.toml`) simulate every block from its
+drawn layout, extracted with its wiring capacitance, fe_core, tia, discriminator and bias_gen with
+their parallel fingers merged (`make merged`), and load the channel's nets with the capacitance of
+the macro's top-level wires (`benches/wire_values.inc`). The sign-off table of `ingtot.toml` says
+"on the schematic" for every row, because that configuration is of kind models, although every
+netlist in it is an extraction. `macro.toml` simulates the whole extracted macro. Corners are tt
+(1.8 V, 27 C, typical passives), ss_cold (1.62 V, -40 C, low passives), ss_hot (1.62 V, 85 C, high
+passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C, high passives).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
