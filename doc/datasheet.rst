@@ -140,148 +140,142 @@ current unless a row says otherwise.
      - Run (bench)
    * - input impedance at 10 MHz, sensor excluded
      - 14.7
-     - 18.5
-     - 24.1
+     - 18.6
+     - 24.4
      - ohm
      - CI (zin)
    * - highest input impedance, 10 kHz to 100 MHz
      - 17.2
-     - 21.8
-     - 28.7
+     - 22.0
+     - 29.1
      - ohm
      - CI (zin)
    * - tia_out baseline
-     - 0.640
-     - 0.683
-     - 0.695
+     - 0.634
+     - 0.678
+     - 0.685
      - V
-     - characterisation (tot)
+     - CI (pulse)
    * - 1 photoelectron amplitude A1 at tia_out
-     - 116
-     - 151
-     - 174
+     - 110
+     - 146
+     - 168
      - mV
      - CI (pulse)
    * - 1 photoelectron FWHM
-     - 7.63
-     - 9.64
-     - 12.66
+     - 8.02
+     - 10.07
+     - 13.13
      - ns
      - CI (pulse)
    * - undershoot after 1 photoelectron
-     - 1.7
-     - 5.8
-     - 10.5
+     - 2.5
+     - 6.3
+     - 11.1
      - % of A1
-     - characterisation (tot)
+     - CI (pulse)
    * - output noise, 10 kHz to 1 GHz, over A1
-     - 0.055
-     - 0.067
-     - 0.074
-     -
+     - 0.051
+     - 0.063
+     - 0.069
+     - 
      - CI (noise)
-   * - comparator kick-back on tia_out
-     - 0.17
-     - 0.26
+   * - comparator kick-back on tia_out, extracted blocks
+     - 0.12
+     - 0.28
      - 0.46
      - % of A1
      - CI (kickback)
+   * - comparator kick-back on tia_out, extracted macro
+     - 0.62
+     - 0.68
+     - 1.24
+     - % of A1
+     - CI (kickback of macro.toml)
    * - injected against sensor TOT at 10 photoelectrons
-     - 1.47
-     - 1.47
-     - 6.37
+     - 2.87
+     - 2.95
+     - 9.62
      - %
      - CI (inject)
    * - baseline shift with dark current
-     - 1.83
+     - 1.82
      - 2.25
-     - 2.66
+     - 2.68
      - mV/uA
      - CI (readout_dark)
-   * - anode DC error, vref 1.0 to 1.2 V, 0 to 100 uA dark current
+   * - anode DC error, 100 uA dark current
      - 0.02
      - 0.06
-     - 0.21
+     - 0.20
      - mV
-     - characterisation (readout_range)
+     - CI (readout_dark)
    * - anode offset, 30 mismatch samples at tt
      - -1.7
-     -
+     - 
      - 3.3
      - mV
      - CI (matching of fe_core.toml)
    * - phase margin, booster loop, 100 pF
-     - 75.4
-     - 75.4
+     - 75.6
+     - 75.6
      - 77.6
      - deg
      - CI (booster_loop)
    * - phase margin, booster loop, 68 pF
-     - 71.0
-     - 71.0
+     - 71.2
+     - 71.2
      - 73.8
      - deg
      - CI (booster_loop)
    * - phase margin, low-frequency loop
-     - 78.7
+     - 78.6
      - 79.7
      - 80.2
      - deg
      - CI (lf_loop)
    * - phase margin, transimpedance loop
-     - 69.7
-     - 75.9
-     - 87.1
+     - 68.8
+     - 73.6
+     - 83.3
      - deg
      - CI (tia_loop)
    * - phase margin, vcm buffer
+     - 66.0
      - 68.1
-     - 69.8
-     - 72.6
+     - 70.0
      - deg
      - CI (vcm_loop)
    * - canceller zero tau1
-     - 41.7
-     - 58.9
-     - 80.6
+     - 42.1
+     - 58.8
+     - 79.7
      - ns
-     - CI (canceller, schematic of the canceller alone)
+     - CI (canceller: the drawn canceller with the drawn reference)
    * - comparator delay on the 1 photoelectron pulse, rising
-     - 2.76
-     - 3.14
-     - 3.73
+     - 4.08
+     - 4.65
+     - 5.69
      - ns
      - CI (model, the comparator's block run)
    * - comparator delay on the 1 photoelectron pulse, falling
-     - 3.15
-     - 3.60
-     - 4.13
+     - 4.96
+     - 5.66
+     - 6.66
      - ns
      - CI (model, the comparator's block run)
-   * - tot_out rise and fall, 10 to 90 %, into its load
-     - 176
-     - 328; 234
-     - 473
-     - ps
-     - characterisation (tot)
-   * - supply current at rest
-     - 1.81
-     - 2.01
-     - 2.08
-     - mA
-     - characterisation (power)
    * - power at rest
-     - 2.94
-     - 3.63
-     - 4.12
+     - 
+     - 3.65
+     - 
      - mW
-     - CI (power) at tt; characterisation (power) over the corners
+     - CI (power) at tt
    * - model TOT against transistors, 1 to 50 photoelectrons
-     - 3.3
-     - 6.1
-     - 8.8
+     - 1.4
+     - 6.5
+     - 14.3
      - %
-     - CI (model), model against transistors
+     - CI (model), model against transistors; missed at ss_cold
 
 Supply current at each corner (characterisation, power bench, no light):
 
@@ -452,20 +446,20 @@ at half the mismatch-free A1 above the mismatch-free baseline, every sample fire
      - Least
      - Greatest
    * - A1 of the sample (mV)
-     - 116.0
-     - 1.8
-     - 111.1
-     - 119.4
+     - 110.4
+     - 1.9
+     - 106.0
+     - 114.9
    * - sample baseline less the mismatch-free baseline (mV)
-     - -1.7
-     - 5.6
-     - -11.1
-     - 13.5
+     - 0.4
+     - 5.8
+     - -13.8
+     - 14.7
    * - comparator offset (mV)
-     - 1.3
-     - 3.2
-     - -5.1
-     - 8.1
+     - 1.7
+     - 2.9
+     - -4.8
+     - 6.2
 
 Settling
 --------
@@ -550,7 +544,7 @@ Test injection and bypass
 
 With ``test_en`` = 1, a step on ``test_in`` charges the 10 pF injection capacitor into ``in``
 through 4 kohm: **50 mV per photoelectron** (0.5 V for 10 photoelectrons). The injected TOT at 10
-photoelectrons is within 6.37 % of the sensor's at every corner (CI, row tot_inject_10pe, limit
+photoelectrons is within 9.62 % of the sensor's at every corner (CI, row tot_inject_10pe, limit
 15 %). Keep ``test_en`` = 0 in use, since the switch then isolates the capacitor.
 
 ``pz_en`` = 0 shorts R1 and C1 of the canceller, so that the whole copy current reaches the
@@ -601,7 +595,9 @@ values.
 The model bench (``model`` in ``ingtot.toml``) makes these block runs at each corner, fits the
 parameters, prints them, and runs the model and the transistors at 1, 2, 5, 10, 20 and 50
 photoelectrons at the same threshold. No TOT data enters a fit. Its worst TOT error in the CI run
-is 6.1 % at tt, 4.2 % at ss_cold, 5.5 % at ss_hot, 8.8 % at ff_cold and 3.3 % at ff_hot (row model_tot, at most 10 %). ``make replay`` runs the model with its copy
+is 6.5 % at tt, 14.3 % at ss_cold, 7.8 % at ss_hot, 9.0 % at ff_cold and 1.4 % at ff_hot (row model_tot,
+at most 10 %, missed at ss_cold and listed as open; the README's section Behavioural model gives what is
+known of the cause). ``make replay`` runs the model with its copy
 replaced by the transistors' copy current or DC curves, to show where an error comes from.
 
 Layout and abstract
@@ -647,7 +643,7 @@ check must then fail.
      - Slip
      - Caught by
    * - pz_r1_half
-     - R1 of the canceller at half its length
+     - R1 of the canceller at half its length, drawn and in the schematic
      - tot_inject_10pe
    * - pz_r1_half_zero
      - the same patch
@@ -667,12 +663,14 @@ Known weak points
   tree 647d022). It only moves the mirror's systematic offset. The output-side cascode
   (``xota.xmncas_out``) sits at the edge of saturation at ss_cold without dark current (vds - vdsat
   = -4 mV). Every TIA figure is met. The two changes tried are in the design failure notes.
-- The sample baseline spreads by 5.6 mV (sigma, 40 samples at ss_cold), over its 5 mV
+- The sample baseline spreads by 5.8 mV (sigma, 40 samples at ss_cold), over its 5 mV
   budget. It comes mostly from the copy ratio, the pb sources and the TIA input pair. Every sample
   still fires and stays quiet.
 - Supply ripple near 10 MHz is amplified to ``tia_out`` (Supply rejection).
-- The comparator's followers add about 110 uA at rest and its delay is 2.8 to 3.7 ns (rising).
-  The TIA sees the same input capacitance as before (50 fF).
+- The comparator's followers add about 110 uA at rest. Drawn, its delay is 4.1 to 5.7 ns (rising),
+  about 1.5 ns more than on its schematic. The TIA sees the same input capacitance as with the
+  first comparator (50 fF).
+- model_tot is missed at ss_cold (14.3 %), where the model's 1 photoelectron TOT is 1.4 ns long.
 
 What is not covered
 -------------------

@@ -350,8 +350,11 @@ behind its followers (Comparator kick-back on tia_out): tt 6.1 %, ss_cold 4.2 %,
    at 1 photoelectron and the model's for 10.09 ns, with a peak of 122.9 against 110.3 mV, while
    the comparator's share (TOT less that width) is 1.27 ns on transistors and 0.91 ns in the model.
    ``make replay`` at ss_cold gives 11.01 ns with the transistors' copy current in the model's back
-   end, against 9.62 ns on transistors, so the error sits in the model's canceller and
-   transimpedance stage. The one-lag comparator had hidden part of it at ss_cold (4.7 % there).
+   end, against 9.62 ns on transistors. Yet the model's back end and the transistors' canceller,
+   stage and comparator, each driven at n by the same 6 uA current with a 1 ns rise and a 40 ns
+   decay, peak at 121.4 and 122.8 mV at ss_cold (one deck on that run's cells and cards, outside the
+   project). The cause was not found. The one-lag comparator had hidden the error at ss_cold (4.7 %
+   there).
 
 The copy's block run first
 left tia_out and tot_out floating, which made every operating point singular, so ngspice fell back to

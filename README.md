@@ -61,41 +61,59 @@ passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C, high 
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| zin_10meg (ohm) | at most 40 | 18.5 | 17.2 | 23.1 | 14.7 | 24.1 |
-| pm_booster (deg) | at least 55 | 75.4 | 77.6 | 75.4 | 76.0 | 76.8 |
-| pm_lf (deg) | at least 55 | 79.7 | 79.4 | 78.7 | 80.2 | 79.1 |
-| pm_tia (deg) | at least 55 | 75.9 | 71.6 | 87.1 | 69.7 | 81.6 |
+| zin_10meg (ohm) | at most 40 | 18.6 | 17.2 | 23.4 | 14.7 | 24.4 |
+| pm_booster (deg) | at least 55 | 75.6 | 77.6 | 75.6 | 76.0 | 76.9 |
+| pm_lf (deg) | at least 55 | 79.7 | 79.4 | 78.6 | 80.2 | 79.0 |
+| pm_tia (deg) | at least 55 | 73.6 | 69.3 | 83.3 | 68.8 | 79.0 |
 | startup, startup_slow_ramp, startup_release | 1 | 1 | 1 | 1 | 1 | 1 |
-| fwhm_1pe (ns) | at most 15 | 9.64 | 7.89 | 12.09 | 7.63 | 12.66 |
-| noise_ratio | at most 0.1 | 0.0675 | 0.0709 | 0.0546 | 0.0740 | 0.0558 |
-| noise_ratio_stretch (not met) | at most 0.05 | 0.0675 | 0.0709 | 0.0546 | 0.0740 | 0.0558 |
+| fwhm_1pe (ns) | at most 15 | 10.07 | 8.41 | 12.59 | 8.02 | 13.13 |
+| noise_ratio | at most 0.1 | 0.0630 | 0.0651 | 0.0513 | 0.0692 | 0.0527 |
+| noise_ratio_stretch (not met) | at most 0.05 | 0.0630 | 0.0651 | 0.0513 | 0.0692 | 0.0527 |
 | function_tt, function_all | 1 | 1 | 1 | 1 | 1 | 1 |
 | yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
-| tot_inject_10pe (%) | at most 15 | 1.47 | 4.29 | 6.37 | 4.55 | 5.43 |
-| power_tt (mW) | at most 4 | 3.63 | | | | |
-| model_tot (%) | at most 10 | 6.1 | 4.2 | 5.5 | 8.8 | 3.3 |
-| zin_peak (ohm) | at most 40 | 21.8 | 20.3 | 27.9 | 17.2 | 28.7 |
-| pm_booster_68p (deg) | at least 55 | 71.0 | 73.8 | 71.2 | 71.7 | 72.8 |
-| pm_vcm (deg) | at least 55 | 69.8 | 72.6 | 68.1 | 71.1 | 70.9 |
+| tot_inject_10pe (%) | at most 15 | 2.95 | 4.04 | 9.62 | 2.87 | 8.21 |
+| power_tt (mW) | at most 4 | 3.65 | | | | |
+| model_tot (%) (not met at ss_cold) | at most 10 | 6.5 | 14.3 | 7.8 | 9.0 | 1.4 |
+| zin_peak (ohm) | at most 40 | 22.0 | 20.3 | 28.4 | 17.2 | 29.1 |
+| pm_booster_68p (deg) | at least 55 | 71.2 | 73.8 | 71.4 | 71.7 | 73.0 |
+| pm_vcm (deg) | at least 55 | 68.1 | 70.0 | 66.0 | 69.4 | 67.9 |
 | function_bypass, function_dark | 1 | 1 | 1 | 1 | 1 | 1 |
-| anode_error_dark (mV) | at most 10 | 0.06 | 0.20 | 0.11 | 0.06 | 0.02 |
-| baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.83 | 2.52 | 1.95 | 2.66 |
-| kickback (%) | at most 5 | 0.26 | 0.17 | 0.26 | 0.46 | 0.19 |
-| canceller_zero (ns) | 41 to 82 | 58.9 | 41.7 | 75.4 | 44.6 | 80.6 |
+| anode_error_dark (mV) | at most 10 | 0.06 | 0.20 | 0.10 | 0.06 | 0.02 |
+| baseline_shift_dark (mV/uA) | at most 3 | 2.25 | 1.82 | 2.53 | 1.95 | 2.68 |
+| kickback (%) | at most 5 | 0.28 | 0.14 | 0.21 | 0.46 | 0.12 |
+| canceller_zero (ns) | 41 to 82 | 58.8 | 42.1 | 74.6 | 44.9 | 79.7 |
 
 The rows from zin_peak down are the project's own. model_tot compares the behavioural model with
-the channel (next section). canceller_zero comes from the canceller's schematic alone. kickback
-is the largest move of tia_out with the comparator firing at half the mismatch-free A1, against
-the same pulse with the comparator idle. The same run prints the front end's working levels:
+the channel (next section). kickback is the largest move of tia_out with the comparator firing at
+half the mismatch-free A1, against the same pulse with the comparator idle. The same run prints the
+front end's working levels:
 
 | figure (bench) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| A1, 1 photoelectron amplitude (mV, pulse) | 150.9 | 115.7 | 161.1 | 132.8 | 174.0 |
-| alpha at 10 MHz (zin of `fe_core.toml`) | 0.888 | 0.875 | 0.907 | 0.868 | 0.904 |
+| A1, 1 photoelectron amplitude (mV, pulse) | 145.8 | 110.3 | 154.9 | 128.5 | 168.4 |
+| alpha at 10 MHz (zin of `fe_core.toml`) | 0.889 | 0.875 | 0.908 | 0.868 | 0.905 |
 | follower output (V, lf_loop) | 0.69 | 0.74 | 0.67 | 0.71 | 0.63 |
-| loop gain from the anode error to the follower at 1 Hz (dB, lf_loop) | 62.8 | 56.2 | 55.1 | 66.2 | 54.1 |
+| loop gain from the anode error to the follower at 1 Hz (dB, lf_loop) | 62.8 | 56.2 | 55.5 | 66.2 | 54.5 |
 
-Power at tt is 3.63 mW, within the 4 mW row. Most of it goes to the front end: the
+The configuration of each drawn block judges its rows on that block extracted among the other
+extracted blocks, and `macro.toml` on the whole extracted macro:
+
+| configuration: row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `fe_core.toml`: zin_10meg (ohm) | at most 40 | 18.6 | 17.2 | 23.4 | 14.7 | 24.4 |
+| `tia.toml`: pm_tia (deg) | at least 55 | 73.6 | 69.3 | 83.3 | 68.8 | 79.0 |
+| `bias_gen.toml`: startup | 1 | 1 | 1 | 1 | 1 | 1 |
+| `pz_filter.toml`: canceller_zero (ns) | 41 to 82 | 58.8 | 42.1 | 74.6 | 44.9 | 79.7 |
+| `discriminator.toml`: kickback (%) | at most 5 | 0.28 | 0.14 | 0.21 | 0.46 | 0.12 |
+| `test_inject.toml`: inject_disabled (photoelectrons) | at most 0.05 | 0.0009 | 0.0008 | 0.0014 | 0.0008 | 0.0011 |
+| `macro.toml`: fwhm_1pe (ns) | at most 15 | 10.09 | 8.39 | 12.59 | 8.04 | 13.13 |
+| `macro.toml`: function_all | 1 | 1 | 1 | 1 | 1 | 1 |
+| `macro.toml`: kickback (%) | at most 5 | 0.68 | 1.24 | 0.70 | 0.77 | 0.62 |
+
+inject_disabled is the charge that a ten-photoelectron step on test_in puts on an anode held at
+vref with test_en low, since test_in runs as a bus in an array.
+
+Power at tt is 3.65 mW, within the 4 mW row. Most of it goes to the front end: the
 common-gate branch (I_B = 320 uA), the booster and its load (800 uA) and the copy and subtraction
 sources (160 uA). The comparator takes about 190 uA with its reference. `make op` prints every
 front-end, TIA and comparator device's current, gm/ID and vds - vdsat.
@@ -104,11 +122,11 @@ The design carries targets that leave room for mismatch:
 
 | target | worst | verdict |
 |---|---|---|
-| Zin at most 32 ohm at every corner, near 22 ohm at tt | 24.1 ohm (ff_hot), 18.5 ohm at tt | met |
-| zin_peak at most 34 ohm | 28.7 ohm (ff_hot) | met |
-| noise ratio at most 0.085 | 0.0740 (ff_cold) | met |
-| FWHM at most 14 ns | 12.66 ns (ff_hot) | met |
-| every phase margin at least 60 degrees | 68.1 degrees (pm_vcm, ss_hot) | met |
+| Zin at most 32 ohm at every corner, near 22 ohm at tt | 24.4 ohm (ff_hot), 18.6 ohm at tt | met |
+| zin_peak at most 34 ohm | 29.1 ohm (ff_hot) | met |
+| noise ratio at most 0.085 | 0.0692 (ff_cold) | met |
+| FWHM at most 14 ns | 13.13 ns (ff_hot) | met |
+| every phase margin at least 60 degrees | 66.0 degrees (pm_vcm, ss_hot) | met |
 
 The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the
 threshold must follow it. The datasheet gives the channel's other figures from the
@@ -138,19 +156,27 @@ end with the sensor, the copy with its node held at the corner's vcm, the cancel
 transimpedance stage, the channel's mismatch-free baseline and amplitude, the comparator on the
 replayed pulse), fits the model's parameters and prints them, and then runs the model and the
 transistors at 1, 2, 5, 10, 20 and 50 photoelectrons at the same threshold. No TOT data enters a
-fit. In the CI run:
+fit. The comparator is two equal lags that reach half the supply after the delays measured on the
+drawn comparator. In the CI run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst TOT error (%) | 6.1 | 4.2 | 5.5 | 8.8 | 3.3 |
-| where (photoelectrons) | 1 | 50 | 10 | 1 | 1 |
-| TOT at 1 / 10 / 50 photoelectrons, transistors (ns) | 10.12 / 22.13 / 46.43 | 8.45 / 17.99 / 40.56 | 12.48 / 26.80 / 55.17 | 8.05 / 17.58 / 42.63 | 13.06 / 28.50 / 57.30 |
-| TOT at 1 / 10 / 50 photoelectrons, model (ns) | 9.51 / 21.45 / 45.48 | 8.59 / 18.18 / 42.26 | 12.63 / 28.27 / 56.25 | 7.34 / 16.49 / 44.91 | 12.63 / 28.97 / 57.26 |
-| worst residual of the copy's DC fit (uA) | 3.96 | 3.34 | 4.19 | 3.23 | 4.19 |
+| worst TOT error (%) | 6.5 | 14.3 (not met) | 7.8 | 9.0 | 1.4 |
+| where (photoelectrons) | 10 | 1 | 1 | 10 | 20 |
+| TOT at 1 / 10 / 50 photoelectrons, transistors (ns) | 11.11 / 23.88 / 48.28 | 9.62 / 20.10 / 43.07 | 13.55 / 28.24 / 56.41 | 8.92 / 19.09 / 44.84 | 14.05 / 29.50 / 58.48 |
+| TOT at 1 / 10 / 50 photoelectrons, model (ns) | 10.88 / 22.33 / 46.29 | 11.00 / 19.55 / 43.45 | 14.61 / 29.27 / 57.12 | 8.55 / 17.36 / 46.02 | 14.04 / 29.78 / 57.92 |
+| comparator delay, rising / falling (ns) | 4.65 / 5.66 | 4.66 / 5.87 | 5.69 / 6.66 | 4.08 / 4.96 | 5.24 / 6.16 |
+| worst residual of the copy's DC fit (uA) | 3.90 | 3.19 | 4.17 | 3.15 | 4.19 |
 
-`make replay` runs the model with its copy replaced by the transistors' own copy current or DC
-curves, and writes `doc/replay.rst`. The canceller's zero, as the model takes it, is the project
-row canceller_zero, and the fault pz_r1_half_zero (R1 at half its length) fails it.
+model_tot is missed at ss_cold and stands in `signoff/pending`, where the model's 1 photoelectron
+pulse is 11 % taller than the transistors'. `make replay` at ss_cold (outside CI, tree 6caa9fc)
+gives 11.01 ns at 1 photoelectron with the transistors' own copy current fed to the model, against
+9.62 ns on transistors, although the model's back end alone follows the transistors' within 1.2 %
+for a synthetic copy current. The cause is not found. The design failure notes hold the five
+attempts. `make replay` runs the model with its copy replaced by
+the transistors' own copy current or DC curves, and writes `doc/replay.rst`. The canceller's zero,
+as the model takes it, is the project row canceller_zero, and the fault pz_r1_half_zero (R1 at half
+its length) fails it.
 
 ### Mismatch
 
@@ -160,21 +186,22 @@ photoelectron. Over its samples:
 
 | figure | mean | sigma | least | greatest | budget (sigma) |
 |---|---|---|---|---|---|
-| A1 of the sample (mV) | 116.0 | 1.8 | 111.1 | 119.4 | |
-| sample baseline less the mismatch-free baseline (mV) | -1.7 | 5.6 | -11.1 | 13.5 | 5 |
-| comparator offset (mV) | 1.3 | 3.2 | -5.1 | 8.1 | 4 |
+| A1 of the sample (mV) | 110.4 | 1.9 | 106.0 | 114.9 | |
+| sample baseline less the mismatch-free baseline (mV) | 0.4 | 5.8 | -13.8 | 14.7 | 5 |
+| comparator offset (mV) | 1.7 | 2.9 | -4.8 | 6.2 | 4 |
 
 The baseline spread is over its 5 mV budget. It comes mostly from the copy ratio, the pb sources
-and the TIA input pair. The mismatch-free A1 of 115.7 mV at ss_cold puts the threshold 57.8 mV
-above the baseline, and 0.3 photoelectron about 23 mV under it, 3.6 times the sigma of the two
-spreads together (6.4 mV).
+and the TIA input pair. The mismatch-free A1 of 110.3 mV at ss_cold puts the threshold 55.2 mV
+above the baseline, and 0.3 photoelectron about 22 mV under it, 3.4 times the sigma of the two
+spreads together (6.5 mV). The channel's benches simulate merged fingers with their mismatch scaled
+by mult, as separate fingers would have it (design review, case 40).
 
 ### Corner crossings
 
 `make crossings` runs the shortest bench of each block once, outside CI, at the four corner
 combinations that the five corners leave out. `doc/crossings.rst` holds its last run, on the
-schematic with the present comparator, on the same tree as the CI run with kickback added to
-its benches. Every binding row and the kick-back row are met there. The stretch noise row is
+schematic of every block, made on tree 647d022 before the blocks were drawn. It was not run again
+on the drawn blocks. Every binding row and the kick-back row are met there. The stretch noise row is
 missed at every crossing, as at the five corners, and the noise ratio stays under the 0.085 target
 (0.074 at worst, ss_hot with low passives).
 
@@ -260,12 +287,12 @@ Magic and in KLayout and an LVS match, and the LEF passed.
 
 ### Matching on the drawn core
 
-Two project rows of `fe_core.toml` run 30 fixed-seed mismatch samples of the extracted core at
-tt, among its real neighbours:
+Two project rows of `fe_core.toml` run 30 fixed-seed mismatch samples of the extracted core, one
+device a finger, at tt, among its extracted neighbours:
 
 | row | figure | limit | result |
 |---|---|---|---|
-| copy_ratio_spread | sigma/mean of the copy ratio, from a 20 uA step of dark current | at most 0.0068 | 0.0026 |
+| copy_ratio_spread | sigma/mean of the copy ratio, from a 20 uA step of dark current | at most 0.0068 | 0.0024 |
 | anode_offset (mV) | anode DC level less vref, every sample | -10 to 10 | -1.7 to 3.3 |
 
 The copy ratio's limit takes the whole 5 mV baseline budget at tia_out. The copy carries 160 uA,
