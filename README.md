@@ -49,7 +49,7 @@ Section Layout gives each pin's position.
 
 ## Results
 
-Every figure in this section comes from the clean-clone CI run of tree TREE recorded in section
+Every figure in this section comes from the clean-clone CI run of tree be628e1 recorded in section
 CI, unless it names another run. The channel's rows (`ingtot.toml`) simulate every block from its
 drawn layout, extracted with its wiring capacitance, fe_core, tia, discriminator and bias_gen with
 their parallel fingers merged (`make merged`), and load the channel's nets with the capacitance of
@@ -328,15 +328,22 @@ in SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. The run recorded
-here was made on a clean clone of tree 699a787 under a temporary folder with an empty HOME, on an
-8-core machine, and took 27 min 59 s. The 130 measurement tests passed. `fe_core.toml` ended in
-SIGNOFF PASS, its layout fault caught. `ingtot.toml` ended in SIGNOFF PASS: 24 of 24 spec items
-passed, among them model_tot at every corner, the stretch row was printed unmet, and all three
-faults were caught. The lock comparison read N/A there, because that clone had no locked copy
-beside it. `signoff lock` in the working tree gives LOCK PASS. The channel's benches take most of
-the time, since the extracted core holds every finger as a device. An earlier clean-clone run of
-tree 3aa1e24 (28 min 18 s, same verdicts, lock compared and passed) gave the same value for every
-row at every corner, and the datasheet's plots were drawn from that run's tables.
+here was made on a clean clone of tree be628e1 under a temporary folder with an empty HOME, on an
+8-core machine, and took 17 min 3 s. The 138 measurement tests passed and `benches/wire_values.inc`
+matched the drawn macro. `bias_gen.toml`, `discriminator.toml`, `fe_core.toml`, `macro.toml`,
+`pz_filter.toml`, `test_inject.toml` and `tia.toml` ended in SIGNOFF PASS, with DRC, LVS and
+extraction of every drawn block, the macro and the abutted pair, the macro's LEF, and fe_core's
+layout fault caught. `ingtot.toml` ended in SIGNOFF OPEN: 23 of 24 spec items passed, model_tot was
+missed at ss_cold and stands in `signoff/pending`, the stretch noise row was printed unmet, and all
+three of its faults were caught. The lock comparison read N/A there, because that clone had no
+locked copy beside it. `signoff lock` in the working tree gives LOCK PASS.
+
+The channel's CI took 28 minutes with only fe_core drawn, one device a finger. With every block
+drawn it takes 17 minutes, since the channel's benches simulate the merged extractions (154 devices
+against 527) and the yield deck stops at 200 ns and 700 ns. The three benches that take the most
+simulation time are the yield bench (40 samples, 46 minutes of CPU time in all), the model bench
+(11 minutes) and the readout of the whole extracted macro in `macro.toml` (9 minutes, 2.5 minutes
+at its longest corner).
 
 ## Files
 
