@@ -283,7 +283,7 @@ layout that it simulates. ``make`` and ``make sim`` now build the layout first.
 Model against transistors
 -------------------------
 The model's TOT is held to the transistors' at 1 to 50 photoelectrons (model_tot, at most 10 %).
-Five attempts are recorded here. The fifth meets the row with every block drawn.
+Six attempts are recorded here. The sixth meets the row with every block drawn.
 
 1. A linear chain: Zin with the sensor, the conveyor's pole, the canceller's transfer, the
    transimpedance with two poles and a tanh on its output, and an ideal comparator. 50.9 % at tt:
@@ -353,8 +353,15 @@ behind its followers (Comparator kick-back on tia_out): tt 6.1 %, ss_cold 4.2 %,
    end, against 9.62 ns on transistors. Yet the model's back end and the transistors' canceller,
    stage and comparator, each driven at n by the same 6 uA current with a 1 ns rise and a 40 ns
    decay, peak at 121.4 and 122.8 mV at ss_cold (one deck on that run's cells and cards, outside the
-   project). The cause was not found. The one-lag comparator had hidden the error at ss_cold (4.7 %
-   there).
+   project). The one-lag comparator had hidden the error at ss_cold (4.7 % there).
+6. The replay's runs showed the cause: at ss_cold the model's tia_out baseline sat 14.5 mV above the
+   transistors' (0.6997 against 0.6852 V) even with the transistors' own copy current, so the
+   threshold sat lower on the model's pulse. The transistors' stage carries a systematic offset that
+   moves with the corner (its diode-side cascode leaves saturation at the slow corners). The model's
+   amplifier now has an input offset v_os, set from two runs of the model at rest so that its
+   baseline equals the transistors' mismatch-free one (-7.3 mV at ss_cold, -0.14 mV at tt). No TOT
+   data enters it. The model bench, run one corner at a time on tree 07d13d9 with this change, gives
+   6.5 % at tt, 6.3 % at ss_cold, 2.9 % at ss_hot, 9.0 % at ff_cold and 1.4 % at ff_hot.
 
 The copy's block run first
 left tia_out and tot_out floating, which made every operating point singular, so ngspice fell back to

@@ -425,7 +425,7 @@ SHOWN = {
              "v_cm": ("v_cm_v", 1), "r_cm": ("r_cm_ohm", 1), "r_hf": ("r_hf_ohm", 1), "tau_cm": ("tau_cm_ns", 1e9),
              "r_f": ("r_f_kohm", 1e-3), "c_f": ("c_f_ff", 1e15), "c_x": ("c_x_ff", 1e15), "g_m": ("g_m_ms", 1e3),
              "tau_g": ("tau_g_ns", 1e9), "g_o": ("g_o_us", 1e6), "c_o": ("c_o_ff", 1e15), "v_sat": ("v_sat_v", 1),
-             "v_base": ("v_base_v", 1), "t_rise": ("t_rise_ns", 1e9),
+             "v_base": ("v_base_v", 1), "v_os": ("v_os_mv", 1e3), "t_rise": ("t_rise_ns", 1e9),
              "t_fall": ("t_fall_ns", 1e9), "c_kick": ("c_kick_ff", 1e15)},
 }
 
@@ -570,6 +570,27 @@ def discriminator(corner, pulse, vth):
     return {"t_rise": t_rise, "t_fall": t_fall, "c_kick": clipped("the comparator's kick-back capacitance", c_kick, 1e15, "fF")}
 
 
+def model_baseline(corner, parameters, v_os):
+    """The model's tia_out baseline (V) at rest with the amplifier's offset v_os."""
+    corner.run("baseline", "model_baseline.sp", cells=False, preamble=card(parameters, v_os=v_os), model=True)
+    table = corner.table("baseline.txt")
+    return baseline(column(table, "time"), column(table, "v(tia_out)"), 40e-9, 90e-9)
+
+
+def amplifier_offset(corner, parameters, v_base, probe=10e-3):
+    """The amplifier's offset (V) that puts the model's baseline at the transistors' mismatch-free one.
+
+    The transistors' stage carries a systematic offset that moves with the corner (its diode-side cascode
+    leaves saturation at the slow corners), and the baseline sets where the threshold sits on the pulse.
+    The baseline is linear in the offset, so two runs at rest give it.
+    """
+    at_zero = model_baseline(corner, parameters, 0.0)
+    gain = (model_baseline(corner, parameters, probe) - at_zero) / probe
+    if gain <= 0:
+        raise MeasureError(f"the model's baseline does not follow the amplifier's offset (gain {gain:.3g})")
+    return (v_base - at_zero) / gain
+
+
 def fit_model(corner):
     """Every block run and fit of a corner: the model's parameters and the threshold (V)."""
     parameters, k_loaded = front_end(corner)
@@ -582,6 +603,7 @@ def fit_model(corner):
     stage, f_tia = amplifier(corner)
     parameters.update(stage)
     parameters.update(discriminator(corner, pulse, vth))
+    parameters["v_os"] = amplifier_offset(corner, {**parameters, "v_os": 0.0}, v_base)
     show_parameters(parameters)
     show("tau2_ns", 1e9 * tau2)
     show("f_tia_mhz", f_tia / 1e6)

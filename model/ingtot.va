@@ -107,6 +107,7 @@ module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
     parameter real g_o = 20e-6 from [0:inf);         // S, output conductance
     parameter real c_o = 0.1e-12 from [0:inf);       // F, output node, bench load excluded
     parameter real v_base = 0.7;                     // V, baseline at tia_out
+    parameter real v_os = 0;                         // V, the amplifier's offset, referred to its input
     parameter real v_sat = 1.7;                      // V, rail that the pulse saturates at
     // On the transistors the output stays within 4 mV of its highest level once the input error passes
     // 40 mV, so the rail's bend is given far narrower than the pulse swing.
@@ -153,7 +154,7 @@ module ingtot_back(n, vth, tia_out, tot_out, vdd, vss);
         // Amplifier: current g_m V(cm, x) after one pole. Near the rail a tanh takes away the push toward
         // it, so the output saturates at v_sat with no wind-up and leaves the rail as soon as the push
         // turns; below the rail the stage is linear.
-        I(a) <+ V(a) + tau_g * ddt(V(a)) - g_m * V(cm, x) / unit;
+        I(a) <+ V(a) + tau_g * ddt(V(a)) - g_m * (V(cm, x) + v_os) / unit;
         toward = (1 + tanh(V(a) / 1e-3)) / 2;
         room = (1 - tanh((V(tia_out, vss) - v_sat) / v_rail)) / 2;
         I(tia_out, vss) <+ -unit * V(a) * (toward * room + 1 - toward);
