@@ -270,9 +270,7 @@ proc draw_ingtot {} {
   set x_vth [expr {[block_edge discriminator right] + 1.3}]
   set x_disc [expr {[block_edge discriminator right] + 2.3}]
   set y [pin_y discriminator inm]
-  wire3 [block_edge discriminator right] $y $x_vth $y
-  m3_to_m4 $x_vth $y
-  wire4 $x_vth $y $x_vth $top
+  route [block_edge discriminator right] $y $x_vth $y $x_vth $top
   macro_pin vth $x_vth [expr {$height - 2.0}] $height input
   set y [pin_y discriminator ib_disc]
   set y_disc [expr {$y_bias - 2.0}]

@@ -219,15 +219,19 @@ proc stripes_to_ring {name stripes side} {
   }
 }
 
+# Tie a stripe into the guard ring on the side without gate pads
+proc stripe_to_ring {name k side} {
+  set x [stripe $name $k]
+  rect m1 [expr {$x - 0.115}] [expr {min([param $name y], [ring_y $name $side])}] \
+    [expr {$x + 0.115}] [expr {max([param $name y], [ring_y $name $side])}]
+}
+
 # Join an inverter of one-finger devices: sources to their rings, drains, and gates on m1
 # The NMOS has its gate pads on top and the PMOS below; the gates join on a line left of the NMOS source
 # stripe, and the drain via sits 0.1 um low, clear of the NMOS gate pad. Returns the drain and gate lines' x.
 proc join_inverter {nmos pmos} {
-  foreach {name side} [list $nmos -1 $pmos 1] {
-    set x [stripe $name 0]
-    rect m1 [expr {$x - 0.115}] [expr {min([param $name y], [ring_y $name $side])}] \
-      [expr {$x + 0.115}] [expr {max([param $name y], [ring_y $name $side])}]
-  }
+  stripe_to_ring $nmos 0 -1
+  stripe_to_ring $pmos 0 1
   set x_drain [stripe $nmos 1]
   set y_drain [expr {[param $nmos y] - 0.1}]
   via1 $x_drain $y_drain

@@ -20,13 +20,6 @@ proc stripes {name} {
   return [list $low $high]
 }
 
-# Tie a stripe into the guard ring on the side without gate pads
-proc stripe_to_ring {name k side} {
-  set x [stripe $name $k]
-  rect m1 [expr {$x - 0.115}] [expr {min([param $name y], [ring_y $name $side])}] \
-    [expr {$x + 0.115}] [expr {max([param $name y], [ring_y $name $side])}]
-}
-
 # Carry a gate bar sideways to a via at x
 proc gate_out_to {name side x} {
   set y [gate_bar $name 1 1 $side]

@@ -61,8 +61,6 @@ module ingtot_copy(cc, n, vss);
     parameter real pull = 1 from [0:1];              // share of the DC pull, 0 where a replay tabulates it
 
     localparam real unit = 1e-3;
-    // Median of the step response of two equal lags, in lags
-    localparam real stages = 1.678;
 
     real copy, knee, shape, balance, wide;
 
