@@ -112,8 +112,9 @@ Every figure below names its run. A figure marked *model* comes from the behavio
        ``macro.toml`` simulates the whole extracted macro. Each block's own configuration
        simulates that block extracted among the other blocks' schematics and the extracted core.
    * - characterisation
-     - ``make characterise``, outside CI, named with its tree where it is quoted; its record is
-       ``doc/characterisation.rst``, with every figure at every corner
+     - ``make characterise`` on tree 7e8e7b5, outside CI, every block from its extracted layout with
+       the channel's top-level wire loads; its record is ``doc/characterisation.rst``, with every
+       figure at every corner
    * - replay
      - ``make replay`` on tree 00a9532, outside CI, with the core drawn and the other blocks on
        their schematics; its record is ``doc/replay.rst``
@@ -273,9 +274,9 @@ current unless a row says otherwise.
    * - model TOT against transistors, 1 to 50 photoelectrons
      - 1.4
      - 6.5
-     - 14.3
+     - 9.0
      - %
-     - CI (model), model against transistors; missed at ss_cold
+     - CI (model), model against transistors
 
 Supply current at each corner (characterisation, power bench, no light):
 
@@ -289,19 +290,19 @@ Supply current at each corner (characterisation, power bench, no light):
      - ff_cold
      - ff_hot
    * - supply current (mA)
-     - 2.01
-     - 1.94
+     - 2.03
+     - 1.98
      - 1.84
-     - 2.08
-     - 1.81
+     - 2.12
+     - 1.82
    * - power (mW)
-     - 3.63
-     - 3.14
-     - 2.98
-     - 4.12
-     - 2.94
+     - 3.65
+     - 3.21
+     - 2.99
+     - 4.19
+     - 2.95
 
-The 4 mW power row applies at tt only. At ff_cold (1.98 V) the macro takes 4.12 mW.
+The 4 mW power row applies at tt only. At ff_cold (1.98 V) the macro takes 4.19 mW.
 
 TOT
 ---
@@ -319,47 +320,48 @@ The threshold sits at half the mismatch-free A1 above the baseline. TOT (ns) at 
      - ff_cold
      - ff_hot
    * - 1
-     - 10.12
-     - 8.45
-     - 12.48
-     - 8.05
-     - 13.06
+     - 11.11
+     - 9.62
+     - 13.55
+     - 8.92
+     - 14.05
    * - 2
-     - 14.71
-     - 12.10
-     - 17.37
-     - 11.92
-     - 18.32
+     - 16.11
+     - 13.72
+     - 18.73
+     - 13.21
+     - 19.62
    * - 5
-     - 18.46
-     - 15.05
-     - 21.34
-     - 15.34
-     - 22.43
+     - 20.08
+     - 16.92
+     - 23.11
+     - 16.78
+     - 24.00
    * - 10
-     - 22.13
-     - 17.99
-     - 26.80
-     - 17.58
-     - 28.50
+     - 23.88
+     - 20.10
+     - 28.25
+     - 19.09
+     - 29.50
    * - 20
-     - 29.88
-     - 24.37
-     - 36.43
-     - 23.00
-     - 38.57
+     - 31.17
+     - 26.30
+     - 37.42
+     - 24.34
+     - 39.31
    * - 50
-     - 46.43
-     - 40.56
-     - 55.17
-     - 42.63
-     - 57.30
+     - 48.28
+     - 43.07
+     - 56.41
+     - 44.84
+     - 58.48
 
-The rising edge of ``tot_out`` comes 8.44 ns after the sensor pulse starts at 1 photoelectron and
-4.93 ns after it at 50 photoelectrons at tt. This time walk is 2.42 to 3.51 ns over the corners
-(3.51 ns at tt). The jitter estimate, the output noise over the slope of ``tia_out`` where it
-crosses the threshold, is 253 to 303 ps with no dark current (284 ps at tt, characterisation,
-dark bench).
+The rising edge of ``tot_out`` comes 10.22 ns after the sensor pulse starts at 1 photoelectron and
+5.70 ns after it at 50 photoelectrons at tt. This time walk is 3.42 to 4.52 ns over the corners
+(4.52 ns at tt). The jitter estimate, the output noise over the slope of ``tia_out`` where it
+crosses the threshold, is 251 to 301 ps with no dark current (282 ps at tt, characterisation,
+dark bench). ``tot_out`` rises in 415 to 617 ps and falls in 350 to 583 ps, 10 to 90 %, into its
+load (characterisation, tot bench).
 
 A higher threshold shortens the TOT. At 10 photoelectrons and tt (characterisation,
 tot_threshold bench):
@@ -374,17 +376,17 @@ tot_threshold bench):
      - 2 A1
      - 4 A1
    * - TOT (ns)
-     - 23.87
-     - 22.13
-     - 19.07
-     - 14.85
-     - 11.26
+     - 25.77
+     - 23.88
+     - 20.53
+     - 15.84
+     - 10.49
 
 Setting the threshold
 ---------------------
 
 1. With no light and the sensor's dark current flowing, measure the ``tia_out`` baseline. It sits
-   between 0.64 and 0.695 V with no dark current and moves by 1.8 to 2.7 mV for each microampere
+   between 0.634 and 0.685 V with no dark current and moves by 1.8 to 2.7 mV for each microampere
    of dark current (225 mV at 100 uA at tt), so measure it at the dark current that you will run
    with.
 2. Measure A1, the height of a single photoelectron above that baseline.
@@ -403,31 +405,31 @@ hardly A1 or the pulse width. At tt (characterisation, dark bench, the dark curr
      - 50 uA
      - 100 uA
    * - baseline (V)
-     - 0.683
-     - 0.797
-     - 0.908
+     - 0.678
+     - 0.792
+     - 0.903
    * - A1 (mV)
-     - 150.5
-     - 151.4
-     - 150.0
+     - 145.5
+     - 146.0
+     - 144.4
    * - FWHM (ns)
-     - 9.66
-     - 9.44
-     - 9.27
+     - 10.09
+     - 9.89
+     - 9.73
    * - output noise, 10 kHz to 1 GHz (mV rms)
-     - 10.18
-     - 10.69
-     - 10.93
+     - 9.19
+     - 9.62
+     - 9.80
    * - noise over A1
+     - 0.063
+     - 0.066
      - 0.068
-     - 0.071
-     - 0.073
    * - jitter estimate (ps)
-     - 284
-     - 289
-     - 293
+     - 282
+     - 286
+     - 290
 
-At 100 uA the noise over A1 reaches 0.079 at ff_cold, the worst corner. With the threshold set at
+At 100 uA the noise over A1 reaches 0.074 at ff_cold, the worst corner. With the threshold set at
 half A1 in each case, the channel fires on 1 photoelectron and stays quiet on 0.3 at 0, 50 and
 100 uA and at vref 1.0 and 1.2 V, at every corner (characterisation, readout_range bench).
 
@@ -467,11 +469,11 @@ Settling
 From the characterisation's settling bench (no light, the comparator below its threshold):
 
 - After a 10 us supply ramp from 0, ``tia_out`` stays within 1 mV of its final level from 20.0 to
-  27.3 us after the ramp starts (22.3 us at tt), and the anode from 18.3 to 22.8 us.
+  27.4 us after the ramp starts (22.4 us at tt), and the anode from 18.3 to 22.8 us.
 - ``test_en`` rising or falling moves the ``tia_out`` baseline by less than 0.01 mV, which settles
-  within 35 ns.
-- ``pz_en`` falling (bypass on) steps the baseline down by 66 to 91 mV (66 mV at tt), settled
-  within 25 ns, and ``pz_en`` rising steps it back, within 45 ns. Set the threshold again after
+  within 40 ns.
+- ``pz_en`` falling (bypass on) steps the baseline down by 68 to 118 mV (69 mV at tt), settled
+  within 30 ns, and ``pz_en`` rising steps it back, within 45 ns. Set the threshold again after
   you change ``pz_en``.
 
 Input impedance
@@ -490,27 +492,27 @@ Zin is the impedance that the sensor sees at ``in``, with the sensor's own admit
    * - 10 kHz
      - 0.055
      - 89
-     - 0.036 to 0.091
+     - 0.036 to 0.092
    * - 100 kHz
-     - 0.69
+     - 0.70
      - 97
-     - 0.42 to 1.30
+     - 0.42 to 1.31
    * - 1 MHz
      - 5.7
      - 60
-     - 4.0 to 8.4
+     - 4.0 to 8.5
    * - 10 MHz
-     - 18.5
+     - 18.6
      - 24
-     - 14.7 to 24.1
+     - 14.7 to 24.4
    * - 100 MHz
-     - 21.8
+     - 22.0
      - 21
-     - 17.2 to 28.7
+     - 17.2 to 29.1
    * - 1 GHz
-     - 117
-     - -9
-     - 80 to 126
+     - 114
+     - -16
+     - 82 to 117
 
 Below 100 kHz the low-frequency loop holds the anode and Zin is inductive. Above 1 MHz it is the
 boosted common gate.
@@ -527,14 +529,14 @@ Rejection from ``vdd`` to ``tia_out`` (characterisation, psrr bench). A negative
      - tt
      - least over the corners
    * - 1 kHz
-     - 30.9 dB
-     - 16.4 dB (ss_cold)
+     - 30.1 dB
+     - 15.0 dB (ss_cold)
    * - 100 kHz
-     - 30.3 dB
-     - 16.2 dB (ss_cold)
+     - 28.4 dB
+     - 14.8 dB (ss_cold)
    * - 10 MHz
-     - -9.5 dB
-     - -14.1 dB (ff_hot)
+     - -9.7 dB
+     - -14.2 dB (ff_hot)
 
 Supply noise near 10 MHz reaches ``tia_out`` amplified. Keep the supply of the array quiet in that
 band, or decouple it close to the macro.
@@ -585,9 +587,10 @@ values.
      - its output impedance
      - reference, AC
    * - transimpedance stage
-     - Rf || Cf, input capacitance, a transconductor with one pole into its output node, a tanh
-       that stops the push toward the rail
-     - two AC runs and a DC run of the stage loaded by the comparator
+     - Rf || Cf, input capacitance, a transconductor with one pole into its output node and an input
+       offset, a tanh that stops the push toward the rail
+     - two AC runs and a DC run of the stage loaded by the comparator; the offset from the channel's
+       mismatch-free baseline and two runs of the model at rest
    * - discriminator
      - tanh about vth, two equal lags that give its rising and falling delays, its kick back into tia_out
      - comparator on the replayed 1 photoelectron pulse
@@ -595,9 +598,8 @@ values.
 The model bench (``model`` in ``ingtot.toml``) makes these block runs at each corner, fits the
 parameters, prints them, and runs the model and the transistors at 1, 2, 5, 10, 20 and 50
 photoelectrons at the same threshold. No TOT data enters a fit. Its worst TOT error in the CI run
-is 6.5 % at tt, 14.3 % at ss_cold, 7.8 % at ss_hot, 9.0 % at ff_cold and 1.4 % at ff_hot (row model_tot,
-at most 10 %, missed at ss_cold and listed as open; the README's section Behavioural model gives what is
-known of the cause). ``make replay`` runs the model with its copy
+is 6.5 % at tt, 6.3 % at ss_cold, 2.9 % at ss_hot, 9.0 % at ff_cold and 1.4 % at ff_hot (row model_tot,
+at most 10 %). ``make replay`` runs the model with its copy
 replaced by the transistors' copy current or DC curves, to show where an error comes from.
 
 Layout and abstract
@@ -670,7 +672,6 @@ Known weak points
 - The comparator's followers add about 110 uA at rest. Drawn, its delay is 4.1 to 5.7 ns (rising),
   about 1.5 ns more than on its schematic. The TIA sees the same input capacitance as with the
   first comparator (50 fF).
-- model_tot is missed at ss_cold (14.3 %), where the model's 1 photoelectron TOT is 1.4 ns long.
 
 What is not covered
 -------------------

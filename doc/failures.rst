@@ -360,8 +360,8 @@ behind its followers (Comparator kick-back on tia_out): tt 6.1 %, ss_cold 4.2 %,
    moves with the corner (its diode-side cascode leaves saturation at the slow corners). The model's
    amplifier now has an input offset v_os, set from two runs of the model at rest so that its
    baseline equals the transistors' mismatch-free one (-7.3 mV at ss_cold, -0.14 mV at tt). No TOT
-   data enters it. The model bench, run one corner at a time on tree 07d13d9 with this change, gives
-   6.5 % at tt, 6.3 % at ss_cold, 2.9 % at ss_hot, 9.0 % at ff_cold and 1.4 % at ff_hot.
+   data enters it. The clean-clone CI run of tree ec8b44c gives 6.5 % at tt, 6.3 % at ss_cold,
+   2.9 % at ss_hot, 9.0 % at ff_cold and 1.4 % at ff_hot.
 
 The copy's block run first
 left tia_out and tot_out floating, which made every operating point singular, so ngspice fell back to

@@ -49,7 +49,7 @@ Section Layout gives each pin's position.
 
 ## Results
 
-Every figure in this section comes from the clean-clone CI run of tree be628e1 recorded in section
+Every figure in this section comes from the clean-clone CI run of tree ec8b44c recorded in section
 CI, unless it names another run. The channel's rows (`ingtot.toml`) simulate every block from its
 drawn layout, extracted with its wiring capacitance, fe_core, tia, discriminator and bias_gen with
 their parallel fingers merged (`make merged`), and load the channel's nets with the capacitance of
@@ -73,7 +73,7 @@ passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 85 C, high 
 | yield_1pe, 40 samples | at least 0.975 | | 1.0 | | | |
 | tot_inject_10pe (%) | at most 15 | 2.95 | 4.04 | 9.62 | 2.87 | 8.21 |
 | power_tt (mW) | at most 4 | 3.65 | | | | |
-| model_tot (%) (not met at ss_cold) | at most 10 | 6.5 | 14.3 | 7.8 | 9.0 | 1.4 |
+| model_tot (%) | at most 10 | 6.5 | 6.3 | 2.9 | 9.0 | 1.4 |
 | zin_peak (ohm) | at most 40 | 22.0 | 20.3 | 28.4 | 17.2 | 29.1 |
 | pm_booster_68p (deg) | at least 55 | 71.2 | 73.8 | 71.4 | 71.7 | 73.0 |
 | pm_vcm (deg) | at least 55 | 68.1 | 70.0 | 66.0 | 69.4 | 67.9 |
@@ -157,26 +157,26 @@ transimpedance stage, the channel's mismatch-free baseline and amplitude, the co
 replayed pulse), fits the model's parameters and prints them, and then runs the model and the
 transistors at 1, 2, 5, 10, 20 and 50 photoelectrons at the same threshold. No TOT data enters a
 fit. The comparator is two equal lags that reach half the supply after the delays measured on the
-drawn comparator. In the CI run:
+drawn comparator, and the amplifier carries an input offset, set from two runs of the model at rest
+so that its baseline equals the transistors' mismatch-free one. In the CI run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst TOT error (%) | 6.5 | 14.3 (not met) | 7.8 | 9.0 | 1.4 |
-| where (photoelectrons) | 10 | 1 | 1 | 10 | 20 |
+| worst TOT error (%) | 6.5 | 6.3 | 2.9 | 9.0 | 1.4 |
+| where (photoelectrons) | 10 | 10 | 20 | 10 | 20 |
 | TOT at 1 / 10 / 50 photoelectrons, transistors (ns) | 11.11 / 23.88 / 48.28 | 9.62 / 20.10 / 43.07 | 13.55 / 28.24 / 56.41 | 8.92 / 19.09 / 44.84 | 14.05 / 29.50 / 58.48 |
-| TOT at 1 / 10 / 50 photoelectrons, model (ns) | 10.88 / 22.33 / 46.29 | 11.00 / 19.55 / 43.45 | 14.61 / 29.27 / 57.12 | 8.55 / 17.36 / 46.02 | 14.04 / 29.78 / 57.92 |
+| TOT at 1 / 10 / 50 photoelectrons, model (ns) | 10.85 / 22.32 / 46.28 | 9.01 / 18.83 / 42.22 | 13.31 / 28.84 / 56.64 | 8.56 / 17.37 / 46.03 | 13.96 / 29.76 / 57.89 |
 | comparator delay, rising / falling (ns) | 4.65 / 5.66 | 4.66 / 5.87 | 5.69 / 6.66 | 4.08 / 4.96 | 5.24 / 6.16 |
+| amplifier offset in the model (mV) | -0.14 | -7.32 | -4.76 | 0.07 | -0.31 |
 | worst residual of the copy's DC fit (uA) | 3.90 | 3.19 | 4.17 | 3.15 | 4.19 |
 
-model_tot is missed at ss_cold and stands in `signoff/pending`, where the model's 1 photoelectron
-pulse is 11 % taller than the transistors'. `make replay` at ss_cold (outside CI, tree 6caa9fc)
-gives 11.01 ns at 1 photoelectron with the transistors' own copy current fed to the model, against
-9.62 ns on transistors, although the model's back end alone follows the transistors' within 1.2 %
-for a synthetic copy current. The cause is not found. The design failure notes hold the five
-attempts. `make replay` runs the model with its copy replaced by
-the transistors' own copy current or DC curves, and writes `doc/replay.rst`. The canceller's zero,
-as the model takes it, is the project row canceller_zero, and the fault pz_r1_half_zero (R1 at half
-its length) fails it.
+The offset follows the transimpedance stage's systematic offset, which grows at the slow corners,
+where its diode-side cascode leaves saturation. Without it the model's baseline sat 14.5 mV high at
+ss_cold and the row read 14.3 % there. The design failure notes hold the six attempts. `make replay`
+runs the model with its copy replaced by the transistors' own copy current or DC curves, and writes
+`doc/replay.rst`; that record is from tree 00a9532, before the blocks were drawn, and was not run
+again. The canceller's zero, as the model takes it, is the project row canceller_zero, and the fault
+pz_r1_half_zero (R1 at half its length) fails it.
 
 ### Mismatch
 
@@ -328,22 +328,23 @@ in SIGNOFF OPEN.
 ## CI
 
 `.ci/run` installs what it needs, prints `signoff/pending` and runs `make check`. The run recorded
-here was made on a clean clone of tree be628e1 under a temporary folder with an empty HOME, on an
-8-core machine, and took 17 min 3 s. The 138 measurement tests passed and `benches/wire_values.inc`
-matched the drawn macro. `bias_gen.toml`, `discriminator.toml`, `fe_core.toml`, `macro.toml`,
-`pz_filter.toml`, `test_inject.toml` and `tia.toml` ended in SIGNOFF PASS, with DRC, LVS and
-extraction of every drawn block, the macro and the abutted pair, the macro's LEF, and fe_core's
-layout fault caught. `ingtot.toml` ended in SIGNOFF OPEN: 23 of 24 spec items passed, model_tot was
-missed at ss_cold and stands in `signoff/pending`, the stretch noise row was printed unmet, and all
-three of its faults were caught. The lock comparison read N/A there, because that clone had no
-locked copy beside it. `signoff lock` in the working tree gives LOCK PASS.
+here was made on a clean clone of tree ec8b44c under a temporary folder with an empty HOME, on an
+8-core machine, and took 22 min 39 s. The 138 measurement tests passed and `benches/wire_values.inc`
+matched the drawn macro. Every configuration ended in SIGNOFF PASS: `bias_gen.toml`,
+`discriminator.toml`, `fe_core.toml`, `ingtot.toml`, `macro.toml`, `pz_filter.toml`,
+`test_inject.toml` and `tia.toml`. That covers DRC, LVS and extraction of every drawn block, the
+macro and the abutted pair, the macro's LEF, 24 of 24 spec items of the channel with the stretch
+noise row printed unmet, the channel's three faults and fe_core's layout fault, all caught. The lock
+comparison read N/A there, because that clone had no locked copy beside it. `signoff lock` in the
+working tree gives LOCK PASS.
 
 The channel's CI took 28 minutes with only fe_core drawn, one device a finger. With every block
-drawn it takes 17 minutes, since the channel's benches simulate the merged extractions (154 devices
-against 527) and the yield deck stops at 200 ns and 700 ns. The three benches that take the most
-simulation time are the yield bench (40 samples, 46 minutes of CPU time in all), the model bench
-(11 minutes) and the readout of the whole extracted macro in `macro.toml` (9 minutes, 2.5 minutes
-at its longest corner).
+drawn it takes 17 to 23 minutes on this machine (17 min 3 s on tree be628e1, with the same benches),
+since the channel's benches simulate the merged extractions (154 devices against 527) and the yield
+deck stops at 200 ns and 700 ns. The three benches that take the most simulation time are the yield
+bench (40 samples, about 46 minutes of CPU time in all), the model bench (about 11 minutes) and the
+readout of the whole extracted macro in `macro.toml` (about 9 minutes, 2.5 minutes at its longest
+corner), from the run of tree be628e1.
 
 ## Files
 
