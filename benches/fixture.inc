@@ -8,6 +8,7 @@
 .param npe_a=1 t_a=100n npe_b=0 t_b=600n
 .param pz_on=1 test_on=0 test_step=0 t_step=100n
 .param vref_level=1.1 vth_level=0.8 vth_idle=0
+.param sum_on=1 sum_next=1 t_sum=1
 
 * Supplies
 vsupply vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
@@ -25,6 +26,14 @@ vpz pz_source 0 {pz_on*vdd}
 rpz pz_source pz_en 50
 vtesten test_en_source 0 {test_on*vdd}
 rtesten test_en_source test_en 50
+vsumen sum_en_source 0 pwl(0 {sum_on*vdd} {t_sum} {sum_on*vdd} {t_sum+10n} {sum_next*vdd})
+rsumen sum_en_source sum_en 50
+
+* Sum lines at the summing amplifier's inputs, held at vref
+vsumhi sum_hi_source 0 {vref_level}
+rsumhi sum_hi_source sum_hi 300
+vsumlo sum_lo_source 0 {vref_level}
+rsumlo sum_lo_source sum_lo 300
 
 * Test step from a 50 ohm source
 vtest test_source 0 pulse(0 {test_step} {t_step} 1n 1n 10u 20u)

@@ -3,8 +3,8 @@
 .include fixture.inc
 
 * Channel, every loop opened at its break pair
-xdut in vref vth test_in test_en pz_en tia_out tot_out drive gate fo fo_rg amp_out vcm_drive vcm_gate n x vcm
-+ vdd vss ingtot_open
+xdut in vref vth test_in test_en pz_en sum_en tia_out tot_out sum_hi sum_lo drive gate fo fo_rg amp_out vcm_drive
++ vcm_gate n x vcm vdd vss ingtot_open
 .include wires.inc
 
 * Probes: voltage in series, current into the driving side

@@ -10,7 +10,7 @@ vquiet_out tia_out 0 0
 vquiet_tot tot_out 0 0
 
 * Front-end core with its copy node held by a swept source
-xfront in vref core_n ib_cc ib_ota booster_gate booster_gate follower follower vdd vss fe_core
+xfront in vref core_n ib_cc ib_ota booster_gate booster_gate follower follower sum_hi sum_lo sum_en vdd vss fe_core
 vhold core_n 0 dc {held} ac 1
 xbias ib_cc ib_ota ib_tia ib_disc vcm vcm_gate vcm_gate vdd vss bias_gen
 .include wire_values.inc

@@ -2,7 +2,7 @@
 * Cells come from the including deck.
 
 * Front-end core, loops closed
-xfront in vref core_n ib_cc ib_ota booster_gate booster_gate follower follower vdd vss fe_core
+xfront in vref core_n ib_cc ib_ota booster_gate booster_gate follower follower sum_hi sum_lo sum_en vdd vss fe_core
 
 * Copy current sensor
 vcopy core_n n dc 0

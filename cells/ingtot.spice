@@ -5,11 +5,11 @@
 * vcm_gate) is brought out, so that the loop benches probe the channel that the macro uses. The
 * top-level nets n, x and vcm are brought out too, so that a bench can load them with the
 * capacitance of the drawn wires, which no schematic that LVS reads may hold.
-.subckt ingtot_open in vref vth test_in test_en pz_en tia_out tot_out drive gate fo fo_rg amp_out vcm_drive vcm_gate
-+ n x vcm vdd vss
+.subckt ingtot_open in vref vth test_in test_en pz_en sum_en tia_out tot_out sum_hi sum_lo drive gate fo fo_rg amp_out
++ vcm_drive vcm_gate n x vcm vdd vss
 
 * Front end and copy
-xfront in vref n ib_cc ib_ota drive gate fo fo_rg vdd vss fe_core
+xfront in vref n ib_cc ib_ota drive gate fo fo_rg sum_hi sum_lo sum_en vdd vss fe_core
 
 * Shaping and gain
 xshaper n x vcm pz_en vdd vss pz_filter
@@ -25,7 +25,7 @@ xinject test_in test_en in vdd vss test_inject
 .ends ingtot_open
 
 * Macro, loops closed
-.subckt ingtot in vref vth test_in test_en pz_en tia_out tot_out vdd vss
-xchannel in vref vth test_in test_en pz_en tia_out tot_out booster_gate booster_gate follower follower tia_out
-+ vcm_gate vcm_gate n x vcm vdd vss ingtot_open
+.subckt ingtot in vref vth test_in test_en pz_en sum_en tia_out tot_out sum_hi sum_lo vdd vss
+xchannel in vref vth test_in test_en pz_en sum_en tia_out tot_out sum_hi sum_lo booster_gate booster_gate follower
++ follower tia_out vcm_gate vcm_gate n x vcm vdd vss ingtot_open
 .ends ingtot
