@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 # Split a row's unit pattern into drain stripe lists
 proc row_drains {pattern} {
-  set lists [dict create A {} B {}]
+  set lists [dict create A {} B {} C {}]
   for {set i 0} {$i < [llength $pattern]} {incr i} {
     dict lappend lists [lindex $pattern $i] [expr {2 * $i + 2}]
   }
@@ -25,17 +25,18 @@ proc draw_rows {} {
   set height 24.85
   set xp [expr {1.5 + 58.085}]
   set yp 17.25
-  set xn [expr {$xp + 58.085 - 34.845}]
   set yn 6.1
 
-  # Place the rows, 2:1 in units of two fingers, dummies at both ends
-  # PMOS: MPB (A, drain in) and the subtraction source (B, drain n). NMOS: the mirror input (A, drain and
-  # gate m) and the copy (B, drain n). Each six-unit group has its centroid at its middle.
-  set unit {A B A A B A}
+  # Place the rows in units of two fingers, dummies at both ends
+  # PMOS: MPB (A, drain in) and the subtraction source (B, drain n), 2:1. NMOS: the mirror input (A, drain
+  # and gate m), the copy (B, drain n) and the high-gain sum copy (C), 4:2:1. Each group has its centroid at
+  # its middle. The NMOS row ends under the PMOS row's right end.
+  set unit_p {A B A A B A}
+  set unit_n {A B A C A B A}
   place rows_p sky130_fd_pr__pfet_01v8 centre $xp centre $yp w 8 l 2 nf 50 guard 1 viagb 100 viagt 100
-  place rows_n sky130_fd_pr__nfet_01v8 centre $xn centre $yn w 5 l 1.5 nf 38 guard 1 viagb 100 viagt 100
-  set drains_p [row_drains [concat $unit $unit $unit $unit]]
-  set drains_n [row_drains [concat $unit $unit $unit]]
+  place rows_n sky130_fd_pr__nfet_01v8 right [expr {$xp + 58.085}] centre $yn w 5 l 1.5 nf 44 guard 1 viagb 100 viagt 100
+  set drains_p [row_drains [concat $unit_p $unit_p $unit_p $unit_p]]
+  set drains_n [row_drains [concat $unit_n $unit_n $unit_n]]
 
   # Draw the rails
   pin vss metal2 0 0 $width 1
@@ -51,13 +52,39 @@ proc draw_rows {} {
   foreach k {3 13 25 37 47} { row_drop rows_p $k [expr {$yp + 2.5}] [expr {$height - 0.5}] 1 }
 
   # Strap the NMOS row
-  strap rows_n [row_sources 38] -1.5
+  strap rows_n [row_sources 44] -1.5
   strap rows_n [dict get $drains_n A] 1.6
   strap rows_n [dict get $drains_n B] 0.8
-  gate_bar rows_n 2 37 1
+  strap rows_n [dict get $drains_n C] -0.4
+  gate_bar rows_n 2 43 1
   tie_gate rows_n 1 -1
-  tie_gate rows_n 38 -1
-  foreach k {3 13 25 35} { row_drop rows_n $k [expr {$yn - 1.5}] 0.5 -1 }
+  tie_gate rows_n 44 -1
+  foreach k {3 15 29 41} { row_drop rows_n $k [expr {$yn - 1.5}] 0.5 -1 }
+
+  # Place the low-gain sum copy beside the row's left end
+  place rows_copy_low sky130_fd_pr__nfet_01v8 right [expr {[edge rows_n left] - 1.5}] centre $yn w 3.75 l 1.5 nf 1 guard 1 botc 0 viagb 100
+  via1 [stripe rows_copy_low 0] [expr {$yn - 1.5}]
+  row_drop rows_copy_low 0 [expr {$yn - 1.5}] 0.5 -1
+  set xg [finger rows_copy_low 1]
+  set yg [gate_bar rows_copy_low 1 1 1]
+  via1 $xg $yg
+  rect m2 [expr {$xg - 0.18}] [expr {$yn + 1.42}] [expr {$xg + 0.18}] $yg
+
+  # Take both sum copies' drains and m down to the bottom edge
+  # drain_low runs under the NMOS row's left end to a drop clear of the other two.
+  set xd [stripe rows_copy_low 1]
+  set xdl 55.0
+  via1 $xd [expr {$yn - 0.4}]
+  via2 $xd [expr {$yn - 0.4}]
+  path m3 0.25 $xd [expr {$yn - 0.4}] $xd 2.5 $xdl 2.5 $xdl 0.25
+  rect m3 [expr {$xdl - 0.25}] 0 [expr {$xdl + 0.25}] 0.25
+  pin drain_low metal3 [expr {$xdl - 0.5}] 0 [expr {$xdl + 0.5}] 1.2
+  foreach {port k dy} {drain_high 22 -0.4 m 24 1.6} {
+    set x [stripe rows_n $k]
+    via2 $x [expr {$yn + $dy}]
+    rect m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$yn + $dy}]
+    pin $port metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.2
+  }
 
   # Join the mirror gate line to its drains
   set xg [expr {[stripe rows_n 2] + 0.9}]
@@ -832,6 +859,222 @@ proc draw_lf_ota {} {
   }
 }
 
+# Sum copies' return sources, steering pairs and slow enable
+
+# Run a stripe out on m2 at height y to x
+proc escape {name k y x} {
+  set xs [stripe $name $k]
+  via1 $xs $y
+  rect m2 [expr {min($xs, $x) - 0.18}] [expr {$y - 0.18}] [expr {max($xs, $x) + 0.18}] [expr {$y + 0.18}]
+}
+
+# Drop a via1 and a via2 on one spot
+proc via12 {x y} {
+  via1 $x $y
+  via2 $x $y
+}
+
+# Join a one-finger NMOS and the PMOS above it: drains on m3, gates on m1
+# The NMOS has its gate pads on top and the PMOS below; the gate line runs left of the NMOS source
+# stripe, across the tracks. Returns the drain and gate lines' x.
+proc join_column {nmos pmos} {
+  set x_drain [stripe $nmos 1]
+  set y_n [expr {[param $nmos y] - 0.1}]
+  set y_p [expr {[param $pmos y] + 0.1}]
+  via12 $x_drain $y_n
+  via12 $x_drain $y_p
+  rect m3 [expr {$x_drain - 0.19}] $y_n [expr {$x_drain + 0.19}] $y_p
+  set y_gn [gate_bar $nmos 1 1 1]
+  set y_gp [gate_bar $pmos 1 1 -1]
+  set x_gate [expr {[stripe $nmos 0] - 0.45}]
+  path m1 0.0925 [finger $nmos 1] $y_gn $x_gate $y_gn $x_gate $y_gp [finger $pmos 1] $y_gp
+  return [list $x_drain $x_gate]
+}
+
+proc draw_sum_stage {} {
+  global sum_port
+  set width 70.25
+  set height 102.735
+  set gap 1.5
+  set top [expr {$height - 0.235}]
+
+  # Draw the rails, and the ib_cc line that crosses the cell
+  pin vss metal2 0 0 $width 1
+  pin vdd metal2 0 [expr {$height - 1}] $width $height
+  pin ib_cc metal3 0 4.585 $width 5.585
+
+  # Place the return sources under vdd, dummy H H H H H H H H L
+  # Fingers 2-9 are XMreturn_high and 10 XMreturn_low, with the mirror row's sources' orientation.
+  place sum_return sky130_fd_pr__pfet_01v8 left 3.0 top $top w 6.8 l 2 nf 10 guard 1 viagt 100
+  set yr [param sum_return y]
+  strap sum_return {0 1 3 5 7 9} 2.4
+  foreach k {3 5 7} { row_drop sum_return $k [expr {$yr + 2.4}] [expr {$height - 0.5}] 1 }
+  strap sum_return {2 4 6 8} -1.0
+  set yg [gate_bar sum_return 2 10 -1]
+  tie_gate sum_return 1 1
+
+  # Place the starved source under vdd
+  set pmos {guard 1 topc 0 viagt 100}
+  place sum_starve_p sky130_fd_pr__pfet_01v8 left 34.0 top $top w 0.42 l 5 nf 1 {*}$pmos
+
+  # Place the NMOS row, each ramp and enable PMOS under vdd above its NMOS
+  set nmos {guard 1 botc 0 viagb 100}
+  place sum_ramp_cap sky130_fd_pr__nfet_01v8 left 3.0 bottom 0 w 10 l 10 nf 2 {*}$nmos
+  set x [expr {[edge sum_ramp_cap right] + $gap}]
+  place sum_starve_n sky130_fd_pr__nfet_01v8 left $x bottom 0 w 0.42 l 10 nf 1 {*}$nmos
+  set x [expr {max([edge sum_starve_n right], [edge sum_starve_p right]) + $gap}]
+  place sum_ramp_n sky130_fd_pr__nfet_01v8 left $x bottom 0 w 0.5 l 0.15 nf 1 {*}$nmos
+  place sum_ramp_p sky130_fd_pr__pfet_01v8 centre [param sum_ramp_n x] top $top w 1 l 0.15 nf 1 {*}$pmos
+  set x [expr {[edge sum_ramp_n right] + $gap}]
+  place sum_inv_n sky130_fd_pr__nfet_01v8 left $x bottom 0 w 0.5 l 0.15 nf 1 {*}$nmos
+  place sum_inv_p sky130_fd_pr__pfet_01v8 centre [param sum_inv_n x] top $top w 1 l 0.15 nf 1 {*}$pmos
+  set x [expr {[edge sum_inv_n right] + 4.0}]
+  place sum_pair_high sky130_fd_pr__nfet_03v3_nvt left $x bottom 0 w 10 l 0.5 nf 2 {*}$nmos
+  set x [expr {[edge sum_pair_high right] + $gap}]
+  place sum_pair_low sky130_fd_pr__nfet_03v3_nvt left $x bottom 0 w 2 l 0.5 nf 2 {*}$nmos
+
+  # Set the tracks under the return row and lift the NMOS row under them
+  set i 0
+  foreach net {drain_low drain_high m ib_cc steer enable_b sum_en} {
+    set t($net) [expr {$yg - 1.0 - 0.7 * $i}]
+    incr i
+  }
+  set nmos_names {sum_ramp_cap sum_starve_n sum_ramp_n sum_inv_n sum_pair_high sum_pair_low}
+  set tallest 0
+  foreach name $nmos_names { set tallest [expr {max($tallest, [edge $name top])}] }
+  set bar [on_grid [expr {$t(sum_en) - 0.7 - $tallest + 0.265}]]
+  foreach name $nmos_names {
+    move_device $name 0 [expr {$bar - 0.265}]
+    via1 [param $name x] [ring_y $name -1]
+  }
+  foreach dx {-8 8} { via1 [expr {[param sum_ramp_cap x] + $dx}] [ring_y sum_ramp_cap -1] }
+  foreach dx {-4 4} { via1 [expr {[param sum_starve_n x] + $dx}] [ring_y sum_starve_n -1] }
+
+  # Draw the vss bar and join it to the rail at the left edge
+  # The bar stops 0.25 um above the rings' centre line, clear of the drain vias of the short devices.
+  rect m2 0.3 0 1.3 [expr {$bar + 0.25}]
+  rect m2 0.3 [expr {$bar - 0.5}] [expr {$width - 3.0}] [expr {$bar + 0.25}]
+
+  # Tie the PMOS rings and sources to vdd
+  foreach name {sum_return sum_starve_p sum_ramp_p sum_inv_p} { via1 [param $name x] [ring_y $name 1] }
+  foreach dx {-8 8} { via1 [expr {[param sum_return x] + $dx}] [ring_y sum_return 1] }
+  stripe_to_ring sum_starve_p 0 1
+  stripe_to_ring sum_inv_p 0 1
+
+  # Tie the NMOS sources and the capacitor's stripes to vss
+  stripes_to_ring sum_ramp_cap {0 1 2} -1
+  stripe_to_ring sum_starve_n 0 -1
+  stripe_to_ring sum_inv_n 0 -1
+
+  # Bring pb down to the return gates and over to the starved source
+  set x_pb 2.5
+  via2 $x_pb $yg
+  rect m3 [expr {$x_pb - 0.25}] $yg [expr {$x_pb + 0.25}] $height
+  pin pb metal3 [expr {$x_pb - 0.5}] [expr {$height - 1.2}] [expr {$x_pb + 0.5}] $height
+  via1 [finger sum_return 2] $yg
+  set x [finger sum_starve_p 1]
+  set y [gate_bar sum_starve_p 1 1 -1]
+  via1 $x $y
+  path m2 0.18 $x_pb $yg $x $yg $x $y
+
+  # Bring the copies' drains and m down from the rows
+  # Each line arrives at the top edge under the rows' drop, at the drop's x in the rows less the bias
+  # lines' width of 48.25 um.
+  foreach {net x} {drain_low 6.75 drain_high 29.205 m 32.785} {
+    rect m3 [expr {$x - 0.25}] $t($net) [expr {$x + 0.25}] $height
+    via2 $x $t($net)
+    pin $net metal3 [expr {$x - 0.5}] [expr {$height - 1.2}] [expr {$x + 0.5}] $height
+    set xt($net) $x
+  }
+
+  # Join the return drains to their copies
+  set x [stripe sum_return 8]
+  rect m2 $x [expr {$yr - 1.18}] [expr {$xt(drain_high) + 0.18}] [expr {$yr - 0.82}]
+  via2 $xt(drain_high) [expr {$yr - 1.0}]
+  set x [stripe sum_return 10]
+  via1 $x [expr {$yr - 2.2}]
+  rise $x [expr {$yr - 2.2}] $t(drain_low)
+
+  # Join the starved inverter
+  lassign [join_column sum_ramp_n sum_ramp_p] x_steer x_enable
+  via1 $x_enable $t(enable_b)
+  via2 $x_steer $t(steer)
+
+  # Join the ramp sources to the starved devices on m1 across the rings' sides
+  # The ramp devices' stripes are too close for a via on each, and the rings' sides carry no metal.
+  foreach {ramp starve} {sum_ramp_n sum_starve_n sum_ramp_p sum_starve_p} {
+    set y [param $starve y]
+    rect m1 [expr {[stripe $starve 1] - 0.085}] [expr {$y - 0.085}] [expr {[stripe $ramp 0] + 0.085}] [expr {$y + 0.085}]
+  }
+
+  # Take ib_cc up to the starved sink's gate
+  set x 1.6
+  rect m3 [expr {$x - 0.19}] 5.0 [expr {$x + 0.19}] $t(ib_cc)
+  via2 $x $t(ib_cc)
+  set x [expr {[finger sum_starve_n 1] + 3.0}]
+  set y [gate_bar sum_starve_n 1 1 1]
+  via1 $x $y
+  rise $x $y $t(ib_cc)
+  set xt(ib_cc) $x
+
+  # Take the capacitor's gate to steer
+  set x [finger sum_ramp_cap 1]
+  set y [gate_bar sum_ramp_cap 1 2 1]
+  via1 $x $y
+  rise $x $y $t(steer)
+  set x_cap $x
+
+  # Join the enable inverter
+  lassign [join_column sum_inv_n sum_inv_p] x_enable_b x_en
+  via2 $x_enable_b $t(enable_b)
+  via1 $x_en $t(sum_en)
+
+  # Join the steering pairs: dump (finger 1, gate m, drain vdd) and steer (finger 2, gate steer, drain sum)
+  # The high pair runs its vdd and drain out to the left at two heights, the low pair to the right.
+  foreach {name drain out side dy_vdd dy_drain dy_out} {
+    sum_pair_high drain_high sum_hi -1 3.0 1.8 2.0
+    sum_pair_low drain_low sum_lo 1 0.6 -0.6 0.0
+  } {
+    set yc [param $name y]
+    set y_vdd [expr {$yc + $dy_vdd}]
+    set y_drain [expr {$yc + $dy_drain}]
+    set y_out($out) [expr {$yc + $dy_out}]
+    set x_side [edge $name [expr {$side < 0 ? "left" : "right"}]]
+    set x_vdd [expr {$x_side + $side * 0.7}]
+    set x_drain [expr {$x_side + $side * 1.4}]
+    escape $name 0 $y_vdd $x_vdd
+    rise $x_vdd $y_vdd [expr {$height - 0.5}]
+    escape $name 1 $y_drain $x_drain
+    rise $x_drain $y_drain $t($drain)
+    set xt($drain,pair) $x_drain
+    escape $name 2 $y_out($out) [expr {$width - 0.5}]
+    via2 [expr {$width - 0.5}] $y_out($out)
+    pin $out metal3 [expr {$width - 1.0}] [expr {$y_out($out) - 0.5}] $width [expr {$y_out($out) + 0.5}]
+    foreach f {1 2} net {m steer} {
+      set y [gate_bar $name $f $f 1]
+      set x [finger $name $f]
+      via1 $x $y
+      rise $x $y $t($net)
+      set xt($net,$name) $x
+    }
+  }
+
+  # Draw the tracks
+  foreach {net x1 x2} [list \
+    drain_low $xt(drain_low) $xt(drain_low,pair) \
+    drain_high $xt(drain_high) $xt(drain_high,pair) \
+    m $xt(m) $xt(m,sum_pair_low) \
+    ib_cc 1.6 $xt(ib_cc) \
+    steer $x_cap $xt(steer,sum_pair_low) \
+    enable_b $x_enable $x_enable_b \
+    sum_en $x_en [expr {$width - 0.5}]] {
+    track $t($net) [expr {$x1 - 0.19}] [expr {$x2 + 0.19}]
+  }
+  via2 [expr {$width - 0.5}] $t(sum_en)
+  pin sum_en metal3 [expr {$width - 1.0}] [expr {$t(sum_en) - 0.5}] $width [expr {$t(sum_en) + 0.5}]
+  set sum_port [dict create sum_hi $y_out(sum_hi) sum_lo $y_out(sum_lo) sum_en $t(sum_en)]
+}
+
 # Front-end core floorplan
 
 # Extend a block's pad to a port at the left edge
@@ -855,8 +1098,11 @@ proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
 
   # Place the blocks
   # Left column: the amplifier under the input stage. Right column: the matched rows level with the input
-  # stage's top, the bias lines under them. Between the columns run m, pl and the supply trunks.
-  foreach {name x y} [list lf_ota $left 0 input_stage $left $y_in rows $right $y_rows bias_lines $right $y_bias] {
+  # stage's top, the bias lines and the sum stage under them, the sum stage's rails abutting the bias
+  # lines' rails. Between the columns run m, pl and the supply trunks.
+  set x_sum [expr {$right + 48.25}]
+  foreach {name x y} [list lf_ota $left 0 input_stage $left $y_in rows $right $y_rows bias_lines $right $y_bias \
+    sum_stage $x_sum $y_bias] {
     box_um $x $y $x $y
     getcell $name
   }
@@ -912,6 +1158,14 @@ proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
   path m3 0.25 [expr {$right + 20.14}] [expr {$y_bias + 102.0}] [expr {$right + 20.14}] [expr {$y_bias + 104.95}] \
     [expr {$right + 5.225}] [expr {$y_bias + 104.95}] [expr {$right + 5.225}] [expr {$y_rows + 0.6}]
 
+  # Join pb, the copies' drains and m from the rows to the sum stage
+  set y_sum [expr {$y_bias + 102.735}]
+  path m3 0.25 [expr {$right + 20.14}] [expr {$y_bias + 104.95}] [expr {$x_sum + 2.5}] [expr {$y_bias + 104.95}] \
+    [expr {$x_sum + 2.5}] [expr {$y_sum - 0.5}]
+  foreach x {55.0 77.455 81.035} {
+    rect m3 [expr {$right + $x - 0.25}] [expr {$y_sum - 0.5}] [expr {$right + $x + 0.25}] [expr {$y_rows + 0.5}]
+  }
+
   # Take in over the trunks to the rows
   set x_in [expr {$left + $in_width + 0.6}]
   path m3 0.25 $edge [expr {$y_in + 146.9}] $x_in [expr {$y_in + 146.9}] $x_in [expr {$y_rows + 16.25}]
@@ -921,11 +1175,17 @@ proc draw_fe_core {ota_height ota_fo ota_ib ota_in ota_vref} {
   pin n metal3 [expr {$width - 1.5}] [expr {$y_rows + 6.4}] $width [expr {$y_rows + 7.4}]
   rect m3 [expr {$right + 47.25}] [expr {$y_bias + 4.585}] $width [expr {$y_bias + 5.585}]
   pin ib_cc metal3 [expr {$width - 1.5}] [expr {$y_bias + 4.585}] $width [expr {$y_bias + 5.585}]
+
+  # Label the sum stage's pads on the right edge
+  global sum_port
+  dict for {name y} $sum_port {
+    pin $name metal3 [expr {$width - 1.0}] [expr {$y_bias + $y - 0.5}] $width [expr {$y_bias + $y + 0.5}]
+  }
 }
 
 # Draw the blocks, then the core
 cellname rename (UNNAMED) fe_core
-foreach name {rows input_stage bias_lines lf_ota} { block $name }
+foreach name {rows input_stage bias_lines lf_ota sum_stage} { block $name }
 load fe_core
 draw_fe_core 64.015 46.65 47.95 49.25 50.55
 
