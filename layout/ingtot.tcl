@@ -115,14 +115,15 @@ proc draw_ingtot {} {
   global block
 
   # Set the channels
-  # Left channel, m4 lines: in, vref, ib_ota. Right channel: n, ib_cc.
+  # Left channel, m4 lines: in, vref, ib_ota. Right channel: n, ib_cc, then the sum pins.
   set x_in 2.5
   set x_vref 5.5
   set x_ib_ota 8.5
   set left 14.0
   set x_n 351.5
   set x_ib_cc 353.5
-  set width 356.0
+  set x_sum [dict create sum_lo 355.5 sum_hi 357.0 sum_en 358.5]
+  set width 361.0
   set gap 4.0
 
   # Place the front-end core at the bottom
@@ -298,6 +299,14 @@ proc draw_ingtot {} {
   wire4 $x [expr {$y - 0.5}] $x $top
   macro_pin pz_en $x [expr {$height - 2.0}] $height input
 
+  # Run the sum pins from the core up the right channel to the top edge
+  # sum_en is the outermost, so that its edge passes no bias line.
+  dict for {name x} $x_sum {
+    set y [pin_y fe_core $name]
+    route [block_edge fe_core right] $y $x $y $x $top
+    macro_pin $name $x [expr {$height - 2.0}] $height [expr {$name eq "sum_en" ? "input" : "output"}]
+  }
+
   # Bring the injector's pins to the top edge
   foreach name {test_in test_en} {
     set x [pin_x test_inject $name]
@@ -314,7 +323,7 @@ proc draw_ingtot {} {
 }
 
 # Read the drawn blocks
-read_block fe_core {in gate drive fo_rg fo vref ib_ota n ib_cc vdd vss}
+read_block fe_core {in gate drive fo_rg fo vref ib_ota n ib_cc sum_hi sum_lo sum_en vdd vss}
 read_block pz_filter {n x vcm pz_en vdd vss}
 read_block tia {x ib_tia vcm out amp_out vdd vss}
 read_block discriminator {inp inm ib_disc out vdd vss}

@@ -27,7 +27,7 @@ box_um $width 0 $width 0
 getcell ingtot
 
 # Label each macro's pins, and one strap of each supply across both
-foreach name {in vref vth test_in test_en pz_en tia_out tot_out} { copy_pin $name m4 $width {a b} }
+foreach name {in vref vth test_in test_en pz_en sum_en tia_out tot_out sum_hi sum_lo} { copy_pin $name m4 $width {a b} }
 foreach name {vdd vss} {
   lassign [copy_pin $name m5 0 {""}] x1 y1 x2 y2
   box_um $x1 $y1 [expr {$x2 + $width}] $y2

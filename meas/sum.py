@@ -1,0 +1,130 @@
+"""Figures of the pixel sum benches from the tables that their decks write"""
+
+import sys
+
+import numpy as np
+
+from .post import FIRST_EVENT, show
+from .waveform import MeasureError, baseline, bench_main, column, fwhm, peak, read_table
+
+# Counts of the sum deck's pulses
+HIGH_COUNTS = (1, 2, 5, 10, 20)
+LOW_COUNTS = (10, 20, 50, 100, 150, 200, 300)
+DISABLED_COUNT = 20
+LINEARITY_PCT = 5.0
+
+# Windows of the deck (s)
+REST = (40e-9, 95e-9)
+STEP_AT = 1e-6
+
+
+def amplitude(table, output):
+    """Height of the positive pulse on an output above its rest level (V)."""
+    time, value = column(table, "time"), column(table, output)
+    rest = baseline(time, value, *REST)
+    height, _ = peak(time, value, rest, FIRST_EVENT, time[-1])
+    if height <= 0:
+        raise MeasureError(f"{output} does not rise above its baseline")
+    return height
+
+
+def charge(table, meter):
+    """Charge that a line meter carries over the pulse, above its rest current (C)."""
+    time, current = column(table, "time"), column(table, meter)
+    rest = baseline(time, current, *REST)
+    after = time >= REST[1]
+    return float(np.trapezoid(current[after] - rest, time[after]))
+
+
+def deviation_pct(values, reference):
+    """Largest departure, in percent, of value per count from the reference count's."""
+    counts = sorted(values)
+    if reference not in values:
+        raise MeasureError(f"no run at the reference count {reference}")
+    unit = values[reference] / reference
+    return max(100 * abs(values[count] / (count * unit) - 1) for count in counts)
+
+
+def carried_count(charges, reference):
+    """Largest count up to which every count's charge stays within the linearity limit of the reference's."""
+    unit = charges[reference] / reference
+    carried = None
+    for count in sorted(charges):
+        if count < reference:
+            continue
+        if abs(charges[count] / (count * unit) - 1) > LINEARITY_PCT / 100:
+            break
+        carried = count
+    return carried
+
+
+def step_height(table, output):
+    """Largest move of an output from its level before the enable edge (V)."""
+    time, value = column(table, "time"), column(table, output)
+    rest = baseline(time, value, 0.5 * STEP_AT, STEP_AT)
+    after = time >= STEP_AT
+    if not after.any():
+        raise MeasureError("the step run ends before the enable edge")
+    return float(np.max(np.abs(value[after] - rest)))
+
+
+def read_counts(folder, counts):
+    return {count: read_table(folder / f"sum_{count}.txt") for count in counts}
+
+
+# Benches
+
+def sum_pe(folder):
+    table = read_table(folder / "sum_1.txt")
+    time, output = column(table, "time"), column(table, "v(out_hi)")
+    rest = baseline(time, output, *REST)
+    show("pe_mv", 1000 * amplitude(table, "v(out_hi)"))
+    show("fwhm_ns", 1e9 * fwhm(time, output, rest, FIRST_EVENT, time[-1]))
+
+
+def sum_(folder):
+    tables = read_counts(folder, sorted(set(HIGH_COUNTS) | set(LOW_COUNTS)))
+    sum_pe(folder)
+
+    # High gain from one photoelectron
+    high = {count: amplitude(tables[count], "v(out_hi)") for count in HIGH_COUNTS}
+    show("hg_linearity_pct", deviation_pct(high, 1))
+
+    # Low gain from ten, up to the count that the conveyor carries
+    carried = carried_count({count: charge(tables[count], "i(vmeter_lo)") for count in LOW_COUNTS}, 10)
+    if carried is None:
+        raise MeasureError("the low-gain line is not linear even at its reference count")
+    low = {count: amplitude(tables[count], "v(out_lo)") for count in LOW_COUNTS if count <= carried}
+    print(f"the conveyor carries {carried} photoelectrons within {LINEARITY_PCT:g} % on the low-gain line", flush=True)
+    show("lg_count_pe", carried)
+    show("lg_linearity_pct", deviation_pct(low, 10))
+
+    # Disabled channel's share of each line
+    disabled = read_table(folder / "disabled.txt")
+    shares = []
+    for meter in ("i(vmeter_hi)", "i(vmeter_lo)"):
+        enabled = charge(tables[DISABLED_COUNT], meter)
+        if enabled <= 0:
+            raise MeasureError(f"{meter} carries no charge with the channel enabled")
+        shares.append(100 * abs(charge(disabled, meter)) / enabled)
+    show("disabled_share_pct", max(shares))
+
+    # Enable steps, in photoelectrons of each output
+    units = {"v(out_hi)": high[1], "v(out_lo)": amplitude(tables[10], "v(out_lo)") / 10}
+    steps = []
+    for name in ("step_on", "step_off"):
+        table = read_table(folder / f"{name}.txt")
+        for output, unit in units.items():
+            steps.append(step_height(table, output) / unit)
+    show("enable_step_pe", max(steps))
+
+
+BENCHES = {"sum": sum_, "sum_pe": sum_pe}
+
+
+def main(arguments):
+    return bench_main("meas.sum", BENCHES, arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
