@@ -69,6 +69,14 @@ def single_loop(folder):
     show("pm_deg", margins["100p"])
 
 
+def sum_loop(folder):
+    """Worst phase margin of the summing amplifier's loops, then each loop at each line load."""
+    margins = loop(folder)
+    show("pm_deg", min(margins.values()))
+    for name, margin in margins.items():
+        show(f"pm_{name}_deg", margin)
+
+
 def pulse(folder):
     table = read_table(folder / "pulse.txt")
     time, output = column(table, "time"), column(table, "v(tia_out)")
@@ -162,7 +170,7 @@ def noise(folder):
 
 
 BENCHES = {"booster_loop": booster_loop, "lf_loop": single_loop, "tia_loop": single_loop, "pulse": pulse,
-           "vcm_loop": single_loop, "kickback": kickback,
+           "vcm_loop": single_loop, "sum_loop": sum_loop, "kickback": kickback,
            "readout": readout, "yield": yield_, "inject": inject, "startup": startup, "noise": noise}
 
 

@@ -319,6 +319,23 @@ def test_vcm_loop_prints_one_margin_and_refuses_a_second_probe(tmp_path, printed
         post.BENCHES["vcm_loop"](tmp_path)
 
 
+def test_sum_loop_prints_the_worst_margin_and_refuses_no_probe(tmp_path, printed):
+    frequency = np.logspace(1, 10, 361)
+    names = ["frequency", "driver_v", "driver_v", "load_v", "load_v", "probe_i", "probe_i"]
+    for name, pole in (("servo_259u", 4e7), ("tia_12u", 1e6)):
+        gain = single_pole(frequency, 200, 1e5) / (1 + 1j * frequency / pole)
+        driver_v, load_v, probe_i = -gain, np.ones_like(gain), -1e-9 * np.ones_like(gain)
+        rows = np.column_stack([frequency, *[part for value in (driver_v, load_v, probe_i) for part in (value.real, value.imag)]])
+        write_table(tmp_path / f"loop_{name}.txt", names, rows)
+    post.BENCHES["sum_loop"](tmp_path)
+    figures = printed()
+    assert figures["pm_servo_259u_deg"] == pytest.approx(65.8, abs=0.1)
+    assert figures["pm_tia_12u_deg"] < figures["pm_servo_259u_deg"]
+    assert figures["pm_deg"] == figures["pm_tia_12u_deg"]
+    with pytest.raises(MeasureError):
+        post.BENCHES["sum_loop"](tmp_path / "empty")
+
+
 def startup_tables(folder, anode, reference, release_current=-1.2e-3):
     time = np.linspace(0, 1e-3, 101)
     for case in ("fast_ramp", "slow_ramp", "release"):
