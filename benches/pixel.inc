@@ -12,6 +12,9 @@ xdut in vref vth test_in test_en pz_en sum_en tia_out tot_out channel_hi channel
 vmeter_hi line_hi channel_hi dc 0
 vmeter_lo line_lo channel_lo dc 0
 
+* Include the sum copies' cell by hand, since the channel's drawn fe_core holds them flattened
+.include ../cells/sum_copy.spice
+
 * Output stage of a channel at rest
 * Its mirror input carries I_B and the dark current from a source matched to the pb unit, as the
 * conveyor delivers them.
@@ -38,8 +41,8 @@ xother6 line_hi line_lo vdd vss idle_stage
 cline_hi line_hi vss {cline}
 cline_lo line_lo vss {cline}
 
-* Summing amplifier
+* Summing amplifier, its outputs on the pixel's output wires
 isum_bias vdd sum_bias 10u
 xsummer line_hi line_lo out_hi out_lo vref sum_bias vdd vss sum_amp
-cout_hi out_hi 0 100f
-cout_lo out_lo 0 100f
+cout_hi out_hi 0 200f
+cout_lo out_lo 0 200f

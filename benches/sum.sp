@@ -7,7 +7,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Pulses at each count
-set counts = ( 1 2 5 10 20 50 100 150 200 300 )
+set counts = ( 1 2 5 10 20 50 75 100 150 )
 foreach count $counts
   alterparam npe_a=$count
   reset

@@ -3,8 +3,7 @@
 * Bias lines and common-mode reference
 .subckt sum_bias ib pbias pfast nwide vcm vdd vss
 
-* Reference diode and bias units
-XMreference ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA in, the channel's NMOS unit
+* Bias units
 XMpbias_leg pbias ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference unit, 10 uA
 XMpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA unit of every slow source
 XMpfast_leg pfast ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one reference unit, 10 uA
@@ -97,9 +96,17 @@ XCfeedback out x sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 40 fF, Rf Cf 1.2 ns
 * Each loop-break pair is brought out, so that the loop bench probes the circuit that the macro uses.
 .subckt sum_amp_open sum_hi sum_lo out_hi out_lo vref ib n_hi servo_hi hold_hi amp_hi n_lo servo_lo hold_lo
 + amp_lo vdd vss
-xbias ib pbias pfast nwide vcm vdd vss sum_bias
-xhigh sum_hi out_hi vref vcm ib pbias pfast nwide n_hi servo_hi hold_hi amp_hi vdd vss sum_half
-xlow sum_lo out_lo vref vcm ib pbias pfast nwide n_lo servo_lo hold_lo amp_lo vdd vss sum_half
+XMreference ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA in, the channel's NMOS unit
+
+* Bias lines, one set for each gain
+* A saturated high-gain output kicks its shared bias lines and vcm, which compressed the low gain by 18 %
+* at 50 photoelectrons, so each gain has its own.
+xbias_high ib pbias_high pfast_high nwide_high vcm_high vdd vss sum_bias
+xbias_low ib pbias_low pfast_low nwide_low vcm_low vdd vss sum_bias
+
+* Gains
+xhigh sum_hi out_hi vref vcm_high ib pbias_high pfast_high nwide_high n_hi servo_hi hold_hi amp_hi vdd vss sum_half
+xlow sum_lo out_lo vref vcm_low ib pbias_low pfast_low nwide_low n_lo servo_lo hold_lo amp_lo vdd vss sum_half
 .ends sum_amp_open
 
 * Summing amplifier, loops closed

@@ -9,7 +9,7 @@ from .waveform import MeasureError, baseline, bench_main, column, fwhm, peak, re
 
 # Counts of the sum deck's pulses
 HIGH_COUNTS = (1, 2, 5, 10, 20)
-LOW_COUNTS = (10, 20, 50, 100, 150, 200, 300)
+LOW_COUNTS = (10, 20, 50, 75, 100, 150)
 DISABLED_COUNT = 20
 LINEARITY_PCT = 5.0
 
@@ -19,7 +19,7 @@ STEP_AT = 1e-6
 
 
 def amplitude(table, output):
-    """Height of the positive pulse on an output above its rest level (V)."""
+    """Height of the positive pulse on an output or a line meter above its rest level (V or A)."""
     time, value = column(table, "time"), column(table, output)
     rest = baseline(time, value, *REST)
     height, _ = peak(time, value, rest, FIRST_EVENT, time[-1])
@@ -45,14 +45,14 @@ def deviation_pct(values, reference):
     return max(100 * abs(values[count] / (count * unit) - 1) for count in counts)
 
 
-def carried_count(charges, reference):
-    """Largest count up to which every count's charge stays within the linearity limit of the reference's."""
-    unit = charges[reference] / reference
+def carried_count(peaks, reference):
+    """Largest count up to which every count's peak stays within the linearity limit of the reference's."""
+    unit = peaks[reference] / reference
     carried = None
-    for count in sorted(charges):
+    for count in sorted(peaks):
         if count < reference:
             continue
-        if abs(charges[count] / (count * unit) - 1) > LINEARITY_PCT / 100:
+        if abs(peaks[count] / (count * unit) - 1) > LINEARITY_PCT / 100:
             break
         carried = count
     return carried
@@ -91,7 +91,9 @@ def sum_(folder):
     show("hg_linearity_pct", deviation_pct(high, 1))
 
     # Low gain from ten, up to the count that the conveyor carries
-    carried = carried_count({count: charge(tables[count], "i(vmeter_lo)") for count in LOW_COUNTS}, 10)
+    # The output's amplitude follows the line's peak, not its charge, so the conveyor's range is read from
+    # the peak current on the channel's low-gain pin.
+    carried = carried_count({count: amplitude(tables[count], "i(vmeter_lo)") for count in LOW_COUNTS}, 10)
     if carried is None:
         raise MeasureError("the low-gain line is not linear even at its reference count")
     low = {count: amplitude(tables[count], "v(out_lo)") for count in LOW_COUNTS if count <= carried}

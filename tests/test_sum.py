@@ -35,9 +35,9 @@ def step_run(path, high_mv, low_mv):
                        np.full_like(time, 37e-6), np.full_like(time, 4.6e-6)])
 
 
-def sum_folder(folder, high_mv=30.0, high_bend=None, low_bend=None, carried=150, disabled=0.002,
+def sum_folder(folder, high_mv=30.0, high_bend=None, low_bend=None, carried=75, disabled=0.002,
                step_on=(6.0, 0.5), step_off=(3.0, 0.25)):
-    """Runs of the sum deck: linear unless a count is bent, the low line's charge bent above `carried`."""
+    """Runs of the sum deck: linear unless a count is bent, the low line's current bent above `carried`."""
     high_bend = high_bend or {}
     low_bend = low_bend or {}
     for count in sorted(set(summed.HIGH_COUNTS) | set(summed.LOW_COUNTS)):
@@ -50,13 +50,13 @@ def sum_folder(folder, high_mv=30.0, high_bend=None, low_bend=None, carried=150,
 
 
 def test_sum_figures_known_answer(tmp_path, printed):
-    sum_folder(tmp_path, high_bend={20: 0.96}, low_bend={100: 1.03})
+    sum_folder(tmp_path, high_bend={20: 0.96}, low_bend={50: 1.03})
     summed.sum_(tmp_path)
     found = printed()
     assert found["pe_mv"] == pytest.approx(30.0, abs=0.1)
     assert found["fwhm_ns"] == pytest.approx(9.42, abs=0.05)
     assert found["hg_linearity_pct"] == pytest.approx(4.0, abs=0.05)
-    assert found["lg_count_pe"] == 150
+    assert found["lg_count_pe"] == 75
     assert found["lg_linearity_pct"] == pytest.approx(3.0, abs=0.05)
     assert found["disabled_share_pct"] == pytest.approx(0.2, abs=0.01)
     assert found["enable_step_pe"] == pytest.approx(6.0 / 30.0, abs=0.005)
