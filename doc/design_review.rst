@@ -292,8 +292,8 @@ After the core was drawn and the model ran
 
 The landed tree was rerun on a clean clone, and the drawn core, the model and the documents were
 read against that run. Cases 35 to 39 concern the modes and the whole drawn macro. Cases 38 and 39
-are built with the drawn macro. Cases 35 to 37 concern the modes, which are not built yet, and stay
-listed in ``signoff/pending``.
+are built with the drawn macro, and cases 36 and 37 with the sum outputs. Case 35 concerns
+power-down, which is not built yet and stays listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -341,14 +341,24 @@ listed in ``signoff/pending``.
      - A sum copy without a standing current stops sinking under mismatch, and a plain cascode
        does not fit at ss_cold.
      - serious
-     - Not built yet. Matched returns give 85 % of the I_B share, with a low-threshold cascode.
-     - pending list (sum_outputs)
+     - Return sources at 85 % of each copy's share of I_B (68 and 8.5 uA), so about 12 and 1.3 uA
+       always flow on the lines. The copy's drain is held at the line by a native switch in triode
+       (nfet_03v3_nvt, gate at vdd), about 0.35 V above m, and needs no cascode gate above the
+       supply. The copies carry 0.251 and 0.0307 of the anode's charge (schematic, tt), the low
+       gain's one narrow finger reading 1.8 % under 1/32. A native dump switch with its gate on m takes the current
+       when the channel is disabled.
+     - ``sum`` (sum_pe, sum_disabled_share), ``sum_pe`` over 30 samples at ss_cold
+       (sum_pe_mismatch)
    * - 37
      - The sum's swing and the dark current of seven channels do not fit one gain and one
        canceller.
      - serious
-     - Not built yet. Two gains, a DC servo at each summing input, slowed steering.
-     - pending list (sum_outputs)
+     - High gain (1/4) to 20 photoelectrons and low gain (1/32) from 10. Each gain of sum_amp has a
+       DC servo on its input source, so the signal path carries the same DC from 12 to 259 uA on
+       the line. The steering edge is slowed to 0.5 to 1.3 us by a starved inverter. The step is
+       run with 100 uA of dark current on all seven channels.
+     - ``sum`` (sum_hg_linearity, sum_lg_linearity, sum_enable_step), ``sum_loop``
+       (sum_loop_margin)
    * - 38
      - Extracting every leaf would take CI near 43 minutes.
      - serious
@@ -422,3 +432,41 @@ runs (one bench at one corner each, then the clean-clone CI run) were read again
      - tot_out is routed away from every front-end node, and ``macro.toml`` holds the kick-back row
        on the whole extracted macro at five corners.
      - ``macro.toml`` (kickback)
+
+After the sum outputs were built
+--------------------------------
+
+The sum copies were added to the drawn core and the macro, and the summing amplifier was built as
+a schematic block of the array. The first runs of the pixel's sum bench (one corner at a time)
+were read against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 45
+     - The summing amplifier's first block runs pulsed one line at a time. With both lines pulsed,
+       as a pixel pulses them, the saturated high-gain output kicked the bias lines and vcm that
+       both gains shared, and the low gain read 3.6 instead of 5.2 mV per photoelectron at tt.
+     - serious
+     - Each gain has its own bias lines and vcm, from one reference diode.
+     - ``sum`` (sum_lg_linearity), which pulses both lines from the channel's sensor
+   * - 46
+     - The low-gain range judged on the line's charge says that the conveyor carries 100
+       photoelectrons within 5 %, but its peak current is 11 % short there, and the output's
+       amplitude follows the peak.
+     - moderate
+     - The conveyor's range is read from the peak current on the channel's low-gain pin, and the
+       low gain's linearity is judged up to that count.
+     - ``sum`` (lg_count_pe, printed, and sum_lg_linearity)
+   * - 47
+     - Every row of the channel must hold with sum_en at 0 as well as at 1.
+     - serious
+     - Each row of ``ingtot.toml`` and the macro's two rows have a twin with sum_en at 0 (``at``),
+       but canceller_zero, whose block run holds no sum pins.
+     - the rows named ``*_sum_off``

@@ -443,3 +443,33 @@ tt, against 58.9 ns for the schematic). The extraction adds about 59 fF between 
 1.09 pF, 5.4 % more, around the plates and over the top plate's contact. C1 is now 22.4 um square
 in the drawing and the schematic: 58.8 ns at tt, 79.7 ns at ff_hot and 42.1 ns at ss_cold
 (canceller bench of ``pz_filter.toml``, one corner at a time).
+
+Sum outputs
+-----------
+- The steering ramp's first starved sink, 0.42 by 20 um, left the channel with no operating point
+  at ss_cold (every node NaN), although tt ran. The sinks are now 0.42 by 10 um (NMOS) and 0.42
+  by 5 um (PMOS), about 0.2 uA, and the ramp capacitor is doubled instead.
+- The first ramp moved the copies' current in 0.41 us at tt, since the MOS capacitor is small
+  below threshold. With 1.7 pF the edge takes 0.5 to 0.8 us rising and 0.85 to 1.3 us falling
+  (10 to 90 % of 37 uA, schematic, tt, ss_cold and ff_cold).
+- In the drawn sum stage a via on the starved PMOS's 0.42 um drain stripe touched its gate pad on
+  pb, and vias on each stripe of the 0.15 um ramp devices broke m2 spacing. The ramp sources now
+  join their starved devices with an m1 jumper across the rings' sides.
+- A drop path that ended 0.25 um below the rows cell moved the whole cell up when it was placed by
+  its bounding box. The path now ends inside the cell.
+- The summing amplifier's servo output copies were narrow devices, whose lower threshold left the
+  canceller input 60 mV off vcm. Each copy is now one 2 um finger against four-finger diodes
+  (under 2 mV).
+- With ideal current sinks on the lines, the amplifier's operating point could settle with a line
+  near -18 V and its input source off. The loop bench starts its lines at vref with a nodeset.
+  Real channel outputs cannot pull a line below vss, and the pixel bench needs none.
+- A vcm taken from a divider on the low-gain line gave the amplifier a second state with the lines
+  low, and a vcm from ib through a resistor rose with the gain and left no swing at ss_hot and
+  ff_hot. vcm is now 0.6 of an NMOS diode's vgs (0.43 to 0.47 V).
+- Long servo mirrors put poles near 5 MHz into the servo loop. They are at L = 1 um.
+- Both gains of the summing amplifier first shared their bias lines and vcm. Pulsed together from
+  the channel, the saturated high-gain output kicked them, and the low gain read 3.6 instead of
+  5.2 mV per photoelectron at tt (35 % off linear at 100 photoelectrons). Each gain has its own
+  bias lines now.
+- The drawn fe_core holds the sum copies flattened, so the pixel bench's idle output stages found
+  no sum_copy subcircuit in the channel's netlist. The bench includes the cell file itself.
