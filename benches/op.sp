@@ -1,6 +1,7 @@
 * ingtot operating point of every MOS, without and with dark current
 
-.include channel.inc
+* Run the channel in its pixel, so that the summing amplifier's devices are printed too.
+.include pixel.inc
 
 .control
 set filetype=ascii

@@ -21,7 +21,10 @@ grows with the number of photoelectrons.
    test_in --[test_inject] (test_en)            pz_en -> canceller bypass
    bias_gen: constant-gm reference with start-up, bias legs and the buffered vcm
 
-Every block is drawn, and the macro is one cell of 356.0 um by 396.4 um with its LEF (section
+Two more copies of the anode current, at 1/4 and 1/32, leave on ``sum_hi`` and ``sum_lo``, where
+the pixel's summing amplifier adds the channels of a pixel at two gains (section Sum outputs).
+
+Every block is drawn, and the macro is one cell of 361.0 um by 396.4 um with its LEF (section
 Layout and abstract).
 
 Ports
@@ -66,6 +69,15 @@ Ports
      - 1.8 V logic output
      - top, 204.7 to 205.7
      - TOT pulse; drives one sky130_fd_sc_hd__buf_2 input and 50 fF of wire
+   * - sum_hi, sum_lo
+     - current outputs
+     - top, 356.5 to 357.5 and 355.0 to 356.0
+     - the channel's 1/4 and 1/32 copies and their standing current, sunk from the pixel's sum
+       lines, which the summing amplifier holds at 1.0 to 1.2 V
+   * - sum_en
+     - 1.8 V logic
+     - top, 358.0 to 359.0
+     - 1 = copies on the sum pins, 0 = copies dumped to vdd
 
 Operating conditions
 --------------------
@@ -541,6 +553,42 @@ Rejection from ``vdd`` to ``tia_out`` (characterisation, psrr bench). A negative
 Supply noise near 10 MHz reaches ``tia_out`` amplified. Keep the supply of the array quiet in that
 band, or decouple it close to the macro.
 
+Sum outputs
+-----------
+
+The mirror input drives two more copies, at 1/4 (high gain) and 1/32 (low gain) of the anode
+current. A PMOS return from the bias line gives each copy 85 % of its share of I_B, so that about
+12 uA (``sum_hi``) and 1.3 uA (``sum_lo``) always flow out of the pin with the signal and a quarter
+or a 32nd of the dark current. With ``sum_en`` = 1 each copy's drain sits on its pin through a
+native switch. With ``sum_en`` = 0 a second native switch dumps it to vdd, and the mirror input sees
+the same load in both states. Every row of the channel is run with ``sum_en`` at 1 and at 0 (rows
+named ``*_sum_off``), and is met in both.
+
+Tie the ``sum_hi`` pins of the channels of one pixel together, and the ``sum_lo`` pins, to the two
+inputs of one summing amplifier (``cells/sum_amp.spice``, one per pixel, outside the macro, not
+drawn). It takes ``vref`` and a 10 uA bias current into its ``ib`` pin, holds each line at
+``vref``, absorbs the standing and dark currents of up to seven channels with a DC servo at each
+input (12 to 259 uA on the high-gain line), cancels the sensor's decay with the channel's canceller
+and turns each line into a positive pulse at ``out_hi`` and ``out_lo`` above a baseline of 0.43 to
+0.47 V. Its supply current is 1.1 to 1.4 mA at tt (block run, schematic).
+
+SUM_TABLE
+
+The figures come from the ``sum`` and ``sum_loop`` benches of the CI run named in section Where the
+figures come from: one channel on its extracted layout with its sensor, the output stages of six
+more channels on the schematic, each on its own mirror input at rest, 2 pF of wire on each line,
+the summing amplifier on the schematic, and 200 fF on each output. Photoelectrons are counted at
+the channel's anode. The low gain's range ends where the channel's conveyor stops carrying the
+peak current within 5 % (lg_count_pe), which the summing amplifier follows. Above it the pulse is
+compressed in the channel, not in the amplifier.
+
+A disabled channel puts nothing measurable on the lines (under 1e-5 % of its enabled charge). When
+``sum_en`` changes, a starved inverter ramps the steering gates, so the copy's current moves
+between the line and vdd over 0.5 to 1.3 us, 1.2 to 1.5 us after a rising edge and 4.1 to 5.1 us
+after a falling one (schematic, tt, ss_cold and ff_cold). The servo follows the ramp, and with 100
+uA of dark current on all seven channels the outputs move by less than one photoelectron (row
+sum_enable_step). Allow 10 us after ``sum_en`` changes before you read the sum.
+
 Test injection and bypass
 -------------------------
 
@@ -605,8 +653,8 @@ replaced by the transistors' copy current or DC curves, to show where an error c
 Layout and abstract
 -------------------
 
-The macro is 356.0 um wide and 396.4 um tall (0.141 mm2). Channels placed side by side stand at a
-pitch of 356 um: the supply straps and the pins line up, and two abutted macros pass DRC and LVS
+The macro is 361.0 um wide and 396.4 um tall (0.143 mm2). Channels placed side by side stand at a
+pitch of 361 um: the supply straps and the pins line up, and two abutted macros pass DRC and LVS
 together (``ingtot_pair`` in ``signoff/macro.toml``). ``make layout`` writes the GDS and the LEF
 (``build/layout/ingtot/ingtot.lef``), which holds the pins above and an obstruction over the rest
 of the cell on every layer up to m4. On m5 the macro holds only its supply straps.
@@ -624,7 +672,8 @@ lower edges sit at these heights (um):
    * - vss
      - 3.9, 222.7, 352.0, 357.0
 
-Route the array's buses for vref, vth, test_in, test_en and pz_en over the top edge, where every
+Route the array's buses for vref, vth, test_in, test_en, pz_en and sum_en, and the pixel's sum
+lines, over the top edge, where every
 channel has them at the same x. Each signal pin is a 1 um by 2 um m4 shape at its edge. Wiring of
 the array may cross the macro on m5 between the straps. The macro's wells and rings stay at least
 2 um inside its edges.
@@ -656,6 +705,10 @@ check must then fail.
    * - layout_copy_finger
      - a copy finger left out of the interdigitated row
      - LVS of fe_core
+   * - sum_enable_swapped
+     - the steering ramp driven from ``sum_en`` instead of the enable inverter's output, drawn and
+       in the schematic
+     - sum_disabled_share
 
 Known weak points
 -----------------
@@ -687,7 +740,14 @@ What is not covered
 - The channel's rows run on the extracted blocks with the macro's top-level wires as lumped loads
   to vss. Couplings between top-level wires are in the runs of ``macro.toml`` only (fwhm_1pe,
   function_all, kickback).
-- The dual-gain sum outputs are not built yet.
+- The summing amplifier is a schematic block, not drawn, run at vref = 1.1 V only, with no noise
+  figure. Its output undershoots after a photoelectron by 8 to 22 % of the pulse (servo and
+  canceller, block run), which no row limits. The six other channels on the sum bench are their
+  output stages on the schematic, at rest.
+- Mismatch of the sum path is run at ss_cold only, for the high gain's photoelectron (30 samples).
+- The sum pins' top-level wires (about 250 um of m4 each) are not loaded on the channel benches,
+  where the lines are held at vref through 300 ohm. The pixel's 2 pF of line wire stands for them
+  on the sum bench.
 
 Plots
 -----

@@ -1,4 +1,4 @@
-"""Operating-point tables of the front end, the TIA and the discriminator"""
+"""Operating-point tables of the front end, the TIA, the discriminator and the summing amplifier"""
 
 import math
 import os
@@ -8,8 +8,9 @@ from pathlib import Path
 
 from .waveform import MeasureError, guarded, read_text
 
-# Blocks of the channel: figure key, label, instance name
-BLOCKS = (("front_end", "front end", "xfront"), ("tia", "TIA", "xamplifier"), ("discriminator", "discriminator", "xcomparator"))
+# Blocks of the pixel: figure key, label, instance path
+BLOCKS = (("front_end", "front end", "xdut.xfront"), ("tia", "TIA", "xdut.xamplifier"),
+          ("discriminator", "discriminator", "xdut.xcomparator"), ("sum_amp", "summing amplifier", "xsummer"))
 
 # Front-end nodes: label, instance path, net inside that instance
 NODES = (("anode", "xfront", "in"),
@@ -194,12 +195,11 @@ def flat_net(scopes, path, net):
 # Tables
 
 def block_devices(names, instance):
-    return [name for name in names if instance in name.split(".")[:-1]]
+    return [name for name in names if name.startswith(f"m.{instance}.")]
 
 
 def local_name(device, instance):
-    parts = device.split(".")
-    return ".".join(parts[parts.index(instance) + 1:-1])
+    return ".".join(device[len(f"m.{instance}."):].split(".")[:-1])
 
 
 def columns(rows, header, groups=()):

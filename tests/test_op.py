@@ -10,6 +10,7 @@ COPY = "m.xdut.xfront.xmirror.xmcopy.msky130_fd_pr__nfet_01v8"
 TAIL = "m.xdut.xamplifier.xmtail.msky130_fd_pr__pfet_01v8"
 BIAS = "m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8"
 PAIR = "m.xdut.xcomparator.xmpair_p.msky130_fd_pr__nfet_03v3_nvt"
+SOURCE = "m.xsummer.xamplifier.xhigh.xmsource.msky130_fd_pr__pfet_01v8"
 
 DECK = """* made-up channel
 .subckt conveyor in m gate
@@ -53,10 +54,10 @@ def write_raw(path, voltages):
 
 def run_folder(folder, dark_cg=None, nets=NETS):
     (folder / "listing.txt").write_text("".join(f"  {100 + index} : {device} a b c d model l=1 w=2\n"
-                                                for index, device in enumerate([CG, COPY, TAIL, BIAS, PAIR])))
+                                                for index, device in enumerate([CG, COPY, TAIL, BIAS, PAIR, SOURCE])))
     (folder / "run.sp").write_text(DECK)
     devices = {CG: nmos(id=-200e-6, gm=2.2e-3, vdsat=-0.15, vds=-0.29), COPY: nmos(), TAIL: nmos(vds=0.05), BIAS: nmos(),
-               PAIR: nmos(id=20e-6, gm=0.44e-3, vdsat=0.05, vds=0.2)}
+               PAIR: nmos(id=20e-6, gm=0.44e-3, vdsat=0.05, vds=0.2), SOURCE: nmos(id=-250e-6, vdsat=-0.2, vds=-0.6)}
     write_mos(folder / "mos_idark_0.txt", devices)
     write_mos(folder / "mos_idark_100u.txt", devices | {CG: dark_cg or nmos(id=-300e-6, gm=2.7e-3, vdsat=-0.2, vds=-0.24)})
     write_raw(folder / "op_idark_0.raw", nets)
@@ -145,7 +146,7 @@ def test_tables_of_a_made_up_run(tmp_path, monkeypatch, printed):
                           "300", "9", "40", "sat", "strong"]
     assert "xmtail" in table and "triode" in table and "xmref" not in table
     assert next(line for line in table.splitlines() if line.startswith("common-gate gate")).split()[-3:] == ["xdut.cg", "0.5300", "0.5300"]
-    assert (found["front_end_mos"], found["tia_mos"], found["discriminator_mos"]) == (2, 1, 1)
+    assert (found["front_end_mos"], found["tia_mos"], found["discriminator_mos"], found["sum_amp_mos"]) == (2, 1, 1, 1)
     pair = next(line for line in table.splitlines() if line.startswith("xmpair_p "))
     assert pair.split()[:7] == ["xmpair_p", "nfet_03v3_nvt", "20", "22", "150", "sat", "weak"]
 

@@ -4,7 +4,9 @@ ingtot is a one-channel SiPM readout hard macro on SKY130 for the channel array 
 Cherenkov-camera ASIC. The anode current enters a low-impedance current conveyor with a double
 feedback loop, is copied at half scale, shaped by a current-mode pole-zero canceller, turned into a
 voltage by a resistive-feedback transimpedance amplifier (TIA) and compared with a threshold pin.
-The comparator output is a time-over-threshold (TOT) pulse. Every block is hand-written SPICE on
+The comparator output is a time-over-threshold (TOT) pulse. Two more copies of the anode current, at
+1/4 and 1/32, leave through steering switches on the sum pins, where the pixel's summing amplifier
+adds the channels of a pixel at two gains. Every block is hand-written SPICE on
 the kit's devices (sky130_fd_pr), drawn with Magic's device generators, and runs in ngspice from
 its extracted layout.
 
@@ -44,6 +46,8 @@ the behavioural model and what is not covered.
 | pz_en | 1.8 V logic | top | 1 = pole-zero cancellation on, 0 = bypass |
 | tia_out | analog output | top | transimpedance output, baseline near 0.68 V |
 | tot_out | 1.8 V logic output | top | TOT pulse, drives one sky130_fd_sc_hd__buf_2 and 50 fF |
+| sum_hi, sum_lo | current outputs | top | the channel's 1/4 and 1/32 copies with their standing current, to the pixel's summing amplifier at 1.0 to 1.2 V |
+| sum_en | 1.8 V logic | top | 1 = copies on the sum pins, 0 = dumped to vdd; they move over about 1 us, 1.2 to 5 us after the edge |
 
 Section Layout gives each pin's position.
 
@@ -221,18 +225,19 @@ with `layout/plot.py`, which generated the committed plots.
 
 ![ingtot layout](doc/ingtot_layout.png)
 
-The macro is 356.0 um wide and 396.4 um tall (0.141 mm2, ingtot.area_um2 = 141130), so an array of
-channels stands at a pitch of 356 um. The front-end core sits at the bottom, with `in` on the bottom
+The macro is 361.0 um wide and 396.4 um tall (0.143 mm2, ingtot.area_um2 = 143108), so an array of
+channels stands at a pitch of 361 um. The front-end core sits at the bottom, with `in` on the bottom
 edge. Above it sit, from the right, the canceller, the transimpedance stage and the comparator
 (both mirrored, so that each one's input faces the block that drives it), then the reference
 (upside down, its bias outputs facing the signal row), then the injector. The wires between the
 blocks run on m3 across the gaps and on m4 in a channel at each edge and over the comparator and the
-reference, which hold no m4. tot_out leaves the comparator over the empty part of the signal row
+reference, which hold no m4. The sum pins rise in a channel of their own at the right edge, sum_en
+outermost. tot_out leaves the comparator over the empty part of the signal row
 and rises over the reference, clear of every node of the front end (section Comparator).
 
 | block | width x height (um) | devices extracted (merged) |
 |---|---|---|
-| fe_core | 335.5 x 215.1 | 322 (52) |
+| fe_core | 335.5 x 215.1 | 351 (68) |
 | bias_gen | 322.7 x 70.1 | 85 (28) |
 | test_inject | 197.2 x 37.0 | 13 |
 | discriminator | 95.5 x 28.8 | 37 (20) |
@@ -254,6 +259,9 @@ edges. Each pin is a 1 um by 2 um m4 shape at its edge:
 | vth | top | 218.1 to 219.1 |
 | tia_out | top | 220.1 to 221.1 |
 | pz_en | top | 342.5 to 343.5 |
+| sum_lo | top | 355.0 to 356.0 |
+| sum_hi | top | 356.5 to 357.5 |
+| sum_en | top | 358.0 to 359.0 |
 | vdd | m5 straps across the width | y 217.4, 250.5, 255.7, 277.9, 282.9, 393.0 (lower edges, 1.8 um tall) |
 | vss | m5 straps across the width | y 3.9, 222.7, 352.0, 357.0 (lower edges, 1.8 um tall) |
 
@@ -262,7 +270,8 @@ and an obstruction over the rest. It passes signoff's lef check.
 
 | matching | how it is drawn |
 |---|---|
-| mirror input and copy, 2:1 | one diffusion of 38 fingers (5/1.5 um), units of two fingers in the pattern A B A A B A three times, a dummy at each end with its gate on the ring, one gate line |
+| mirror input, copy and high-gain sum copy, 4:2:1 | one diffusion of 44 fingers (5/1.5 um), units of two fingers in the pattern A B A C A B A three times, a dummy at each end with its gate on the ring, one gate line; the low-gain copy (one 3.75 um finger) beside the row |
+| sum return sources | one row of 6.8/2 um fingers under vdd, in the PMOS row's orientation: a dummy, 8 high-gain fingers, 1 low-gain finger |
 | MPB and the subtraction source, 2:1 | one diffusion of 50 fingers (8/2 um), the same pattern four times, dummies at both ends |
 | low-frequency amplifier's input pair, mirror sinks and folding sources | one diffusion each, dummy A A B B B B A A dummy (common centroid) |
 | TIA input pair | one diffusion, dummy A A B B B B A A dummy, its well and ring on tail |
@@ -317,7 +326,7 @@ in SIGNOFF OPEN.
 | `make wires` | writes `benches/wire_values.inc`, the capacitance of the macro's top-level wires on each bench net, from the extraction of the macro less that of its leaves |
 | `make model` | compiles `model/ingtot.va` with OpenVAF into `build/model/ingtot.osdi` |
 | `make plots` | after `make signoff`, draws the layout plots (klayout module of `$PYTHON_EXE`) and the datasheet's plots from `build/signoff/ingtot` with `doc/plots.py` |
-| `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end, the TIA and the discriminator, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
+| `make op` | prints ID, gm/ID, vds - vdsat and the region of every MOS of the front end (with the sum copies), the TIA, the discriminator and the summing amplifier, the channel run in its pixel, and the front-end node voltages, at the five corners without and with 100 uA of dark current |
 | `make crossings` | runs the shortest bench of each block, as listed in `CROSSING_BENCHES`, at the four corner crossings outside CI and writes `doc/crossings.rst` |
 | `make characterise` | runs the datasheet's characterisation benches (`sweeps/characterise.toml`) at the five corners outside CI and writes `doc/characterisation.rst` |
 | `make replay` | runs the model with parts replaced by the transistors' own at the five corners outside CI and writes `doc/replay.rst` |
