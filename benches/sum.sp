@@ -15,13 +15,6 @@ foreach count $counts
   wrdata sum_{$count}.txt v(out_hi) v(out_lo) i(vmeter_hi) i(vmeter_lo)
 end
 
-* Same pulse with the channel disabled
-alterparam npe_a=20
-alterparam sum_on=0
-reset
-tran 0.05n 500n
-wrdata disabled.txt v(out_hi) v(out_lo) i(vmeter_hi) i(vmeter_lo)
-
 * Enable and disable with dark current on every channel
 alterparam npe_a=0
 alterparam idark=100u

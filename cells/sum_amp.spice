@@ -88,7 +88,7 @@ XRzero compensation amp_out vss sky130_fd_pr__res_high_po w=0.35 l=0.9 $ 1.5 koh
 
 * Feedback network
 XRfeedback out x vss sky130_fd_pr__res_high_po w=0.35 l=30.5 $ 29 kohm, 25 mV a photoelectron at ss_cold
-XCfeedback out x sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 40 fF, Rf Cf 1.2 ns
+XCfeedback out x sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 80 fF, Rf Cf 2.3 ns
 
 .ends sum_half
 

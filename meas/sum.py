@@ -11,6 +11,12 @@ from .waveform import MeasureError, baseline, bench_main, column, fwhm, peak, re
 HIGH_COUNTS = (1, 2, 5, 10, 20)
 LOW_COUNTS = (10, 20, 50, 75, 100, 150)
 DISABLED_COUNT = 20
+
+# Charge of one photoelectron at the anode, the fixture's sensor: 12 uA, 1 ns rise, 40 ns decay (C)
+PHOTOELECTRON = 12e-6 * (0.5e-9 + 40e-9)
+
+# Each line's copy of the anode current
+SHARES = {"i(vmeter_hi)": 1 / 4, "i(vmeter_lo)": 1 / 32}
 LINEARITY_PCT = 5.0
 
 # Windows of the deck (s)
@@ -101,16 +107,6 @@ def sum_(folder):
     show("lg_count_pe", carried)
     show("lg_linearity_pct", deviation_pct(low, 10))
 
-    # Disabled channel's share of each line
-    disabled = read_table(folder / "disabled.txt")
-    shares = []
-    for meter in ("i(vmeter_hi)", "i(vmeter_lo)"):
-        enabled = charge(tables[DISABLED_COUNT], meter)
-        if enabled <= 0:
-            raise MeasureError(f"{meter} carries no charge with the channel enabled")
-        shares.append(100 * abs(charge(disabled, meter)) / enabled)
-    show("disabled_share_pct", max(shares))
-
     # Enable steps, in photoelectrons of each output
     units = {"v(out_hi)": high[1], "v(out_lo)": amplitude(tables[10], "v(out_lo)") / 10}
     steps = []
@@ -121,7 +117,15 @@ def sum_(folder):
     show("enable_step_pe", max(steps))
 
 
-BENCHES = {"sum": sum_, "sum_pe": sum_pe}
+def sum_share(folder):
+    """Charge of a disabled channel on each line, in percent of the copy's nominal share of the anode charge."""
+    disabled = read_table(folder / "disabled.txt")
+    shares = [100 * abs(charge(disabled, meter)) / (share * DISABLED_COUNT * PHOTOELECTRON)
+              for meter, share in SHARES.items()]
+    show("disabled_share_pct", max(shares))
+
+
+BENCHES = {"sum": sum_, "sum_pe": sum_pe, "sum_share": sum_share}
 
 
 def main(arguments):

@@ -44,7 +44,8 @@ def sum_folder(folder, high_mv=30.0, high_bend=None, low_bend=None, carried=75, 
         lost = 0.8 if count > carried else 1.0
         pulse_run(folder / f"sum_{count}.txt", high_mv * count * high_bend.get(count, 1.0),
                   high_mv / 8 * count * low_bend.get(count, 1.0) * lost, 0.12e-12 * count, 0.015e-12 * count * lost)
-    pulse_run(folder / "disabled.txt", 0.0, 0.0, 0.12e-12 * 20 * disabled, 0.015e-12 * 20 * disabled)
+    nominal = summed.DISABLED_COUNT * summed.PHOTOELECTRON
+    pulse_run(folder / "disabled.txt", 0.0, 0.0, nominal / 4 * disabled, nominal / 32 * disabled)
     step_run(folder / "step_on.txt", *step_on)
     step_run(folder / "step_off.txt", *step_off)
 
@@ -58,7 +59,6 @@ def test_sum_figures_known_answer(tmp_path, printed):
     assert found["hg_linearity_pct"] == pytest.approx(4.0, abs=0.05)
     assert found["lg_count_pe"] == 75
     assert found["lg_linearity_pct"] == pytest.approx(3.0, abs=0.05)
-    assert found["disabled_share_pct"] == pytest.approx(0.2, abs=0.01)
     assert found["enable_step_pe"] == pytest.approx(6.0 / 30.0, abs=0.005)
 
 
@@ -83,10 +83,31 @@ def test_sum_stops_the_low_gain_range_where_the_line_compresses(tmp_path, printe
     assert found["lg_linearity_pct"] == pytest.approx(0.0, abs=0.05)
 
 
+def test_disabled_share_known_answer(tmp_path, printed):
+    sum_folder(tmp_path, disabled=0.002)
+    summed.sum_share(tmp_path)
+    assert printed()["disabled_share_pct"] == pytest.approx(0.2, abs=0.005)
+
+
 def test_a_disabled_channel_on_the_line_is_its_whole_share(tmp_path, printed):
     sum_folder(tmp_path, disabled=0.5)
-    summed.sum_(tmp_path)
+    summed.sum_share(tmp_path)
     assert printed()["disabled_share_pct"] == pytest.approx(50, abs=0.1)
+
+
+def test_disabled_share_takes_the_worse_line(tmp_path, printed):
+    nominal = summed.DISABLED_COUNT * summed.PHOTOELECTRON
+    pulse_run(tmp_path / "disabled.txt", 0.0, 0.0, nominal / 4 * 0.01, nominal / 32 * 0.3)
+    summed.sum_share(tmp_path)
+    assert printed()["disabled_share_pct"] == pytest.approx(30, abs=0.1)
+    pulse_run(tmp_path / "disabled.txt", 0.0, 0.0, nominal / 4 * 0.3, nominal / 32 * 0.01)
+    summed.sum_share(tmp_path)
+    assert printed()["disabled_share_pct"] == pytest.approx(30, abs=0.1)
+
+
+def test_disabled_share_without_its_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        summed.sum_share(tmp_path)
 
 
 def test_a_negative_pulse_fails(tmp_path):
