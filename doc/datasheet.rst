@@ -118,8 +118,9 @@ Every figure below names its run. A figure marked *model* comes from the behavio
    * - Run
      - What it is, and the view it simulates
    * - CI
-     - ``signoff run`` of every configuration in ``signoff/`` in the clean-clone CI run recorded in
-       the README, section CI. The channel's rows (``ingtot.toml``) simulate every block from its
+     - ``signoff run`` of every configuration in ``signoff/`` in the clean-clone CI runs recorded in
+       the README, section CI: the channel's and the sum rows from tree 85a73c0, the macro's and the
+       other blocks' rows from tree ec8b44c, before the sum copies. The channel's rows (``ingtot.toml``) simulate every block from its
        extracted layout, with the macro's top-level wires as the loads of ``benches/wires.inc``.
        ``macro.toml`` simulates the whole extracted macro. Each block's own configuration
        simulates that block extracted among the other blocks' schematics and the extracted core.
@@ -572,7 +573,76 @@ input (12 to 259 uA on the high-gain line), cancels the sensor's decay with the 
 and turns each line into a positive pulse at ``out_hi`` and ``out_lo`` above a baseline of 0.43 to
 0.47 V. Its supply current is 1.1 to 1.4 mA at tt (block run, schematic).
 
-SUM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - high gain, 1 photoelectron (mV)
+     - at least 20
+     - 40.0
+     - 31.3
+     - 44.4
+     - 34.9
+     - 44.4
+   * - FWHM of that pulse (ns)
+     - at most 15
+     - 8.26
+     - 6.64
+     - 10.18
+     - 6.53
+     - 10.87
+   * - high-gain linearity, 1 to 20 (%)
+     - at most 5
+     - 3.30
+     - 6.69
+     - 2.11
+     - 5.13
+     - 2.34
+   * - low-gain linearity, 10 to lg_count_pe (%)
+     - at most 5
+     - 2.59
+     - 4.95
+     - 1.59
+     - 4.99
+     - 3.75
+   * - disabled channel's share (%)
+     - under 1
+     - 2.4e-06
+     - 1.9e-06
+     - 3.6e-06
+     - 6.6e-07
+     - 2.0e-06
+   * - step when sum_en changes (photoelectrons)
+     - under 1
+     - 0.35
+     - 0.45
+     - 0.28
+     - 0.42
+     - 0.33
+   * - least loop margin of sum_amp (deg)
+     - at least 55
+     - 69.2
+     - 59.4
+     - 73.5
+     - 65.0
+     - 72.9
+
+The low gain reads 5.0 to 5.2 mV per photoelectron at tt, an eighth of the high gain. Its range,
+the count up to which the channel's conveyor carries the peak current within 5 % (lg_count_pe),
+is 75 at tt and ss_cold, 50 at ss_hot and ff_hot, and 100 at ff_cold. The high gain held at least
+30.3 mV in each of 30 mismatch samples at ss_cold without dark current (sum_pe_mismatch).
+
+In this run the high gain's linearity missed at ss_cold (6.69 %) and ff_cold (5.13 %). The
+summing amplifier's feedback capacitor is now 80 fF: one bench at one corner then gives 3.75 % at
+ss_cold (26.2 mV, 8.31 ns) and 3.98 % at ff_hot (36.3 mV, 13.33 ns), but 5.18 % for the low gain at
+ff_hot, which is listed as unmet. The noise row has no value at ff_cold with ``sum_en`` = 1 (see
+Known weak points).
 
 The figures come from the ``sum`` and ``sum_loop`` benches of the CI run named in section Where the
 figures come from: one channel on its extracted layout with its sensor, the output stages of six
@@ -582,7 +652,8 @@ the channel's anode. The low gain's range ends where the channel's conveyor stop
 peak current within 5 % (lg_count_pe), which the summing amplifier follows. Above it the pulse is
 compressed in the channel, not in the amplifier.
 
-A disabled channel puts nothing measurable on the lines (under 1e-5 % of its enabled charge). When
+A disabled channel puts nothing measurable on the lines (under 1e-5 % of its share of the anode
+charge). When
 ``sum_en`` changes, a starved inverter ramps the steering gates, so the copy's current moves
 between the line and vdd over 0.5 to 1.3 us, 1.2 to 1.5 us after a rising edge and 4.1 to 5.1 us
 after a falling one (schematic, tt, ss_cold and ff_cold). The servo follows the ramp, and with 100
@@ -712,6 +783,12 @@ check must then fail.
 
 Known weak points
 -----------------
+
+- With ``sum_en`` = 1 the two native steering switches run fully on in triode, where the kit's
+  model gives NaN thermal noise in ngspice's .noise at ff_cold, so the noise row has no value
+  there. The deck's total without those terms reads 0.0685, and with ``sum_en`` = 0 the row is met
+  at every corner (at most 0.068).
+- The low gain's linearity reads 5.18 % at ff_hot from 10 to 50 photoelectrons (one corner run).
 
 - The TIA's diode-side NMOS cascode (``xota.xmncas_ref``) sits 112 mV into triode at ss_cold and
   115 mV at ss_hot, and 116 and 122 mV with 100 uA of dark current (``make op``, schematic, run on

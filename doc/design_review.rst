@@ -470,3 +470,18 @@ were read against the plan.
      - Each row of ``ingtot.toml`` and the macro's two rows have a twin with sum_en at 0 (``at``),
        but canceller_zero, whose block run holds no sum pins.
      - the rows named ``*_sum_off``
+   * - 48
+     - The native steering switches run fully on in triode, where the kit's model gives NaN thermal
+       noise in .noise at ff_cold, and the noise row has no value there with sum_en at 1.
+     - serious
+     - Open. The switches are to be held in saturation. With sum_en at 0 the row is met at every
+       corner.
+     - ``noise`` (noise_ratio, noise_ratio_sum_off); pending list
+   * - 49
+     - The channel's line current sharpens with the count, and a short shaping in the summing
+       amplifier turns that into a gain that grows with the count (6.69 % at 20 photoelectrons,
+       ss_cold).
+     - serious
+     - The feedback capacitor doubled (80 fF): high gain within 5 % at the cold corners. The low
+       gain reads 5.18 % at ff_hot and stays open.
+     - ``sum`` (sum_hg_linearity, sum_lg_linearity); pending list

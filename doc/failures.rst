@@ -473,3 +473,17 @@ Sum outputs
   bias lines now.
 - The drawn fe_core holds the sum copies flattened, so the pixel bench's idle output stages found
   no sum_copy subcircuit in the channel's netlist. The bench includes the cell file itself.
+- The first clean-clone run with the sum outputs (tree 85a73c0) gave no noise figure at ff_cold
+  with sum_en at 1: the two native steering switches, fully on in triode, return NaN thermal noise
+  in ngspice's .noise there. With sum_en at 0, where they are off, the row is met at every corner.
+  The row stands in the pending list until the switches are held in saturation.
+- The same run missed the high gain's linearity at ss_cold (6.69 %) and ff_cold (5.13 %). With an
+  ideal current pulse the summing amplifier is linear within 1.2 % at ss_cold. The channel's line
+  current grows 1.9 % in peak per photoelectron from 1 to 20 and sharpens as its input pole
+  quickens, and the amplifier's short shaping (1.2 ns of feedback) turned that into amplitude. With
+  80 fF of feedback (2.3 ns) the high gain reads 3.75 % at ss_cold, but the low gain 5.18 % at
+  ff_hot (one corner each). The low gain's row stands in the pending list.
+- Under the enable fault, the sum bench's enabled runs put nothing on the lines, so the disabled
+  share against the enabled charge had no reference and the run gave no value instead of a failed
+  row. The share now has a bench of its own (``sum_share``) and is taken against the copy's nominal
+  share of the anode charge. The fault reads 100.5 % at tt.
