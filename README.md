@@ -377,7 +377,8 @@ signoff/macro.toml --only drawn` on the working tree gave the redrawn macro and 
 clean DRC, LVS, extraction and LEF.
 
 Tree 9227956 mends the fault's bench and the high gain, and lists noise_ratio and
-sum_lg_linearity in `signoff/pending`. CI_SECOND
+sum_lg_linearity in `signoff/pending`. A clean-clone CI run of that tree was started and had not
+finished when this record was written, so its figures are not given here.
 
 The channel's configuration now runs every row twice (sum_en at 1 and at 0) and the pixel's sum
 benches, so its CI takes about twice as long as before. The benches that take the most simulation
