@@ -119,8 +119,9 @@ Every figure below names its run. A figure marked *model* comes from the behavio
      - What it is, and the view it simulates
    * - CI
      - ``signoff run`` of every configuration in ``signoff/`` in the clean-clone CI runs recorded in
-       the README, section CI: the channel's and the sum rows from tree 85a73c0, the macro's and the
-       other blocks' rows from tree ec8b44c, before the sum copies. The channel's rows (``ingtot.toml``) simulate every block from its
+       the README, section CI: the channel's rows from tree 85a73c0, the sum rows from tree
+       9227956, the macro's and the other blocks' rows from tree ec8b44c, before the sum copies,
+       unless the README gives a later run. The channel's rows (``ingtot.toml``) simulate every block from its
        extracted layout, with the macro's top-level wires as the loads of ``benches/wires.inc``.
        ``macro.toml`` simulates the whole extracted macro. Each block's own configuration
        simulates that block extracted among the other blocks' schematics and the extracted core.
@@ -585,64 +586,60 @@ and turns each line into a positive pulse at ``out_hi`` and ``out_lo`` above a b
      - ff_hot
    * - high gain, 1 photoelectron (mV)
      - at least 20
-     - 40.0
-     - 31.3
-     - 44.4
-     - 34.9
-     - 44.4
+     - 32.9
+     - 26.2
+     - 36.4
+     - 28.8
+     - 36.3
    * - FWHM of that pulse (ns)
      - at most 15
-     - 8.26
-     - 6.64
-     - 10.18
-     - 6.53
-     - 10.87
+     - 10.34
+     - 8.31
+     - 12.58
+     - 8.25
+     - 13.33
    * - high-gain linearity, 1 to 20 (%)
      - at most 5
-     - 3.30
-     - 6.69
-     - 2.11
-     - 5.13
-     - 2.34
+     - 1.31
+     - 3.75
+     - 1.00
+     - 2.61
+     - 3.98
    * - low-gain linearity, 10 to lg_count_pe (%)
      - at most 5
-     - 2.59
-     - 4.95
-     - 1.59
-     - 4.99
-     - 3.75
+     - 2.44
+     - 2.79
+     - 0.75
+     - 2.80
+     - 5.18
    * - disabled channel's share (%)
      - under 1
      - 2.4e-06
      - 1.9e-06
-     - 3.6e-06
-     - 6.6e-07
+     - 3.5e-06
+     - 6.3e-07
      - 2.0e-06
    * - step when sum_en changes (photoelectrons)
      - under 1
-     - 0.35
-     - 0.45
-     - 0.28
-     - 0.42
-     - 0.33
+     - 0.43
+     - 0.54
+     - 0.34
+     - 0.51
+     - 0.41
    * - least loop margin of sum_amp (deg)
      - at least 55
-     - 69.2
-     - 59.4
-     - 73.5
-     - 65.0
+     - 75.4
+     - 70.9
+     - 74.6
+     - 75.6
      - 72.9
 
-The low gain reads 5.0 to 5.2 mV per photoelectron at tt, an eighth of the high gain. Its range,
+The low gain reads about 4.2 mV per photoelectron at tt, an eighth of the high gain. Its range,
 the count up to which the channel's conveyor carries the peak current within 5 % (lg_count_pe),
 is 75 at tt and ss_cold, 50 at ss_hot and ff_hot, and 100 at ff_cold. The high gain held at least
-30.3 mV in each of 30 mismatch samples at ss_cold without dark current (sum_pe_mismatch).
-
-In this run the high gain's linearity missed at ss_cold (6.69 %) and ff_cold (5.13 %). The
-summing amplifier's feedback capacitor is now 80 fF: one bench at one corner then gives 3.75 % at
-ss_cold (26.2 mV, 8.31 ns) and 3.98 % at ff_hot (36.3 mV, 13.33 ns), but 5.18 % for the low gain at
-ff_hot, which is listed as unmet. The noise row has no value at ff_cold with ``sum_en`` = 1 (see
-Known weak points).
+25.5 mV in each of 30 mismatch samples at ss_cold without dark current (sum_pe_mismatch). The low
+gain's linearity, 5.18 % at ff_hot, is listed as unmet. The noise row has no value at ff_cold with
+``sum_en`` = 1 (see Known weak points).
 
 The figures come from the ``sum`` and ``sum_loop`` benches of the CI run named in section Where the
 figures come from: one channel on its extracted layout with its sensor, the output stages of six
@@ -788,7 +785,7 @@ Known weak points
   model gives NaN thermal noise in ngspice's .noise at ff_cold, so the noise row has no value
   there. The deck's total without those terms reads 0.0685, and with ``sum_en`` = 0 the row is met
   at every corner (at most 0.068).
-- The low gain's linearity reads 5.18 % at ff_hot from 10 to 50 photoelectrons (one corner run).
+- The low gain's linearity reads 5.18 % at ff_hot from 10 to 50 photoelectrons (CI).
 
 - The TIA's diode-side NMOS cascode (``xota.xmncas_ref``) sits 112 mV into triode at ss_cold and
   115 mV at ss_hot, and 116 and 122 mV with 100 uA of dark current (``make op``, schematic, run on

@@ -481,8 +481,8 @@ Sum outputs
   ideal current pulse the summing amplifier is linear within 1.2 % at ss_cold. The channel's line
   current grows 1.9 % in peak per photoelectron from 1 to 20 and sharpens as its input pole
   quickens, and the amplifier's short shaping (1.2 ns of feedback) turned that into amplitude. With
-  80 fF of feedback (2.3 ns) the high gain reads 3.75 % at ss_cold, but the low gain 5.18 % at
-  ff_hot (one corner each). The low gain's row stands in the pending list.
+  80 fF of feedback (2.3 ns) the CI run of tree 9227956 gives the high gain at most 3.98 % at every
+  corner, but the low gain 5.18 % at ff_hot. The low gain's row stands in the pending list.
 - Under the enable fault, the sum bench's enabled runs put nothing on the lines, so the disabled
   share against the enabled charge had no reference and the run gave no value instead of a failed
   row. The share now has a bench of its own (``sum_share``) and is taken against the copy's nominal

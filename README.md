@@ -143,25 +143,24 @@ characterisation run (`make characterise`, `doc/characterisation.rst`).
 
 The pixel's sum bench runs one extracted channel with its sensor, the output stages of six more
 channels on their schematic, 2 pF of wire on each line and the summing amplifier on its schematic.
-In the CI run of tree 85a73c0, with the amplifier's feedback at 40 fF:
+In the CI run of tree 9227956 (section CI):
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sum_pe, high gain, 1 photoelectron (mV) | at least 20 | 40.0 | 31.3 | 44.4 | 34.9 | 44.4 |
-| sum_fwhm (ns) | at most 15 | 8.26 | 6.64 | 10.18 | 6.53 | 10.87 |
-| sum_hg_linearity, 1 to 20 photoelectrons (%) | at most 5 | 3.30 | **6.69** | 2.11 | **5.13** | 2.34 |
-| sum_lg_linearity, 10 to lg_count_pe (%) | at most 5 | 2.59 | 4.95 | 1.59 | 4.99 | 3.75 |
+| sum_pe, high gain, 1 photoelectron (mV) | at least 20 | 32.9 | 26.2 | 36.4 | 28.8 | 36.3 |
+| sum_fwhm (ns) | at most 15 | 10.34 | 8.31 | 12.58 | 8.25 | 13.33 |
+| sum_hg_linearity, 1 to 20 photoelectrons (%) | at most 5 | 1.31 | 3.75 | 1.00 | 2.61 | 3.98 |
+| sum_lg_linearity, 10 to lg_count_pe (%, pending) | at most 5 | 2.44 | 2.79 | 0.75 | 2.80 | **5.18** |
 | lg_count_pe, the conveyor's range within 5 % (printed) | | 75 | 75 | 50 | 100 | 50 |
-| sum_disabled_share (%) | at most 1 | 2.4e-06 | 1.9e-06 | 3.6e-06 | 6.6e-07 | 2.0e-06 |
-| sum_enable_step (photoelectrons) | at most 1 | 0.35 | 0.45 | 0.28 | 0.42 | 0.33 |
-| sum_loop_margin (deg) | at least 55 | 69.2 | 59.4 | 73.5 | 65.0 | 72.9 |
+| sum_disabled_share (%) | at most 1 | 2.4e-06 | 1.9e-06 | 3.5e-06 | 6.3e-07 | 2.0e-06 |
+| sum_enable_step (photoelectrons) | at most 1 | 0.43 | 0.54 | 0.34 | 0.51 | 0.41 |
+| sum_loop_margin (deg) | at least 55 | 75.4 | 70.9 | 74.6 | 75.6 | 72.9 |
 
-sum_pe_mismatch held in all 30 samples at ss_cold (30.3 to 32.3 mV). The high gain's linearity
-missed at the cold corners, where the amplifier's short shaping turned the channel's sharpening
-line current into amplitude (design failure notes). With 80 fF of feedback, one bench at one corner
-(`signoff sim ... sum`, tree 9227956's circuit), the high gain reads 3.75 % at ss_cold (26.2 mV,
-8.31 ns) and at ff_hot 3.98 % (36.3 mV, 13.33 ns), but the low gain 5.18 % at ff_hot, which stands
-in `signoff/pending`.
+sum_pe_mismatch held in all 30 samples at ss_cold (25.5 to 27.0 mV), and the sum_enable_swapped
+fault failed sum_disabled_share. The first CI run (tree 85a73c0, 40 fF of feedback in the summing
+amplifier) missed the high gain's linearity at ss_cold (6.69 %) and ff_cold (5.13 %). With 80 fF
+the high gain holds, and the low gain reads 5.18 % at ff_hot, which stands in `signoff/pending`
+(design failure notes).
 
 ### Comparator
 
@@ -377,8 +376,10 @@ signoff/macro.toml --only drawn` on the working tree gave the redrawn macro and 
 clean DRC, LVS, extraction and LEF.
 
 Tree 9227956 mends the fault's bench and the high gain, and lists noise_ratio and
-sum_lg_linearity in `signoff/pending`. A clean-clone CI run of that tree was started and had not
-finished when this record was written, so its figures are not given here.
+sum_lg_linearity in `signoff/pending`. On its clean-clone CI run (empty HOME), `bias_gen.toml`,
+`discriminator.toml` and `fe_core.toml` ended in SIGNOFF PASS again, and `ingtot.toml` in SIGNOFF
+OPEN after 25 minutes (spec 1314 s): 52 of 54 spec items passed, the two that did not are the two
+pending rows, and all 4 faults were caught. CI_THIRD
 
 The channel's configuration now runs every row twice (sum_en at 1 and at 0) and the pixel's sum
 benches, so its CI takes about twice as long as before. The benches that take the most simulation
