@@ -379,7 +379,8 @@ Tree 9227956 mends the fault's bench and the high gain, and lists noise_ratio an
 sum_lg_linearity in `signoff/pending`. On its clean-clone CI run (empty HOME), `bias_gen.toml`,
 `discriminator.toml` and `fe_core.toml` ended in SIGNOFF PASS again, and `ingtot.toml` in SIGNOFF
 OPEN after 25 minutes (spec 1314 s): 52 of 54 spec items passed, the two that did not are the two
-pending rows, and all 4 faults were caught. CI_THIRD
+pending rows, and all 4 faults were caught. `macro.toml`, `pz_filter.toml`, `test_inject.toml` and
+`tia.toml` were still running when this record was written, so their figures there are not given.
 
 The channel's configuration now runs every row twice (sum_en at 1 and at 0) and the pixel's sum
 benches, so its CI takes about twice as long as before. The benches that take the most simulation
