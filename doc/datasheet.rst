@@ -120,8 +120,7 @@ Every figure below names its run. A figure marked *model* comes from the behavio
    * - CI
      - ``signoff run`` of every configuration in ``signoff/`` in the clean-clone CI runs recorded in
        the README, section CI: the channel's rows from tree 85a73c0, the sum rows from tree
-       9227956, the macro's and the other blocks' rows from tree ec8b44c, before the sum copies,
-       unless the README gives a later run. The channel's rows (``ingtot.toml``) simulate every block from its
+       9227956, and the macro's and the other blocks' rows from tree 9227956 as well. The channel's rows (``ingtot.toml``) simulate every block from its
        extracted layout, with the macro's top-level wires as the loads of ``benches/wires.inc``.
        ``macro.toml`` simulates the whole extracted macro. Each block's own configuration
        simulates that block extracted among the other blocks' schematics and the extracted core.

@@ -56,8 +56,8 @@ Section Layout gives each pin's position.
 The channel's rows in the first table come from the clean-clone CI run of tree 85a73c0 (section CI),
 with sum_en at 1. Their twins with sum_en at 0 (rows named `*_sum_off`) ran in the same run and are
 met at every corner, within 0.1 % of these figures (noise at ff_cold included: 0.0684). The block
-configurations' and the macro's rows further down come from the run of tree ec8b44c, before the sum
-copies were drawn, since the CI run stopped at the channel's configuration. The channel's rows (`ingtot.toml`) simulate every block from its
+configurations' and the macro's rows further down come from the CI run of tree 9227956, with the sum
+copies drawn; the macro's twins with sum_en at 0 are met there as well (fwhm_1pe 8.43 to 13.18 ns). The channel's rows (`ingtot.toml`) simulate every block from its
 drawn layout, extracted with its wiring capacitance, fe_core, tia, discriminator and bias_gen with
 their parallel fingers merged (`make merged`), and load the channel's nets with the capacitance of
 the macro's top-level wires (`benches/wire_values.inc`). The sign-off table of `ingtot.toml` says
@@ -113,9 +113,9 @@ extracted blocks, and `macro.toml` on the whole extracted macro:
 | `pz_filter.toml`: canceller_zero (ns) | 41 to 82 | 58.8 | 42.1 | 74.6 | 44.9 | 79.7 |
 | `discriminator.toml`: kickback (%) | at most 5 | 0.28 | 0.14 | 0.21 | 0.46 | 0.12 |
 | `test_inject.toml`: inject_disabled (photoelectrons) | at most 0.05 | 0.0009 | 0.0008 | 0.0014 | 0.0008 | 0.0011 |
-| `macro.toml`: fwhm_1pe (ns) | at most 15 | 10.09 | 8.39 | 12.59 | 8.04 | 13.13 |
+| `macro.toml`: fwhm_1pe (ns) | at most 15 | 10.13 | 8.42 | 12.63 | 8.08 | 13.17 |
 | `macro.toml`: function_all | 1 | 1 | 1 | 1 | 1 | 1 |
-| `macro.toml`: kickback (%) | at most 5 | 0.68 | 1.24 | 0.70 | 0.77 | 0.62 |
+| `macro.toml`: kickback (%) | at most 5 | 0.66 | 1.23 | 0.69 | 0.78 | 0.60 |
 
 inject_disabled is the charge that a ten-photoelectron step on test_in puts on an anode held at
 vref with test_en low, since test_in runs as a bus in an array.
@@ -380,7 +380,8 @@ sum_lg_linearity in `signoff/pending`. On its clean-clone CI run (empty HOME), `
 `discriminator.toml` and `fe_core.toml` ended in SIGNOFF PASS again, and `ingtot.toml` in SIGNOFF
 OPEN after 25 minutes (spec 1314 s): 52 of 54 spec items passed, the two that did not are the two
 pending rows, and all 4 faults were caught. `macro.toml`, `pz_filter.toml`, `test_inject.toml` and
-`tia.toml` were still running when this record was written, so their figures there are not given.
+`tia.toml` ended in SIGNOFF PASS, with DRC, LVS, extraction and LEF of the redrawn macro and the
+abutted pair clean. `.ci/run` exited 0 after about 40 minutes.
 
 The channel's configuration now runs every row twice (sum_en at 1 and at 0) and the pixel's sum
 benches, so its CI takes about twice as long as before. The benches that take the most simulation
