@@ -172,14 +172,14 @@ current unless a row says otherwise.
      - CI (pulse)
    * - 1 photoelectron amplitude A1 at tia_out
      - 110
-     - 146
+     - 145
      - 168
      - mV
      - CI (pulse)
    * - 1 photoelectron FWHM
-     - 8.02
-     - 10.07
-     - 13.13
+     - 8.05
+     - 10.11
+     - 13.16
      - ns
      - CI (pulse)
    * - undershoot after 1 photoelectron

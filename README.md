@@ -132,7 +132,7 @@ The design carries targets that leave room for mismatch:
 | Zin at most 32 ohm at every corner, near 22 ohm at tt | 24.4 ohm (ff_hot), 18.6 ohm at tt | met |
 | zin_peak at most 34 ohm | 29.1 ohm (ff_hot) | met |
 | noise ratio at most 0.085 | 0.0692 (ff_cold) | met |
-| FWHM at most 14 ns | 13.13 ns (ff_hot) | met |
+| FWHM at most 14 ns | 13.16 ns (ff_hot) | met |
 | every phase margin at least 60 degrees | 66.0 degrees (pm_vcm, ss_hot) | met |
 
 The tia_out baseline moves by about 2.3 mV for each microampere of dark current, and the
