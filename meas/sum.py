@@ -44,11 +44,10 @@ def charge(table, meter):
 
 def deviation_pct(values, reference):
     """Largest departure, in percent, of value per count from the reference count's."""
-    counts = sorted(values)
     if reference not in values:
         raise MeasureError(f"no run at the reference count {reference}")
     unit = values[reference] / reference
-    return max(100 * abs(values[count] / (count * unit) - 1) for count in counts)
+    return max(100 * abs(values[count] / (count * unit) - 1) for count in values)
 
 
 def carried_count(peaks, reference):
@@ -80,17 +79,21 @@ def read_counts(folder, counts):
 
 # Benches
 
-def sum_pe(folder):
-    table = read_table(folder / "sum_1.txt")
+def show_photoelectron(table):
+    """Print the high-gain photoelectron's amplitude and width from its run."""
     time, output = column(table, "time"), column(table, "v(out_hi)")
     rest = baseline(time, output, *REST)
     show("pe_mv", 1000 * amplitude(table, "v(out_hi)"))
     show("fwhm_ns", 1e9 * fwhm(time, output, rest, FIRST_EVENT, time[-1]))
 
 
+def sum_pe(folder):
+    show_photoelectron(read_table(folder / "sum_1.txt"))
+
+
 def sum_(folder):
     tables = read_counts(folder, sorted(set(HIGH_COUNTS) | set(LOW_COUNTS)))
-    sum_pe(folder)
+    show_photoelectron(tables[1])
 
     # High gain from one photoelectron
     high = {count: amplitude(tables[count], "v(out_hi)") for count in HIGH_COUNTS}
@@ -108,7 +111,7 @@ def sum_(folder):
     show("lg_linearity_pct", deviation_pct(low, 10))
 
     # Enable steps, in photoelectrons of each output
-    units = {"v(out_hi)": high[1], "v(out_lo)": amplitude(tables[10], "v(out_lo)") / 10}
+    units = {"v(out_hi)": high[1], "v(out_lo)": low[10] / 10}
     steps = []
     for name in ("step_on", "step_off"):
         table = read_table(folder / f"{name}.txt")
