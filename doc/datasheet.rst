@@ -73,7 +73,7 @@ Ports
      - current outputs
      - top, 356.5 to 357.5 and 355.0 to 356.0
      - the channel's 1/4 and 1/32 copies and their standing current, sunk from the pixel's sum
-       lines, which the summing amplifier holds at 1.0 to 1.2 V
+       lines, which the summing amplifier holds at vref: 1.1 to 1.2 V (section Sum outputs)
    * - sum_en
      - 1.8 V logic
      - top, 358.0 to 359.0
@@ -139,8 +139,9 @@ high passives).
 Electrical characteristics
 --------------------------
 
-Minimum, typical (tt) and maximum over the five corners, with pz_en = 1, vref = 1.1 V and no dark
-current unless a row says otherwise.
+Minimum, typical (tt) and maximum over the five corners, with pz_en = 1, vref = 1.1 V, the 100 pF
+sensor and no dark current unless a row says otherwise. With a 220 pF sensor the 1 photoelectron
+FWHM exceeds 15 ns at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +375,9 @@ The rising edge of ``tot_out`` comes 10.22 ns after the sensor pulse starts at 1
 (4.52 ns at tt). The jitter estimate, the output noise over the slope of ``tia_out`` where it
 crosses the threshold, is 251 to 301 ps with no dark current (282 ps at tt, characterisation,
 dark bench). ``tot_out`` rises in 415 to 617 ps and falls in 350 to 583 ps, 10 to 90 %, into its
-load (characterisation, tot bench).
+load (characterisation, tot bench). These edges are on the extracted blocks without the macro's
+``tot_out`` route. On the drawn macro, into the same load, both edges are slower and miss these
+figures at the slow and hot corners.
 
 A higher threshold shortens the TOT. At 10 photoelectrons and tt (characterisation,
 tot_threshold bench):
@@ -551,8 +554,9 @@ Rejection from ``vdd`` to ``tia_out`` (characterisation, psrr bench). A negative
      - -9.7 dB
      - -14.2 dB (ff_hot)
 
-Supply noise near 10 MHz reaches ``tia_out`` amplified. Keep the supply of the array quiet in that
-band, or decouple it close to the macro.
+Supply noise near 10 MHz reaches ``tia_out`` amplified. Above 10 MHz, where the table stops, the
+gain keeps growing and peaks below 100 MHz, well above the 10 MHz figure. Keep the supply of the
+array quiet from 10 to 100 MHz, most of all near that peak, or decouple it close to the macro.
 
 Sum outputs
 -----------
@@ -563,7 +567,8 @@ current. A PMOS return from the bias line gives each copy 85 % of its share of I
 or a 32nd of the dark current. With ``sum_en`` = 1 each copy's drain sits on its pin through a
 native switch. With ``sum_en`` = 0 a second native switch dumps it to vdd, and the mirror input sees
 the same load in both states. Every row of the channel is run with ``sum_en`` at 1 and at 0 (rows
-named ``*_sum_off``), and is met in both.
+named ``*_sum_off``), and is met in both. With the lines at 1.0 V the dump switches conduct at 85 C
+and the copies lose part of their share, so use vref of 1.1 V or more with the sum outputs.
 
 Tie the ``sum_hi`` pins of the channels of one pixel together, and the ``sum_lo`` pins, to the two
 inputs of one summing amplifier (``cells/sum_amp.spice``, one per pixel, outside the macro, not
@@ -665,9 +670,12 @@ photoelectrons is within 9.62 % of the sensor's at every corner (CI, row tot_inj
 15 %). Keep ``test_en`` = 0 in use, since the switch then isolates the capacitor.
 
 ``pz_en`` = 0 shorts R1 and C1 of the canceller, so that the whole copy current reaches the
-transimpedance stage with no cancellation. The channel still fires on 1 photoelectron and stays
-quiet on 0.3 at every corner (CI, row function_bypass). The other figures are given with
-``pz_en`` = 1 only.
+transimpedance stage with no cancellation. With no dark current the channel still fires on 1
+photoelectron and stays quiet on 0.3 at every corner (CI, row function_bypass). With dark current
+the bypassed channel fails, since the whole DC copy reaches the transimpedance stage and its
+baseline climbs steeply: with the threshold set at half A1 above the baseline at that dark current,
+it fired on 0.3 photoelectron at 20 uA at ff_hot, and at 50 uA it missed a photoelectron. The other
+figures are given with ``pz_en`` = 1 only.
 
 Behavioural model
 -----------------
@@ -794,7 +802,8 @@ Known weak points
 - The sample baseline spreads by 5.8 mV (sigma, 40 samples at ss_cold), over its 5 mV
   budget. It comes mostly from the copy ratio, the pb sources and the TIA input pair. Every sample
   still fires and stays quiet.
-- Supply ripple near 10 MHz is amplified to ``tia_out`` (Supply rejection).
+- Supply ripple near and above 10 MHz is amplified to ``tia_out``, most below 100 MHz (Supply
+  rejection).
 - The comparator's followers add about 110 uA at rest. Drawn, its delay is 4.1 to 5.7 ns (rising),
   about 1.5 ns more than on its schematic. The TIA sees the same input capacitance as with the
   first comparator (50 fF).

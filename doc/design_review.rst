@@ -485,3 +485,9 @@ were read against the plan.
      - The feedback capacitor doubled (80 fF): high gain within 5 % at the cold corners. The low
        gain reads 5.18 % at ff_hot and stays open.
      - ``sum`` (sum_hg_linearity, sum_lg_linearity); pending list
+   * - 50
+     - The datasheet claimed beyond its runs: sum lines at 1.0 V, tot_out edges on the macro, bypass
+       with dark current, a 220 pF sensor, supply gain above 10 MHz.
+     - moderate
+     - Statements narrowed; failing cases written as failing.
+     - none: documents only

@@ -46,7 +46,7 @@ the behavioural model and what is not covered.
 | pz_en | 1.8 V logic | top | 1 = pole-zero cancellation on, 0 = bypass |
 | tia_out | analog output | top | transimpedance output, baseline near 0.68 V |
 | tot_out | 1.8 V logic output | top | TOT pulse, drives one sky130_fd_sc_hd__buf_2 and 50 fF |
-| sum_hi, sum_lo | current outputs | top | the channel's 1/4 and 1/32 copies with their standing current, to the pixel's summing amplifier at 1.0 to 1.2 V |
+| sum_hi, sum_lo | current outputs | top | the channel's 1/4 and 1/32 copies with their standing current, to the pixel's summing amplifier at 1.1 to 1.2 V (at 1.0 V the copies lose part of their share at 85 C) |
 | sum_en | 1.8 V logic | top | 1 = copies on the sum pins, 0 = dumped to vdd; they move over about 1 us, 1.2 to 5 us after the edge |
 
 Section Layout gives each pin's position.
